@@ -1,0 +1,24 @@
+function: whole QVCO at code 16 and mid tuning
+* ==============================================================================
+* function.sp   frequency, IMRR and supply current at nominal code
+* ==============================================================================
+
+.include spice/qvco.spice
+.param vtune_v = 0.55
+.param code = 16
+.param en_low = 0
+.param t_en = 0
+.include benches/harness.spice
+
+.control
+set num_threads=1
+save ioutp ioutn qoutp qoutn i(Vsupply) xdut.ip xdut.in
+tran 5p 40n
+meas tran idd avg i(Vsupply) from=30n to=40n
+let idd_ma = -idd*1e3
+echo "idd_ma = $&idd_ma"
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt ioutp ioutn qoutp qoutn
+.endc
+.end

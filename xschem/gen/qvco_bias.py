@@ -1,0 +1,86 @@
+# ==============================================================================
+# qvco_bias.py   generator of the VCO bias block schematic
+# ==============================================================================
+
+from schematic import Sheet
+
+sheet = Sheet("qvco_bias", [
+    ("ibias", "in"), ("en", "in"), ("vtail", "out"), ("vvar", "out"), ("voff", "out"),
+    ("vcmb", "out"), ("vbuf", "out"), ("vdd", "inout"), ("vss", "inout"),
+])
+
+# ------------------------------------------------------------------------------
+# Reference input and NMOS sinks
+# ------------------------------------------------------------------------------
+
+sheet.nmos("M1", "ibias", "ibias", "vss", "vss", "10u", "2u", ng=5, note="50 uA diode, 5 units of 2u/2u")
+sheet.nmos("M2", "pa", "ibias", "vss", "vss", "10u", "2u", ng=5, note="50 uA into the PMOS diode")
+sheet.nmos("M3", "nc", "ibias", "vss", "vss", "4u", "2u", ng=2, note="20 uA for the tuning references")
+sheet.nmos("M24", "pk", "cb", "nc", "vss", "4u", "0.5u", ng=2, note="cascode, keeps the sink off the supply")
+sheet.nmos("M4", "vcmb", "ibias", "vss", "vss", "2u", "2u", ng=1, note="10 uA, common-mode drop")
+
+# ------------------------------------------------------------------------------
+# Enable inverter
+# ------------------------------------------------------------------------------
+
+sheet.pmos("M5", "enb", "en", "vdd", "vdd", "1u", "0.13u", note="minimum inverter")
+sheet.nmos("M6", "enb", "en", "vss", "vss", "0.5u", "0.13u", note="minimum inverter")
+
+# ------------------------------------------------------------------------------
+# Tail and buffer bias, gated by en
+# ------------------------------------------------------------------------------
+
+sheet.pmos("M7", "pa", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA diode, PMOS unit 10u/1u")
+sheet.pmos("M8", "ta", "pa", "vdd", "vdd", "50u", "1u", ng=5, note="250 uA, 5 units")
+sheet.pmos("M9", "vtail", "enb", "ta", "vdd", "20u", "0.13u", ng=2, note="series switch, small drop")
+sheet.nmos("M10", "vtail", "vtail", "vss", "vss", "10u", "0.5u", ng=1, note="one finger of the shared tail")
+sheet.nmos("M11", "vtail", "enb", "vss", "vss", "2u", "0.13u", note="holds the tail off")
+
+sheet.pmos("M12", "ba", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA, 1 unit")
+sheet.pmos("M13", "vbuf", "enb", "ba", "vdd", "4u", "0.13u", note="series switch")
+sheet.nmos("M14", "vbuf", "vcmb", "bt", "vss", "1.5u", "0.13u", note="one pair slice at the buffer current density")
+sheet.nmos("M15", "bt", "vbuf", "vss", "vss", "4u", "0.5u", ng=1,
+           note="buffer tail unit, drain at the buffer tail voltage")
+sheet.nmos("M16", "vbuf", "enb", "vss", "vss", "2u", "0.13u", note="holds the buffer tails off")
+
+sheet.pmos("M25", "cb", "pa", "vdd", "vdd", "4u", "4u", note="5 uA, long against supply pull")
+sheet.nmos("M26", "cb", "cb", "vss", "vss", "0.5u", "4u", note="cascode gate near 0.75 V")
+
+# ------------------------------------------------------------------------------
+# Buffer input common mode
+# ------------------------------------------------------------------------------
+
+sheet.resistor("rppd", "R1", "vdd", "vcmb", "1u", "38u", note="10 kohm, vcmb 0.1 V below vdd")
+sheet.mim("C1", "vcmb", "vss", "26u", "26u", note="1 pF, holds vcmb against gate kickback")
+
+# ------------------------------------------------------------------------------
+# Tuning references
+# ------------------------------------------------------------------------------
+
+# The output devices see only 0.23 V at 1.08 V, so the mirror runs in weak
+# inversion with a low-voltage cascode that keeps every drain at the same level.
+sheet.pmos("M17", "pm", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA, weak inversion")
+sheet.pmos("M18", "pg", "pk", "pm", "vdd", "40u", "0.5u", ng=4, note="cascode")
+sheet.resistor("rppd", "R2", "pg", "pk", "1u", "19u", note="5 kohm, 0.1 V across each mirror device")
+
+sheet.pmos("M19", "vm", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA into the vvar resistor")
+sheet.pmos("M20", "vvar", "pk", "vm", "vdd", "40u", "0.5u", ng=4, note="cascode")
+sheet.resistor("rppd", "R3", "vvar", "vss", "1u", "208u", note="sets vvar, 0.85 V with a 300 kohm load")
+sheet.nmos("M21", "vss", "vvar", "vss", "vss", "640u", "10u", ng=32, note="78 pF MOS filter capacitor, pole near 45 kHz")
+
+sheet.pmos("M22", "om", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA into the voff resistor")
+sheet.pmos("M23", "voff", "pk", "om", "vdd", "40u", "0.5u", ng=4, note="cascode")
+sheet.resistor("rppd", "R5", "voff", "vss", "1u", "204u", note="sets voff, 0.85 V with a 300 kohm load")
+sheet.mim("C2", "voff", "vss", "26u", "26u", note="1 pF, holds voff while bank bits switch")
+
+# ------------------------------------------------------------------------------
+# Wire loads
+# ------------------------------------------------------------------------------
+
+sheet.wire_load("C3", "vtail", "vss", "20f", note="route to the core tail")
+sheet.wire_load("C4", "vbuf", "vss", "20f", note="route to both buffers")
+sheet.wire_load("C5", "vcmb", "vss", "20f", note="route to both buffers")
+sheet.wire_load("C6", "pa", "vss", "5f", note="mirror gate strap")
+sheet.wire_load("C7", "pg", "vss", "10f", note="mirror gate strap")
+
+sheet.write(".")

@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -10 -100 140 {}
+L 4 100 -10 100 140 {}
+T {@symname} -60 -30 0 0 0.3 0.3 {}
+T {@name} 60 -30 0 0 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=tp dir=inout}
+L 7 120 10 100 10 {}
+T {tp} 40 4 0 0 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=tn dir=inout}
+L 7 120 30 100 30 {}
+T {tn} 40 24 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=b0 dir=in}
+L 7 -120 10 -100 10 {}
+T {b0} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=b1 dir=in}
+L 7 -120 30 -100 30 {}
+T {b1} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=b2 dir=in}
+L 7 -120 50 -100 50 {}
+T {b2} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=b3 dir=in}
+L 7 -120 70 -100 70 {}
+T {b3} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=b4 dir=in}
+L 7 -120 90 -100 90 {}
+T {b4} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=voff dir=in}
+L 7 -120 110 -100 110 {}
+T {voff} -95 104 0 0 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=vdd dir=inout}
+L 7 120 50 100 50 {}
+T {vdd} 40 44 0 0 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=vss dir=inout}
+L 7 120 70 100 70 {}
+T {vss} 40 64 0 0 0.2 0.2 {}
