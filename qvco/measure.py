@@ -247,23 +247,39 @@ def main(argv=None):
         i_signal = differential(waves, *options["--i"].split(","))
         q_signal = differential(waves, *options["--q"].split(","))
         settle = float(options["--settle"]) * 1e-9
-        mask = time >= settle
-        figures = quadrature(time[mask], i_signal[mask], q_signal[mask])
-        print(f"f_mhz = {figures.f_hz / 1e6:.3f}")
-        print(f"amp_i_mv = {figures.amp_i * 1e3:.2f}")
-        print(f"amp_q_mv = {figures.amp_q * 1e3:.2f}")
-        print(f"phase_deg = {figures.phase_deg:.3f}")
-        print(f"imrr_db = {figures.imrr_db:.3f}")
-        print(f"i_leads_q = {sequence(time[mask], i_signal[mask], q_signal[mask])}")
-        if options["--enable"] is not None:
-            t_enable = float(options["--enable"]) * 1e-9
-            at = t_enable + float(options["--swing-at"]) * 1e-9
-            print(f"swing_mv = {swing(time, i_signal, q_signal, at - 2 / figures.f_hz) * 1e3:.2f}")
-            print(f"ready_ns = {ready_time(time, i_signal, q_signal, t_enable) * 1e9:.3f}")
-    except MeasureError as error:
+    except (MeasureError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    return 0
+    mask = time >= settle
+    printed = 0
+
+    # each figure on its own, so that one that cannot be measured hides no other
+    def report(name, compute, form):
+        nonlocal printed
+        try:
+            value = compute()
+        except MeasureError as error:
+            print(f"measure: {name} not measured: {error}", file=sys.stderr)
+            return None
+        print(f"{name} = {value:{form}}")
+        printed += 1
+        return value
+
+    figures = report("f_mhz", lambda: quadrature(time[mask], i_signal[mask], q_signal[mask]).f_hz / 1e6, ".3f")
+    if figures is not None:
+        result = quadrature(time[mask], i_signal[mask], q_signal[mask])
+        report("amp_i_mv", lambda: result.amp_i * 1e3, ".2f")
+        report("amp_q_mv", lambda: result.amp_q * 1e3, ".2f")
+        report("phase_deg", lambda: result.phase_deg, ".3f")
+        report("imrr_db", lambda: result.imrr_db, ".3f")
+    report("i_leads_q", lambda: sequence(time[mask], i_signal[mask], q_signal[mask]), "d")
+    if options["--enable"] is not None:
+        t_enable = float(options["--enable"]) * 1e-9
+        at = t_enable + float(options["--swing-at"]) * 1e-9
+        period = 1 / (figures * 1e6) if figures else 0.5e-9
+        report("swing_mv", lambda: swing(time, i_signal, q_signal, at - 2 * period) * 1e3, ".2f")
+        report("ready_ns", lambda: ready_time(time, i_signal, q_signal, t_enable) * 1e9, ".3f")
+    return 0 if printed else 1
 
 
 if __name__ == "__main__":

@@ -56,10 +56,10 @@ class Corner:
             raise RunError(f"signoff environment incomplete: {error}") from error
         self.count = 0
 
-    def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_um=None):
+    def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_um=None, extra_lines=(), netlist=None):
         lines = [f"{title}",
                  f".include {self.header}",
-                 f".include {self.netlist}",
+                 f".include {netlist or self.netlist}",
                  f".include {ROOT / 'spice' / 'qvco.spice'}",
                  f".param vtune_v = {vtune:.6f}",
                  f".param code = {int(code)}",
@@ -70,6 +70,7 @@ class Corner:
         lines.append(f".include {ROOT / 'benches' / 'harness.spice'}")
         if extra_um is not None:
             lines.append(f"XCextra xdut.ip xdut.in cap_cmim w={extra_um:.4f}u l={extra_um:.4f}u")
+        lines += list(extra_lines)
         lines += [".control", "set num_threads=1", control, ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -98,10 +99,12 @@ set wr_vecnames
 wrdata out.txt ioutp ioutn qoutp qoutn"""
 
 
-def oscillate(corner, code, vtune, vdd=None, extra_um=None, stop_ns=30, settle_ns=None, cycles=None):
+def oscillate(corner, code, vtune, vdd=None, extra_um=None, stop_ns=30, settle_ns=None, cycles=None,
+              extra_lines=(), netlist=None, label=""):
     """Frequency (MHz) and quadrature of one run from the operating point."""
-    name = f"code{code}_vt{vtune:.3f}" + (f"_vdd{vdd:.3f}" if vdd is not None else "")
-    text = corner.deck(f"search run {name}", code, vtune, TRAN.format(stop=stop_ns), vdd=vdd, extra_um=extra_um)
+    name = f"code{code}_vt{vtune:.3f}" + (f"_vdd{vdd:.3f}" if vdd is not None else "") + label
+    text = corner.deck(f"search run {name}", code, vtune, TRAN.format(stop=stop_ns), vdd=vdd, extra_um=extra_um,
+                       extra_lines=extra_lines, netlist=netlist)
     folder = corner.run(text, name)
     waves = measure.read_wrdata(folder / "out.txt")
     time = waves["time"]
@@ -180,15 +183,14 @@ def predicted_code(code, low, high):
 
 
 def find_code(corner, limit=3):
-    """Best covering code and its range in MHz, in at most limit codes of two runs."""
+    """Best covering code, its range in MHz and its measured points, in at most limit codes of two runs."""
     tried = {}
     code = 16
     for _ in range(limit):
-        low = oscillate(corner, code, VTUNE_LOW).f_hz / 1e6
-        high = oscillate(corner, code, VTUNE_HIGH).f_hz / 1e6
-        if high < low:
-            low, high = high, low
-        tried[code] = (low, high)
+        points = {VTUNE_LOW: oscillate(corner, code, VTUNE_LOW).f_hz / 1e6,
+                  VTUNE_HIGH: oscillate(corner, code, VTUNE_HIGH).f_hz / 1e6}
+        tried[code] = points
+        low, high = sorted(points.values())
         if margin(low, high) >= 0:
             break
         following = predicted_code(code, low, high)
@@ -197,16 +199,31 @@ def find_code(corner, limit=3):
         if following in tried or not 0 <= following < CODES:
             break
         code = following
-    best = max(tried, key=lambda c: margin(*tried[c]))
-    return best, tried[best][0], tried[best][1]
+    best = max(tried, key=lambda c: margin(*sorted(tried[c].values())))
+    low, high = sorted(tried[best].values())
+    return best, low, high, tried[best]
 
 
-def vtune_for(target, low, high):
-    """Tuning voltage for target MHz, by straight line between the range ends."""
-    if high <= low:
+def vtune_for(target, points):
+    """Tuning voltage for target MHz, piecewise linear through the measured points."""
+    voltages = sorted(points)
+    frequencies = [points[v] for v in voltages]
+    if frequencies[-1] < frequencies[0]:
+        voltages, frequencies = voltages[::-1], frequencies[::-1]
+    if not all(b > a for a, b in zip(frequencies, frequencies[1:])):
         return 0.5 * (VTUNE_LOW + VTUNE_HIGH)
-    share = (target - low) / (high - low)
-    return VTUNE_LOW + min(1.0, max(0.0, share)) * (VTUNE_HIGH - VTUNE_LOW)
+    return float(np.interp(target, frequencies, voltages))
+
+
+def tune_to(corner, code, target, points, tolerance=10.0, limit=2, **options):
+    """Run at the tuning voltage for target until within tolerance MHz, at most limit runs."""
+    for _ in range(limit):
+        vtune = vtune_for(target, points)
+        result = oscillate(corner, code, vtune, **options)
+        points[vtune] = result.f_hz / 1e6
+        if abs(points[vtune] - target) <= tolerance:
+            break
+    return vtune, result
 
 
 # ------------------------------------------------------------------------------
@@ -214,23 +231,22 @@ def vtune_for(target, low, high):
 # ------------------------------------------------------------------------------
 
 def tuning(corner):
-    code, low, high = find_code(corner)
+    code, low, high, points = find_code(corner)
     print(f"code = {code}")
     print(f"fmin_mhz = {low:.3f}")
     print(f"fmax_mhz = {high:.3f}")
-    vtune = vtune_for(BAND_MID_MHZ, low, high)
+    vtune, base = tune_to(corner, code, BAND_MID_MHZ, points)
     # the second supply lies inside 1.08 to 1.32 V
     other = corner.vdd + PUSH_STEP_V if corner.vdd + PUSH_STEP_V <= 1.32 + 1e-9 else corner.vdd - PUSH_STEP_V
-    base = oscillate(corner, code, vtune, vdd=corner.vdd).f_hz
-    moved = oscillate(corner, code, vtune, vdd=other).f_hz
-    pushing = (moved - base) / (other - corner.vdd) / 1e6
+    moved = oscillate(corner, code, vtune, vdd=other)
+    pushing = (moved.f_hz - base.f_hz) / (other - corner.vdd) / 1e6
     print(f"vtune_mid_v = {vtune:.4f}")
-    print(f"f_mid_mhz = {base / 1e6:.3f}")
+    print(f"f_mid_mhz = {base.f_hz / 1e6:.3f}")
     print(f"pushing_mhz_per_v = {abs(pushing):.3f}")
 
 
 def iq(corner):
-    code, low, high = find_code(corner, limit=2)
+    code, low, high, points = find_code(corner, limit=2)
     print(f"code = {code}")
     capacitance = tank_capacitance(corner, code)
     extra = EXTRA_CAP_SHARE * capacitance
@@ -239,20 +255,88 @@ def iq(corner):
     print(f"cextra_ff = {extra * 1e15:.3f}")
     print(f"cextra_side_um = {side:.4f}")
     results = []
-    for target in (BAND_LOW_MHZ, BAND_MID_MHZ, BAND_HIGH_MHZ):
-        vtune = vtune_for(target, low, high)
+    for target in (BAND_MID_MHZ, BAND_LOW_MHZ, BAND_HIGH_MHZ):
+        vtune = vtune_for(target, points)
         result = oscillate(corner, code, vtune, extra_um=side, stop_ns=45, settle_ns=30)
+        points[vtune] = result.f_hz / 1e6
         print(f"imrr_{int(target)}_db = {result.imrr_db:.3f}")
         print(f"f_{int(target)}_mhz = {result.f_hz / 1e6:.3f}")
         results.append(result.imrr_db)
     print(f"imrr_db = {measure.worst(results):.3f}")
 
 
+def split_tail(text):
+    """The cell netlist with the core's tail split into equal I and Q halves.
+
+    The shared core is renamed, so the top level picks up the split copy.
+    """
+    lines = text.splitlines()
+    start = next((n for n, line in enumerate(lines) if line.lower().startswith(".subckt qvco_core ")), None)
+    if start is None:
+        raise RunError("no qvco_core in the cell netlist")
+    end = next(n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends"))
+    body = lines[start + 1:end]
+    split = []
+    found = {"tail": 0, "devices": 0}
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            split.append(line)
+            continue
+        name = fields[0].lower()
+        if name.startswith("xmtail"):
+            params = dict(field.split("=", 1) for field in fields[5:] if "=" in field)
+            width = float(params["w"].rstrip("u")) / 2
+            fingers = int(params["ng"]) // 2
+            for half in ("i", "q"):
+                split.append(f"XMtail_{half} tail_{half} {fields[2]} {fields[3]} {fields[4]} {fields[5]} "
+                             f"w={width:g}u l={params['l']} ng={fingers} m=1")
+            found["tail"] += 1
+        elif name.startswith(("xmsw_", "xmcpl_")) and fields[3] == "tail":
+            fields[3] = "tail_i" if name.endswith(("_ip", "_in")) else "tail_q"
+            split.append(" ".join(fields))
+            found["devices"] += 1
+        elif fields[1:2] == ["tail"]:
+            # a wire load on the tail is shared out between the halves
+            rest = [f"C={float(field[2:].rstrip('f')) / 2:g}f" if field.startswith("C=") else field
+                    for field in fields[2:]]
+            for half in ("i", "q"):
+                split.append(" ".join([fields[0] + f"_{half}", f"tail_{half}"] + rest))
+        else:
+            split.append(line)
+    if found != {"tail": 1, "devices": 8}:
+        raise RunError(f"unexpected core netlist: {found}")
+    shared = [lines[start].replace("qvco_core", "qvco_core_shared", 1)] + body + [lines[end]]
+    return "\n".join(lines[:start] + shared + [lines[start]] + split + [lines[end]] + lines[end + 1:]) + "\n"
+
+
+def split(corner):
+    """IMRR of the shared tail against the same core with split tails, at code 16 and 0.55 V."""
+    netlist = corner.folder / "cells_split.spice"
+    netlist.write_text(split_tail(Path(corner.netlist).read_text()))
+    capacitance = tank_capacitance(corner, 16)
+    half_pct = mim_side_um(EXTRA_CAP_SHARE * capacitance)
+    # the letter's test: 5 % of the tank capacitance from one output node to ground
+    letter = mim_side_um(0.05 * 2 * capacitance)
+    print(f"cdiff_pf = {capacitance * 1e12:.4f}")
+    cases = {
+        "across_i": ([f"XCtest xdut.ip xdut.in cap_cmim w={half_pct:.4f}u l={half_pct:.4f}u"], True),
+        "across_q": ([f"XCtest xdut.qp xdut.qn cap_cmim w={half_pct:.4f}u l={half_pct:.4f}u"], False),
+        "letter": ([f"XCtest xdut.ip 0 cap_cmim w={letter:.4f}u l={letter:.4f}u"], True),
+    }
+    for case, (lines, compare) in cases.items():
+        tails = (("shared", None), ("split", netlist)) if compare else (("shared", None),)
+        for tail, cells in tails:
+            result = oscillate(corner, 16, 0.55, stop_ns=45, settle_ns=30, extra_lines=lines,
+                               netlist=cells, label=f"_{case}_{tail}")
+            print(f"imrr_{case}_{tail}_db = {result.imrr_db:.3f}")
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    benches = {"tuning": tuning, "iq": iq}
+    benches = {"tuning": tuning, "iq": iq, "split": split}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m qvco.search tuning|iq", file=sys.stderr)
+        print("usage: python3 -m qvco.search tuning|iq|split", file=sys.stderr)
         return 2
     try:
         benches[argv[0]](Corner())

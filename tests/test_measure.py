@@ -197,9 +197,27 @@ def test_missing_vector_fails(tmp_path):
     assert measure.main([str(path)]) == 1
 
 
-def test_no_oscillation_fails(tmp_path):
+def test_no_oscillation_gives_no_frequency(tmp_path, capsys):
     time = np.arange(0.0, 30e-9, STEP)
     flat = 1e-3 * np.ones_like(time)
     path = write(tmp_path / "flat.txt", {"time": time, "ioutp": flat, "ioutn": flat,
                                          "qoutp": flat, "qoutn": flat})
-    assert measure.main([str(path)]) == 1
+    measure.main([str(path)])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert "f_mhz" not in printed and "imrr_db" not in printed
+    assert "f_mhz not measured" in captured.err
+    assert printed["i_leads_q"] == "0"
+
+
+def test_start_that_never_gets_ready_prints_the_rest(tmp_path, capsys):
+    time, i_signal, q_signal = growing(q_leads=True)
+    path = write(tmp_path / "wrong.txt", {"time": time, "ioutp": i_signal, "ioutn": 0 * time,
+                                          "qoutp": q_signal, "qoutn": 0 * time})
+    assert measure.main([str(path), "--settle", "100", "--enable", "10"]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert printed["i_leads_q"] == "-1"
+    assert "ready_ns" not in printed
+    assert "ready_ns not measured" in captured.err
+    assert float(printed["swing_mv"]) == pytest.approx(500.0, rel=0.01)

@@ -98,30 +98,30 @@ def made_up_vco(offset_mhz=0.0, falling=False):
 def test_find_code_covers_the_band(monkeypatch, offset):
     monkeypatch.setattr(search, "oscillate", made_up_vco(offset))
     runs = []
-    code, low, high = search.find_code(runs)
+    code, low, high, _ = search.find_code(runs)
     assert low <= search.BAND_LOW_MHZ and high >= search.BAND_HIGH_MHZ
     assert len(runs) <= 6
 
 
 def test_find_code_out_of_range_gives_the_nearest(monkeypatch):
     monkeypatch.setattr(search, "oscillate", made_up_vco(400.0))
-    code, low, high = search.find_code([])
+    code, low, high, _ = search.find_code([])
     assert code == search.CODES - 1
     assert search.margin(low, high) < 0
 
 
 def test_find_code_moves_the_right_way(monkeypatch):
     monkeypatch.setattr(search, "oscillate", made_up_vco(200.0))
-    code, _, _ = search.find_code([])
+    code, _, _, _ = search.find_code([])
     assert code > 16
     monkeypatch.setattr(search, "oscillate", made_up_vco(-200.0))
-    code, _, _ = search.find_code([])
+    code, _, _, _ = search.find_code([])
     assert code < 16
 
 
 def test_find_code_with_falling_tuning(monkeypatch):
     monkeypatch.setattr(search, "oscillate", made_up_vco(40.0, falling=True))
-    code, low, high = search.find_code([])
+    code, low, high, _ = search.find_code([])
     assert low <= search.BAND_LOW_MHZ and high >= search.BAND_HIGH_MHZ
 
 
@@ -132,11 +132,79 @@ def test_margin_is_the_worse_end():
 
 
 def test_vtune_for_a_target():
-    assert search.vtune_for(2440.0, 2380.0, 2520.0) == pytest.approx(0.5)
-    assert search.vtune_for(2400.0, 2380.0, 2520.0) == pytest.approx(0.3)
-    assert search.vtune_for(2600.0, 2380.0, 2520.0) == pytest.approx(0.9)
+    points = {0.2: 2380.0, 0.9: 2520.0}
+    assert search.vtune_for(2440.0, points) == pytest.approx(0.5)
+    assert search.vtune_for(2400.0, points) == pytest.approx(0.3)
+    assert search.vtune_for(2600.0, points) == pytest.approx(0.9)
+    points[0.5] = 2400.0
+    assert search.vtune_for(2440.0, points) == pytest.approx(0.5 + 0.4 / 3)
+
+
+def test_vtune_for_falling_tuning():
+    points = {0.2: 2520.0, 0.9: 2380.0}
+    assert search.vtune_for(2400.0, points) == pytest.approx(0.8)
+    assert search.vtune_for(2500.0, points) == pytest.approx(0.3)
+
+
+def test_tune_to_refines(monkeypatch):
+    monkeypatch.setattr(search, "oscillate", made_up_vco(0.0))
+    points = {0.2: 2390.0, 0.9: 2520.0}
+    runs = []
+    vtune, result = search.tune_to(runs, 16, 2440.0, points)
+    assert result.f_hz / 1e6 == pytest.approx(2440.0, abs=10.0)
 
 
 def test_corner_needs_the_signoff_environment():
     with pytest.raises(search.RunError):
         search.Corner({})
+
+
+# ------------------------------------------------------------------------------
+# Split-tail copy of the core
+# ------------------------------------------------------------------------------
+
+CORE = """* cells
+.subckt qvco_core ip in qp qn vtail vvar vtune vdd vss
+XMsw_ip ip in tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMsw_in in ip tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMsw_qp qp qn tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMsw_qn qn qp tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMcpl_ip ip qp tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XMcpl_in in qn tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XMcpl_qp qp in tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XMcpl_qn qn ip tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XMtail tail vtail vss vss sg13_lv_nmos w=280u l=0.5u ng=28 m=1
+XCw_tail tail vss cparasitic C=30f
+.ends qvco_core
+.subckt qvco_bank tp tn
+.ends qvco_bank
+"""
+
+
+def core_of(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    end = next(n for n in range(start, len(lines)) if lines[n].startswith(".ends"))
+    return lines[start + 1:end]
+
+
+def test_split_tail_halves_the_tail():
+    text = search.split_tail(CORE)
+    split = core_of(text, "qvco_core")
+    shared = core_of(text, "qvco_core_shared")
+    assert shared == core_of(CORE, "qvco_core")
+    tails = [line for line in split if line.startswith("XMtail")]
+    assert tails == ["XMtail_i tail_i vtail vss vss sg13_lv_nmos w=140u l=0.5u ng=14 m=1",
+                     "XMtail_q tail_q vtail vss vss sg13_lv_nmos w=140u l=0.5u ng=14 m=1"]
+    sources = {line.split()[0]: line.split()[3] for line in split if line.startswith(("XMsw", "XMcpl"))}
+    assert sources == {"XMsw_ip": "tail_i", "XMsw_in": "tail_i", "XMcpl_ip": "tail_i", "XMcpl_in": "tail_i",
+                       "XMsw_qp": "tail_q", "XMsw_qn": "tail_q", "XMcpl_qp": "tail_q", "XMcpl_qn": "tail_q"}
+    assert "XCw_tail_i tail_i vss cparasitic C=15f" in split
+    assert ".subckt qvco_bank tp tn" in text
+
+
+def test_split_tail_refuses_an_unknown_core():
+    with pytest.raises(search.RunError):
+        search.split_tail(CORE.replace("qvco_core", "other_core"))
+    with pytest.raises(search.RunError):
+        search.split_tail(CORE.replace("XMtail tail", "XMbig tail"))

@@ -13,11 +13,15 @@ sheet = Sheet("qvco_bias", [
 # Reference input and NMOS sinks
 # ------------------------------------------------------------------------------
 
-sheet.nmos("M1", "ibias", "ibias", "vss", "vss", "10u", "2u", ng=5, note="50 uA diode, 5 units of 2u/2u")
-sheet.nmos("M2", "pa", "ibias", "vss", "vss", "10u", "2u", ng=5, note="50 uA into the PMOS diode")
-sheet.nmos("M3", "nc", "ibias", "vss", "vss", "4u", "2u", ng=2, note="20 uA for the tuning references")
+# The reference current crosses R4 before its diode, so the input pin sits at
+# Vgs + 50 uA x R4. That node is vvar: it is set by the reference current alone
+# and follows the NMOS threshold as the varactors do.
+sheet.resistor("rppd", "R4", "ibias", "iref", "1u", "20u", note="5.3 kohm, vvar 0.72 V at typical")
+sheet.nmos("M1", "iref", "iref", "vss", "vss", "10u", "2u", ng=5, note="50 uA diode, 5 units of 2u/2u")
+sheet.nmos("M2", "pa", "iref", "vss", "vss", "10u", "2u", ng=5, note="50 uA into the PMOS diode")
+sheet.nmos("M3", "nc", "iref", "vss", "vss", "4u", "2u", ng=2, note="20 uA for the tuning references")
 sheet.nmos("M24", "pk", "cb", "nc", "vss", "4u", "0.5u", ng=2, note="cascode, keeps the sink off the supply")
-sheet.nmos("M4", "vcmb", "ibias", "vss", "vss", "2u", "2u", ng=1, note="10 uA, common-mode drop")
+sheet.nmos("M4", "vcmb", "iref", "vss", "vss", "2u", "2u", ng=1, note="10 uA, common-mode drop")
 
 # ------------------------------------------------------------------------------
 # Enable inverter
@@ -57,20 +61,18 @@ sheet.mim("C1", "vcmb", "vss", "26u", "26u", note="1 pF, holds vcmb against gate
 # Tuning references
 # ------------------------------------------------------------------------------
 
-# The output devices see only 0.23 V at 1.08 V, so the mirror runs in weak
-# inversion with a low-voltage cascode that keeps every drain at the same level.
+# The output device sees only 0.33 V at 1.08 V, so the mirror runs in weak
+# inversion with a low-voltage cascode that keeps both drains at the same level.
 sheet.pmos("M17", "pm", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA, weak inversion")
 sheet.pmos("M18", "pg", "pk", "pm", "vdd", "40u", "0.5u", ng=4, note="cascode")
 sheet.resistor("rppd", "R2", "pg", "pk", "1u", "19u", note="5 kohm, 0.1 V across each mirror device")
 
-sheet.pmos("M19", "vm", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA into the vvar resistor")
-sheet.pmos("M20", "vvar", "pk", "vm", "vdd", "40u", "0.5u", ng=4, note="cascode")
-sheet.resistor("rppd", "R3", "vvar", "vss", "1u", "208u", note="sets vvar, 0.85 V with a 300 kohm load")
-sheet.nmos("M21", "vss", "vvar", "vss", "vss", "640u", "10u", ng=32, note="78 pF MOS filter capacitor, pole near 45 kHz")
+sheet.resistor("rppd", "R3", "ibias", "vvar", "1u", "100u", note="26 kohm filter, carries no DC")
+sheet.nmos("M21", "vss", "vvar", "vss", "vss", "640u", "10u", ng=32, note="78 pF MOS filter capacitor, pole near 80 kHz")
 
 sheet.pmos("M22", "om", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA into the voff resistor")
 sheet.pmos("M23", "voff", "pk", "om", "vdd", "40u", "0.5u", ng=4, note="cascode")
-sheet.resistor("rppd", "R5", "voff", "vss", "1u", "204u", note="sets voff, 0.85 V with a 300 kohm load")
+sheet.resistor("rppd", "R5", "voff", "vss", "1u", "153.7u", note="sets voff, 0.75 V at 20 uA, no DC load")
 sheet.mim("C2", "voff", "vss", "26u", "26u", note="1 pF, holds voff while bank bits switch")
 
 # ------------------------------------------------------------------------------
