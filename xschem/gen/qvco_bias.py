@@ -16,12 +16,15 @@ sheet = Sheet("qvco_bias", [
 # The reference current crosses R4 before its diode, so the input pin sits at
 # Vgs + 50 uA x R4. That node is vvar: it is set by the reference current alone
 # and follows the NMOS threshold as the varactors do.
-sheet.resistor("rppd", "R4", "ibias", "iref", "1u", "20u", note="5.3 kohm, vvar 0.72 V at typical")
-sheet.nmos("M1", "iref", "iref", "vss", "vss", "10u", "2u", ng=5, note="50 uA diode, 5 units of 2u/2u")
-sheet.nmos("M2", "pa", "iref", "vss", "vss", "10u", "2u", ng=5, note="50 uA into the PMOS diode")
-sheet.nmos("M3", "nc", "iref", "vss", "vss", "4u", "2u", ng=2, note="20 uA for the tuning references")
+sheet.resistor("rppd", "R4", "ibias", "iref", "1u", "12u", note="3.2 kohm, vvar 0.72 V at typical")
+
+# The diode is one finger of the tail, so the tail mirrors the reference
+# current with no PMOS stage that could follow vdd.
+sheet.nmos("M1", "iref", "iref", "vss", "vss", "2u", "0.5u", ng=1, note="50 uA, one finger of the tail")
+sheet.nmos("M2", "pa", "iref", "vss", "vss", "2u", "0.5u", ng=1, note="50 uA into the PMOS diode")
+sheet.nmos("M3", "nc", "iref", "vss", "vss", "0.8u", "0.5u", ng=1, note="20 uA for the voff reference")
 sheet.nmos("M24", "pk", "cb", "nc", "vss", "4u", "0.5u", ng=2, note="cascode, keeps the sink off the supply")
-sheet.nmos("M4", "vcmb", "iref", "vss", "vss", "2u", "2u", ng=1, note="10 uA, common-mode drop")
+sheet.nmos("M4", "vcmb", "iref", "vss", "vss", "0.4u", "0.5u", ng=1, note="10 uA, common-mode drop")
 
 # ------------------------------------------------------------------------------
 # Enable inverter
@@ -35,9 +38,8 @@ sheet.nmos("M6", "enb", "en", "vss", "vss", "0.5u", "0.13u", note="minimum inver
 # ------------------------------------------------------------------------------
 
 sheet.pmos("M7", "pa", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA diode, PMOS unit 10u/1u")
-sheet.pmos("M8", "ta", "pa", "vdd", "vdd", "50u", "1u", ng=5, note="250 uA, 5 units")
-sheet.pmos("M9", "vtail", "enb", "ta", "vdd", "20u", "0.13u", ng=2, note="series switch, small drop")
-sheet.nmos("M10", "vtail", "vtail", "vss", "vss", "10u", "0.5u", ng=1, note="one finger of the shared tail")
+sheet.nmos("M9", "vtail", "en", "iref", "vss", "10u", "0.13u", ng=2, note="pass gate, 3 ns into the tail gate")
+sheet.pmos("M8", "vtail", "enb", "iref", "vdd", "10u", "0.13u", ng=2, note="pass gate, PMOS half")
 sheet.nmos("M11", "vtail", "enb", "vss", "vss", "2u", "0.13u", note="holds the tail off")
 
 sheet.pmos("M12", "ba", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA, 1 unit")
@@ -72,7 +74,7 @@ sheet.nmos("M21", "vss", "vvar", "vss", "vss", "640u", "10u", ng=32, note="78 pF
 
 sheet.pmos("M22", "om", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA into the voff resistor")
 sheet.pmos("M23", "voff", "pk", "om", "vdd", "40u", "0.5u", ng=4, note="cascode")
-sheet.resistor("rppd", "R5", "voff", "vss", "1u", "153.7u", note="sets voff, 0.75 V at 20 uA, no DC load")
+sheet.resistor("rppd", "R5", "voff", "vss", "1u", "173u", note="sets voff, 0.75 V, no DC load")
 sheet.mim("C2", "voff", "vss", "26u", "26u", note="1 pF, holds voff while bank bits switch")
 
 # ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ W_SWITCH      = "160u"
 NG_SWITCH     = 32
 W_COUPLE      = "72u"
 NG_COUPLE     = 16
-TAIL_FINGERS  = 28
+TAIL_FINGERS  = 140
 W_VARACTOR    = "470u"
 L_VARACTOR    = "0.5u"
 NG_VARACTOR   = 94
@@ -30,6 +30,8 @@ W_TUNE_RES    = "2u"
 L_TUNE_RES    = "3.6u"
 SIDE_TUNE_VDD = "56.5u"
 SIDE_TUNE_VSS = "7u"
+W_LAG_RES     = "2u"
+L_LAG_RES     = "3.58u"
 
 sheet = Sheet("qvco_core", PORTS)
 
@@ -41,15 +43,20 @@ switch_note = "gm x Rp = 2.7 at ss, 1.08 V, 105 C, coil Q 7.7"
 couple_note = "m = 0.45, keeps switching current up"
 for name, drain, gate in [("ip", "ip", "in"), ("in", "in", "ip"), ("qp", "qp", "qn"), ("qn", "qn", "qp")]:
     sheet.nmos(f"Msw_{name}", drain, gate, "tail", "vss", W_SWITCH, L_PAIR, NG_SWITCH, switch_note)
+# The gate resistor and the coupling device's gate capacitance delay the
+# coupling current. The lag adds negative conductance to the I-leading mode
+# and takes it from the Q-leading one, so a start in the wrong sequence dies.
 for name, drain, gate in [("ip", "ip", "qp"), ("in", "in", "qn"), ("qp", "qp", "in"), ("qn", "qn", "ip")]:
-    sheet.nmos(f"Mcpl_{name}", drain, gate, "tail", "vss", W_COUPLE, L_PAIR, NG_COUPLE, couple_note)
+    sheet.nmos(f"Mcpl_{name}", drain, f"cg_{name}", "tail", "vss", W_COUPLE, L_PAIR, NG_COUPLE, couple_note)
+    sheet.resistor("rppd", f"Rcg_{name}", gate, f"cg_{name}", W_LAG_RES, L_LAG_RES,
+                   note="500 ohm, coupling phase lag")
 
 # ------------------------------------------------------------------------------
 # Shared tail
 # ------------------------------------------------------------------------------
 
-sheet.nmos("Mtail", "tail", "vtail", "vss", "vss", f"{10 * TAIL_FINGERS}u", "0.5u", TAIL_FINGERS,
-           f"{TAIL_FINGERS} x 250 uA fingers of the bias mirror")
+sheet.nmos("Mtail", "tail", "vtail", "vss", "vss", f"{2 * TAIL_FINGERS}u", "0.5u", TAIL_FINGERS,
+           f"{TAIL_FINGERS} fingers of 2 um, each the bias diode at 50 uA")
 
 # ------------------------------------------------------------------------------
 # Varactors
