@@ -248,6 +248,9 @@ def tuning(corner):
 def iq(corner):
     code, low, high, points = find_code(corner, limit=2)
     print(f"code = {code}")
+    # the tuning curve is S-shaped, so a third point keeps the band edges close
+    middle = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
+    points[middle] = oscillate(corner, code, middle).f_hz / 1e6
     capacitance = tank_capacitance(corner, code)
     extra = EXTRA_CAP_SHARE * capacitance
     side = mim_side_um(extra)
@@ -255,7 +258,8 @@ def iq(corner):
     print(f"cextra_ff = {extra * 1e15:.3f}")
     print(f"cextra_side_um = {side:.4f}")
     results = []
-    for target in (BAND_MID_MHZ, BAND_LOW_MHZ, BAND_HIGH_MHZ):
+    # the band edges first, so that mid-band is placed between four measured points
+    for target in (BAND_LOW_MHZ, BAND_HIGH_MHZ, BAND_MID_MHZ):
         vtune = vtune_for(target, points)
         result = oscillate(corner, code, vtune, extra_um=side, stop_ns=45, settle_ns=30)
         points[vtune] = result.f_hz / 1e6

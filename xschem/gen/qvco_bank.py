@@ -18,7 +18,7 @@ BITS         = 5
 UNIT_MIM     = "5.67u"     # square side of one unit plate
 UNIT_SWITCH  = "32u"       # total width of one unit switch
 UNIT_FINGERS = 8
-FIXED_MIM    = "20.26u"    # square side of the fixed plate per node
+FIXED_MIM    = "21.84u"    # square side of the fixed plate per node
 BIAS_LENGTH  = "30u"       # rhigh hold resistor, 0.5 um wide
 TANK_WIRE    = "140f"
 UNIT_WIRE    = 1.0         # fF per unit on each switch node
@@ -28,7 +28,7 @@ sheet = Sheet("qvco_bank", PORTS)
 # fixed part
 for tank in ("tp", "tn"):
     sheet.mim(f"CF_{tank}", tank, "vss", FIXED_MIM, FIXED_MIM,
-              note="619 fF, centres code 16 at 2.44 GHz")
+              note="719 fF, centres code 16 at 2.44 GHz")
     sheet.wire_load(f"CW_{tank}", tank, "vss", TANK_WIRE,
                     note="tank bus and top plates")
 

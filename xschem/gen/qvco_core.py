@@ -31,7 +31,7 @@ L_TUNE_RES    = "3.6u"
 SIDE_TUNE_VDD = "56.5u"
 SIDE_TUNE_VSS = "7u"
 W_LAG_RES     = "2u"
-L_LAG_RES     = "3.58u"
+L_LAG_RES     = "1.65u"
 
 sheet = Sheet("qvco_core", PORTS)
 
@@ -49,7 +49,7 @@ for name, drain, gate in [("ip", "ip", "in"), ("in", "in", "ip"), ("qp", "qp", "
 for name, drain, gate in [("ip", "ip", "qp"), ("in", "in", "qn"), ("qp", "qp", "in"), ("qn", "qn", "ip")]:
     sheet.nmos(f"Mcpl_{name}", drain, f"cg_{name}", "tail", "vss", W_COUPLE, L_PAIR, NG_COUPLE, couple_note)
     sheet.resistor("rppd", f"Rcg_{name}", gate, f"cg_{name}", W_LAG_RES, L_LAG_RES,
-                   note="500 ohm, coupling phase lag")
+                   note="250 ohm, coupling phase lag")
 
 # ------------------------------------------------------------------------------
 # Shared tail
