@@ -16,13 +16,12 @@ Ren    vdd   en    1k
 
 Xbias  ibias en vtail vvar voff vcmb vbuf vdd 0 qvco_bias
 
-* loads, the buffer tails as two 160u/0.5u devices near 0.35 V
+* loads: vvar carries no DC, the buffer tails as two 160u/0.5u devices near 0.35 V
 Vtd    td    0     0.4
-Xtail  td    vtail 0  0  sg13_lv_nmos w=260u l=0.5u ng=26
+Xtail  td    vtail 0  0  sg13_lv_nmos w=280u l=0.5u ng=140
 Vbd    bd    0     0.35
 Xbt1   bd    vbuf  0  0  sg13_lv_nmos w=160u l=0.5u ng=40
 Xbt2   bd    vbuf  0  0  sg13_lv_nmos w=160u l=0.5u ng=40
-Rvvar  vvar  0     300k
 Xcvvar vvar  0  cap_cmim w=36.5u l=36.5u
 Rvoff  voff  0     300k
 Xcvoff voff  0  cap_cmim w=36.5u l=36.5u
