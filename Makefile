@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim test clean
+.PHONY: all netlist schematics sim test split clean
 
 all: netlist
 
@@ -37,6 +37,11 @@ sim: netlist
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
+
+# Shared tail against split tails, and the IQ capacitor on either tank. No row
+# uses it, so the sign-off run leaves it out; its results are recorded apart.
+split: netlist
+	signoff sim signoff/qvco.toml split --corner tt,ss_cold,ss_hot,ff_cold --out build/signoff/split
 
 clean:
 	rm -rf build

@@ -60,14 +60,15 @@ runs named in Section 2.
      - medium
      - Linear budget at the cold corner, coupling ratio from the range 0.4 to
        0.7 (0.45 chosen).
-     - ``iq`` at every corner, ``iq_mismatch``, and the ``split`` bench with
-       the capacitor moved to the Q tank.
+     - ``iq`` at every corner, ``iq_mismatch``, and ``make split`` with the
+       capacitor moved to the Q tank (38.9 dB at tt, as on the I tank).
    * - R6
      - Separate band, IMRR and pushing searches need 113 transients.
      - medium
      - One ``tuning`` bench for band and pushing, runs of at most 30 ns from
        the operating point, at most 8 runs for ``tuning`` and 7 for ``iq``.
      - CPU time of the longest run and of the whole CI run, in the README.
+       The per-run budgets were not kept (``doc/failures.rst``).
    * - R7
      - Loss-to-frequency conversion was missing from the pushing budget.
      - medium
@@ -78,14 +79,19 @@ runs named in Section 2.
      - In quadrature only the switching pairs give negative conductance, and
        small switching pairs did not start at ss_hot.
      - high
-     - Switching pairs of 160 um, coupling ratio 0.45, tail of 28 fingers.
+     - Switching pairs of 160 um, coupling ratio 0.45, a 7.0 mA tail of 140
+       fingers. The small-signal loop gain at ss_hot is 2.04 with the pairs'
+       output conductance (core testbench), below the 2.5 of the plan, and is
+       recorded in ``doc/failures.rst``.
      - ``swing`` and ``startup_time`` at ss_hot.
    * - R9
      - The kit's varactor is thick-oxide and aborts above 52 C, and an NMOS
        varactor gate needs a bias near the rail.
      - high
-     - sg13_lv NMOS varactors, gate on the coupled side, ``vvar`` set to
-       0.75 V so that it keeps 200 mV from both rails at 1.08 V.
+     - sg13_lv NMOS varactors, gate on the coupled side. ``vvar`` is the
+       reference input's own node, a diode plus 3.2 kohm at 50 uA: 0.72 V at
+       tt and 0.65 to 0.79 V over the corners (bias DC sweep), and it does
+       not move with ``vdd``.
      - ``tuning`` at ss_cold and ss_hot, bias voltages printed by ``startup``.
    * - R10
      - A trrandom source with a step of n + 1/2 transient steps freezes on
@@ -109,20 +115,26 @@ runs named in Section 2.
      - The shared tail showed no IMRR benefit in a stand-in deck.
      - medium
      - No benefit is assumed. The ``split`` bench compares the shared tail
-       with a split-tail copy of the core at every corner.
-     - ``split`` bench, reported in the README.
+       with a split-tail copy of the core. At tt the split tails were better
+       by 6.1 dB with the 0.5 % capacitor and by 7.1 dB in the letter's own
+       test, so the finding held.
+     - ``make split`` (no row uses it, so CI leaves it out), reported in the
+       README.
    * - R14
      - Noise on ``vvar`` reaches all four varactors.
      - low
-     - ``vvar`` is filtered by a 78 pF MOS capacitor to 8 nV/rtHz at 1 MHz
-       (bias testbench). The phase-noise model is not built yet.
+     - ``vvar`` is filtered by 26 kohm and a 78 pF MOS capacitor, 1.8 nV/rtHz
+       at 1 MHz at tt (``benches/blocks/bias_noise.sp``). The phase-noise
+       model is not built yet.
      - Pending: ``model.pn_1mhz_dbc_hz``.
    * - S1
      - The wrong sequence (Q leading I) is a stable mode too, and a seeded
        start can pick the right one at every corner.
      - high
-     - The ``wrong_start`` bench drives the tanks into the wrong sequence
-       with a decaying burst and reads the sequence at the end.
+     - Confirmed: ``wrong_start`` at tt ended with Q leading at 2252.7 MHz.
+       A 250 ohm gate resistor on each coupling device lags the coupling
+       current, which favours the I-leading mode. ``wrong_start`` drives the
+       tanks into the wrong sequence with a decaying burst at every corner.
      - ``wrong_start`` bench, own row ``sequence_recovery``.
    * - S2
      - Equal ripple on both varactor terminals still moves the threshold

@@ -54,8 +54,12 @@ phase shift in the coupling, both sequences are stable modes, one above and
 one below the tank. A 500 ohm gate resistor on each coupling device delays
 the coupling current. The lag adds negative conductance to the I-leading
 mode and takes it from the other. With 500 ohm the run recovered to I
-leading Q at all four corners. With 1000 ohm it had not recovered after
-80 ns at ff_cold, so 500 ohm was kept.
+leading Q at all four corners, and with 1000 ohm it had not recovered after
+80 ns at ff_cold. The lag also brings the mode nearer the tank, where a tank
+mismatch costs more phase: with 500 ohm ``iq`` gave 35.0 dB at tt and
+26.8 dB at ss_cold. With 250 ohm it gave 38.8 dB at tt and 35.1 dB at ss_cold,
+and ``wrong_start`` still recovered at tt, ss_hot and ff_cold, so 250 ohm
+was kept.
 
 5 Start-up loop gain below its budget
 =====================================
@@ -74,3 +78,23 @@ step, and 1.05 + 16 x 0.0355 is 1.618 pF. The step also spreads from 34.9 to
 38.3 fF, because each bit's hold resistors add the same junction capacitance
 whatever the bit's weight. The targets were split and the spread kept, since
 a shorter hold resistor halves the spread and doubles the open-state loss.
+
+7 Runs longer than their budget
+===============================
+
+The plan allows 30 s for a frequency-only run and 90 s for a start-up run on
+one thread. In the CI sign-off run on 8 busy cores a 30 ns search run took
+47 s on average and the 120 ns ``startup`` run up to 172 s. The core's wide
+pairs (160 um in 32 fingers) and the 140-finger tail make the netlist large.
+The whole run stayed within the 150 CPU minutes of the plan (101 minutes),
+so the runs were not shortened.
+
+8 The shared tail does not help IMRR here
+=========================================
+
+``make split`` at tt gave 38.9 dB with the shared tail and 45.0 dB with the
+tail split into equal halves, with 0.5 % of the tank capacitance across the
+I tank. The analysis in the letter assumes a current-limited core whose
+devices switch ideally (Section 3). Why this core departs from it was not
+investigated. The shared tail is kept, because the specification asks for
+it, and no benefit is assumed in the IMRR budget.

@@ -45,7 +45,41 @@ makes, and was read from `build/signoff/qvco/report.json` of that run on
 this commit. Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| `function_typ` (MHz, code 16, 0.55 V) | 2400 to 2480 | 2441.9 | | | | met |
+| `function_quadrature` (dB) | at least 30 | 98.0 | 94.7 | 86.5 | 100.0 | met |
+| `band_low` (MHz) | at most 2400 | 2352.4 | 2356.6 | 2358.9 | 2393.6 | met |
+| `band_high` (MHz) | at least 2480 | 2518.6 | 2541.8 | 2549.8 | 2542.5 | met |
+| covering code (printed by `tuning`) | | 13 | 7 | 7 | 16 | |
+| `imrr` (dB, 0.5 % across the I tank) | at least 30 | 38.8 | 35.1 | 38.7 | 37.2 | met |
+| `imrr_mismatch` (dB, 20 samples at tt) | at least 30 | 34.1 to 49.3 | | | | met |
+| `pushing` (MHz/V) | at most 30 | 4.5 | 4.5 | 13.1 | 4.8 | met |
+| `spur` (dBc, model) | at most -40 | | | | | not built |
+| `swing` (mV) | at least 300 | 608.6 | 616.4 | 560.8 | 633.2 | met |
+| `startup_time` (ns) | at most 100 | 14.0 | 15.5 | 17.3 | 12.5 | met |
+| `sequence` | at least 1 | 1 | 1 | 1 | 1 | met |
+| `supply_current` (mA) | at most 14 | 11.59 | | | | met |
+| `model_agreement` (dB) | at most 2 | | | | | not built |
+| `phase_noise` (dBc/Hz, stretch) | at most -110 | | | | | not built |
+| `sequence_recovery` (own row) | at least 1 | 1 | 1 | 1 | 1 | met |
+
+The planted fault `tests/faults/swap_q_coupling.patch` (the Q core's
+coupling polarity swapped) was caught by `sequence`, which read 0 at every
+corner because the cores locked in anti-phase.
+
+The whole sign-off run of CI made 92 simulations in 15 minutes on 8 cores
+(101 CPU minutes with the planted fault). The longest run was `startup` at
+tt, 172 s with all eight cores busy, and a 30 ns search run took 47 s on
+average. Both are longer than the plan's 90 s and 30 s per run.
+
+The shared tail was compared with a split-tail copy of the core (`make
+split`, schematic, tt, code 16 at 0.55 V). With 0.5 % of the tank
+capacitance across the I tank the shared tail gave 38.9 dB and the split
+tails 45.0 dB. The same capacitor across the Q tank gave 38.9 dB. The split
+tails were better in the letter's own test too (5 % of the per-node tank
+capacitance from ip to ground: 24.8 dB shared, 32.0 dB split), so this
+design shows no IMRR benefit from sharing the tail.
 
 Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN` while
 `signoff/pending` holds rows.
