@@ -98,3 +98,13 @@ I tank. The analysis in the letter assumes a current-limited core whose
 devices switch ideally (Section 3). Why this core departs from it was not
 investigated. The shared tail is kept, because the specification asks for
 it, and no benefit is assumed in the IMRR budget.
+
+9 ``voff`` follows the supply
+=============================
+
+``benches/blocks/bias_en.sp`` at tt gives ``voff`` a slope of 69 mV/V, more
+than the 25 mV/V of the pushing budget. Its PMOS mirror has 0.3 V or less
+across it at 1.08 V. Holding ``voff`` fixed in a ``tuning`` run at ss_cold
+changed the pushing by less than 0.1 MHz/V, so the bank's off-state bias is
+not a visible pushing term and ``voff`` was left as it is. ``vvar`` does not
+move with the supply (below 0.001 mV/V in the same bench).

@@ -29,9 +29,9 @@ Xbias  ibias en vtail vvar voff vcmb vbuf vddb 0 qvco_bias
 * Loads
 * ------------------------------------------------------------------------------
 
-* shared tail of the core, 26 fingers with the drain near 0.4 V
+* shared tail of the core, 140 fingers with the drain near 0.4 V
 Vtd    td    0     0.4
-Xtail  td    vtail 0  0  sg13_lv_nmos w=260u l=0.5u ng=26
+Xtail  td    vtail 0  0  sg13_lv_nmos w=280u l=0.5u ng=140
 
 * both buffers at rest, tank nodes at vdd
 Rtp    vdd   tp    230
@@ -43,10 +43,8 @@ Xl1n   o1n   0  cap_cmim w=8.12u l=8.12u
 Xl2p   o2p   0  cap_cmim w=8.12u l=8.12u
 Xl2n   o2n   0  cap_cmim w=8.12u l=8.12u
 
-* varactor and bank bias stand-ins
-Rvvar  vvar  0     300k
+* varactor and bank bias stand-ins, capacitive only
 Xcvvar vvar  0  cap_cmim w=36.5u l=36.5u
-Rvoff  voff  0     300k
 Xcvoff voff  0  cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4

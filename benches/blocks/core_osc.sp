@@ -7,7 +7,7 @@
 
 .param supply  = 1.2
 .param tune    = 0.55
-.param varbias = 0.85
+.param varbias = 0.72
 .param rcoil   = 2.30
 .temp 27
 .options tnom=27 method=gear reltol=1e-4 seed=11
@@ -18,8 +18,8 @@
 
 Vdd     vdd    0  {supply}
 Vref    vref   0  {supply}
-Iref    vref   vtail  250u
-Xref    vtail  vtail  0  0  sg13_lv_nmos w=10u l=0.5u ng=1
+Iref    vref   vtail  50u
+Xref    vtail  vtail  0  0  sg13_lv_nmos w=2u l=0.5u ng=1
 Vvar    vvar_src   0  {varbias}
 Rvar    vvar_src   vvar  1k
 Vtune   vtune_src  0  {tune}
