@@ -104,7 +104,7 @@ it, and no benefit is assumed in the IMRR budget.
 
 ``benches/blocks/bias_en.sp`` at tt gives ``voff`` a slope of 69 mV/V, more
 than the 25 mV/V of the pushing budget. Its PMOS mirror has 0.3 V or less
-across it at 1.08 V. Holding ``voff`` fixed in a ``tuning`` run at ss_cold
-changed the pushing by less than 0.1 MHz/V, so the bank's off-state bias is
-not a visible pushing term and ``voff`` was left as it is. ``vvar`` does not
+across it at 1.08 V. Holding ``voff`` with a source in the pushing runs at
+ss_cold (made before the tail fix of note 3) changed the pushing by about
+1 MHz/V, so ``voff`` was left as it is. ``vvar`` does not
 move with the supply (below 0.001 mV/V in the same bench).
