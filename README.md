@@ -66,7 +66,7 @@ this commit. Rows that are not met, and parts not built yet, are listed in
 
 The planted fault `tests/faults/swap_q_coupling.patch` (the Q core's
 coupling polarity swapped) was caught by `sequence`, which read 0 at every
-corner because the cores locked in anti-phase.
+corner (at tt the cores locked in anti-phase).
 
 The whole sign-off run of CI made 92 simulations in 15 minutes on 8 cores
 (101 CPU minutes with the planted fault). The longest run was `startup` at
@@ -118,5 +118,5 @@ The following tools are needed. The PDK is IHP SG13G2 under `$PDK_ROOT`.
 | `benches/` | ngspice decks and the shared harness; `benches/blocks/` holds the block testbenches |
 | `qvco/` | measurement (`measure.py`) and command benches (`search.py`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests, `tests/faults/` planted faults, `tests/cases/` own test inputs |
+| `tests/` | pytest tests (their inputs are made in the tests), `tests/faults/` planted faults |
 | `doc/` | design review table and design failures |
