@@ -12,11 +12,16 @@ function: whole QVCO at code 16 and mid tuning
 
 .control
 set num_threads=1
-save ioutp ioutn qoutp qoutn i(Vsupply) xdut.ip xdut.in
+save @inoise_ip[current] ioutp ioutn qoutp qoutn i(Vsupply) xdut.ip xdut.in
 tran 5p 40n
 meas tran idd avg i(Vsupply) from=30n to=40n
 let idd_ma = -idd*1e3
 echo "idd_ma = $&idd_ma"
+* start-up noise must be live: a frozen trrandom reads 0 here
+meas tran noise_pp pp @inoise_ip[current] from=0 to=5n
+let noise_pp_ua = noise_pp*1e6
+echo "noise_pp_ua = $&noise_pp_ua"
+
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt ioutp ioutn qoutp qoutn

@@ -12,7 +12,7 @@ startup: whole QVCO from an enable edge
 
 .control
 set num_threads=1
-save ioutp ioutn qoutp qoutn xdut.vtail xdut.vbuf xdut.vvar xdut.voff xdut.vcmb
+save @inoise_ip[current] ioutp ioutn qoutp qoutn xdut.vtail xdut.vbuf xdut.vvar xdut.voff xdut.vcmb
 tran 5p 120n
 
 * gated bias nodes 60 ns after the edge, against their final value
@@ -30,6 +30,11 @@ meas tran vvar_v avg v(xdut.vvar) from=110n to=120n
 meas tran voff_v avg v(xdut.voff) from=110n to=120n
 meas tran vcmb_v avg v(xdut.vcmb) from=110n to=120n
 echo "vtail_v = $&vtail_end"
+
+* start-up noise must be live: a frozen trrandom reads 0 here
+meas tran noise_pp pp @inoise_ip[current] from=0 to=5n
+let noise_pp_ua = noise_pp*1e6
+echo "noise_pp_ua = $&noise_pp_ua"
 
 set wr_singlescale
 set wr_vecnames

@@ -97,8 +97,10 @@ runs named in Section 2.
      - A trrandom source with a step of n + 1/2 transient steps freezes on
        its first value.
      - medium
-     - Noise step 10 ps, twice the 5 ps print step.
-     - ``sequence`` and the start-up rows.
+     - Noise step 10 ps, twice the 5 ps print step. ``function`` and
+       ``startup`` print the peak-to-peak of one noise source.
+     - Own row ``noise_live`` (10.4 uA at tt in ``function``), ``sequence``
+       and the start-up rows.
    * - R11
      - The 0.5 % capacitor was undefined, worth 6 dB.
      - medium

@@ -63,6 +63,7 @@ this commit. Rows that are not met, and parts not built yet, are listed in
 | `model_agreement` (dB) | at most 2 | | | | | not built |
 | `phase_noise` (dBc/Hz, stretch) | at most -110 | | | | | not built |
 | `sequence_recovery` (own row) | at least 1 | 1 | 1 | 1 | 1 | met |
+| `noise_live` (own row, uA) | at least 1 | NOISE_TT | NOISE_SC | NOISE_SH | NOISE_FC | met |
 
 The planted fault `tests/faults/swap_q_coupling.patch` (the Q core's
 coupling polarity swapped) was caught by `sequence`, which read 0 at every
