@@ -147,3 +147,70 @@ runs named in Section 2.
        The model must take the gate and source/drain sensitivities apart,
        with the body fixed, and be checked against one ripple transient.
      - Pending: ``model.spur_dbc``, the ripple transient.
+
+2 Review of the bias and coupling changes
+=========================================
+
+The coupling-path lag, ``vvar`` taken from the reference input and
+``vtail`` taken from the reference diode changed the plan, so the changed
+plan was reviewed again by a reader who had only the specification and the
+changed plan, working by hand calculation. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - At ss_cold the 35.1 dB of ``iq`` leaves almost nothing for the
+       layout and mismatch terms of the linear budget, and a mismatch of the
+       two lag resistors adds a phase error of its own (about 29 dB by hand).
+     - high
+     - Not fixed yet. The mismatch row was met at tt (34.1 dB worst of 20
+       samples). The smallest lag resistor that still recovers a wrong start,
+       or a higher coupling ratio, is left for the corner work.
+     - ``iq`` at every corner, ``iq_mismatch``; pending until the corners and
+       the extracted core are closed.
+   * - C2
+     - A model that builds the coupling current from .dc tables has no gate
+       lag and reads about 2 dB high at ss_cold.
+     - high
+     - The model must carry the coupling path as a first-order lag with the
+       gate resistor and the coupling device's gate charge.
+     - ``model_agreement``; the rule stands in ``signoff/pending``.
+   * - C3
+     - ``vvar`` and the tail current now follow any change of the reference
+       current. A reference source of 100 kohm moves ``vvar`` by 46 mV/V and
+       the tail by 20 %/V, and the pin needs 0.72 V of compliance.
+     - medium
+     - Not fixed yet. The benches drive ``ibias`` from an ideal bench current.
+       The port table must give the reference's compliance and output
+       resistance, or ``vvar`` must come from its own node.
+     - Pushing with a Norton reference source; listed in ``signoff/pending``.
+   * - C4
+     - At the enable edge the 1.7 pF tail gate shares charge with the 60 fF
+       diode node, which drops to near 0 V and takes about 21 ns to recover.
+       The buffer, ``voff`` and ``vcmb`` references dip with it, and ``vvar``
+       dips by about 3 mV and settles over microseconds.
+     - medium
+     - Not fixed yet. ``startup`` met its rows at every corner, but it does not
+       print the diode node or the ``vvar`` dip. A switch at the tail source,
+       with the tail gate tied to the diode, is the planned fix.
+     - Listed in ``signoff/pending``.
+   * - C5
+     - ``voff`` still comes from a PMOS mirror with 0.3 V or less across it at
+       1.08 V.
+     - low
+     - Measured at 69 mV/V; a held ``voff`` changed the pushing by about
+       1 MHz/V, so it was left (``doc/failures.rst``).
+     - ``pushing`` at every corner.
+   * - C6
+     - The tail gate sits on one small diode, whose noise reaches the tail
+       140 times over.
+     - low
+     - A low-pass at the tail gate, to be sized with the phase-noise model.
+     - ``phase_noise`` (stretch), with the model.

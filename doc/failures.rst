@@ -83,11 +83,11 @@ a shorter hold resistor halves the spread and doubles the open-state loss.
 ===============================
 
 The plan allows 30 s for a frequency-only run and 90 s for a start-up run on
-one thread. In the CI sign-off run on 8 busy cores a 30 ns search run took
-47 s on average and the 120 ns ``startup`` run up to 172 s. The core's wide
-pairs (160 um in 32 fingers) and the 140-finger tail make the netlist large.
-The whole run stayed within the 150 CPU minutes of the plan (101 minutes),
-so the runs were not shortened.
+one thread. In the CI run on 8 busy cores a 30 ns search run took 50 s on
+average and the 120 ns ``startup`` run up to 239 s. The core's wide pairs
+(160 um in 32 fingers) and the 140-finger tail make the netlist large. The
+whole run stayed within the 150 CPU minutes of the plan (118 minutes), so
+the runs were not shortened.
 
 8 The shared tail does not help IMRR here
 =========================================
