@@ -247,6 +247,9 @@ def main(argv=None):
         i_signal = differential(waves, *options["--i"].split(","))
         q_signal = differential(waves, *options["--q"].split(","))
         settle = float(options["--settle"]) * 1e-9
+        enable = options["--enable"]
+        t_enable = float(enable) * 1e-9 if enable is not None else None
+        swing_at = float(options["--swing-at"]) * 1e-9
     except (MeasureError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
@@ -265,19 +268,22 @@ def main(argv=None):
         printed += 1
         return value
 
-    figures = report("f_mhz", lambda: quadrature(time[mask], i_signal[mask], q_signal[mask]).f_hz / 1e6, ".3f")
-    if figures is not None:
+    try:
         result = quadrature(time[mask], i_signal[mask], q_signal[mask])
+    except MeasureError as error:
+        print(f"measure: f_mhz not measured: {error}", file=sys.stderr)
+        result = None
+    if result is not None:
+        report("f_mhz", lambda: result.f_hz / 1e6, ".3f")
         report("amp_i_mv", lambda: result.amp_i * 1e3, ".2f")
         report("amp_q_mv", lambda: result.amp_q * 1e3, ".2f")
         report("phase_deg", lambda: result.phase_deg, ".3f")
         report("imrr_db", lambda: result.imrr_db, ".3f")
     report("i_leads_q", lambda: sequence(time[mask], i_signal[mask], q_signal[mask]), "d")
-    if options["--enable"] is not None:
-        t_enable = float(options["--enable"]) * 1e-9
-        at = t_enable + float(options["--swing-at"]) * 1e-9
-        period = 1 / (figures * 1e6) if figures else 0.5e-9
-        report("swing_mv", lambda: swing(time, i_signal, q_signal, at - 2 * period) * 1e3, ".2f")
+    if t_enable is not None:
+        # two cycles before the swing time, or 1 ns where no cycle was found
+        lead = 2 / result.f_hz if result is not None else 1e-9
+        report("swing_mv", lambda: swing(time, i_signal, q_signal, t_enable + swing_at - lead) * 1e3, ".2f")
         report("ready_ns", lambda: ready_time(time, i_signal, q_signal, t_enable) * 1e9, ".3f")
     return 0 if printed else 1
 

@@ -135,8 +135,8 @@ let yimag = imag(ydiff)
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt yreal yimag"""
-    text = corner.deck(f"tank capacitance at code {code}", code, 0.55, control, en_low=1)
-    text = text.replace(".control", "Itest xdut.in xdut.ip dc 0 ac 1\n.control", 1)
+    text = corner.deck(f"tank capacitance at code {code}", code, 0.55, control, en_low=1,
+                       extra_lines=["Itest xdut.in xdut.ip dc 0 ac 1"])
     folder = corner.run(text, f"tank_code{code}")
     return fit_tank(folder / "ac.txt")
 
@@ -246,7 +246,7 @@ def tuning(corner):
 
 
 def iq(corner):
-    code, low, high, points = find_code(corner, limit=2)
+    code, _, _, points = find_code(corner, limit=2)
     print(f"code = {code}")
     # the tuning curve is S-shaped, so a third point keeps the band edges close
     middle = 0.5 * (VTUNE_LOW + VTUNE_HIGH)

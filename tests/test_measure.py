@@ -191,6 +191,14 @@ def test_short_row_fails(tmp_path):
         measure.read_wrdata(path)
 
 
+def test_garbled_option_fails(tmp_path):
+    time, i_signal, q_signal = tones()
+    path = write(tmp_path / "out.txt", {"time": time, "ioutp": i_signal, "ioutn": 0 * time,
+                                        "qoutp": q_signal, "qoutn": 0 * time})
+    assert measure.main([str(path), "--enable", "x"]) == 1
+    assert measure.main([str(path), "--settle"]) == 2
+
+
 def test_missing_vector_fails(tmp_path):
     time, i_signal, _ = tones()
     path = write(tmp_path / "out.txt", {"time": time, "ioutp": i_signal, "ioutn": 0 * time})
