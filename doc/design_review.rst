@@ -12,8 +12,8 @@ Design review of the QVCO plan
 The plan was reviewed before design by readers who had only the specification
 and the plan, and again later by a second reading of the plan. Each finding
 below gives the failing case, its severity, the fix taken, and the bench, run
-or test that covers it. Figures quoted as "measured" come from the schematic
-runs named in Section 2.
+or test that covers it. Every figure comes from a schematic run with
+estimated wire loads, named beside it.
 
 .. list-table::
    :header-rows: 1
