@@ -2,9 +2,9 @@
 .. design_review.rst   review findings of the QVCO plan and their cover
 .. ============================================================================
 
-=============================
+==============================
 Design review of the QVCO plan
-=============================
+==============================
 
 1 Findings
 ==========
