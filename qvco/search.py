@@ -56,7 +56,7 @@ class Corner:
             raise RunError(f"signoff environment incomplete: {error}") from error
         self.count = 0
 
-    def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_um=None, extra_lines=(), netlist=None):
+    def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None):
         lines = [f"{title}",
                  f".include {self.header}",
                  f".include {netlist or self.netlist}",
@@ -68,8 +68,6 @@ class Corner:
         if vdd is not None:
             lines.append(f".param vdd = {vdd:.6f}")
         lines.append(f".include {ROOT / 'benches' / 'harness.spice'}")
-        if extra_um is not None:
-            lines.append(f"XCextra xdut.ip xdut.in cap_cmim w={extra_um:.4f}u l={extra_um:.4f}u")
         lines += list(extra_lines)
         lines += [".control", "set num_threads=1", control, ".endc", ".end", ""]
         return "\n".join(lines)
@@ -99,11 +97,11 @@ set wr_vecnames
 wrdata out.txt ioutp ioutn qoutp qoutn"""
 
 
-def oscillate(corner, code, vtune, vdd=None, extra_um=None, stop_ns=30, settle_ns=None, cycles=None,
+def oscillate(corner, code, vtune, vdd=None, stop_ns=30, settle_ns=None, cycles=None,
               extra_lines=(), netlist=None, label=""):
     """Frequency (MHz) and quadrature of one run from the operating point."""
     name = f"code{code}_vt{vtune:.3f}" + (f"_vdd{vdd:.3f}" if vdd is not None else "") + label
-    text = corner.deck(f"search run {name}", code, vtune, TRAN.format(stop=stop_ns), vdd=vdd, extra_um=extra_um,
+    text = corner.deck(f"search run {name}", code, vtune, TRAN.format(stop=stop_ns), vdd=vdd,
                        extra_lines=extra_lines, netlist=netlist)
     folder = corner.run(text, name)
     waves = measure.read_wrdata(folder / "out.txt")
@@ -158,6 +156,11 @@ def fit_tank(path):
     if not 0.9 * COIL_NH * 1e-9 < inductance < 1.1 * COIL_NH * 1e-9:
         raise RunError(f"{path}: fitted coil {inductance * 1e9:.3f} nH, not {COIL_NH} nH")
     return capacitance
+
+
+def mim_line(name, plus, minus, side):
+    """A square kit MIM of side um between two nets of the top level."""
+    return f"{name} {plus} {minus} cap_cmim w={side:.4f}u l={side:.4f}u"
 
 
 def mim_side_um(capacitance):
@@ -260,9 +263,8 @@ def iq(corner):
     results = []
     # the band edges first, so that mid-band is placed between four measured points
     for target in (BAND_LOW_MHZ, BAND_HIGH_MHZ, BAND_MID_MHZ):
-        vtune = vtune_for(target, points)
-        result = oscillate(corner, code, vtune, extra_um=side, stop_ns=45, settle_ns=30)
-        points[vtune] = result.f_hz / 1e6
+        _, result = tune_to(corner, code, target, points, limit=1, stop_ns=45, settle_ns=30,
+                            extra_lines=[mim_line("XCextra", "xdut.ip", "xdut.in", side)])
         print(f"imrr_{int(target)}_db = {result.imrr_db:.3f}")
         print(f"f_{int(target)}_mhz = {result.f_hz / 1e6:.3f}")
         results.append(result.imrr_db)
@@ -324,9 +326,9 @@ def split(corner):
     letter = mim_side_um(0.05 * 2 * capacitance)
     print(f"cdiff_pf = {capacitance * 1e12:.4f}")
     cases = {
-        "across_i": ([f"XCtest xdut.ip xdut.in cap_cmim w={half_pct:.4f}u l={half_pct:.4f}u"], True),
-        "across_q": ([f"XCtest xdut.qp xdut.qn cap_cmim w={half_pct:.4f}u l={half_pct:.4f}u"], False),
-        "letter": ([f"XCtest xdut.ip 0 cap_cmim w={letter:.4f}u l={letter:.4f}u"], True),
+        "across_i": ([mim_line("XCtest", "xdut.ip", "xdut.in", half_pct)], True),
+        "across_q": ([mim_line("XCtest", "xdut.qp", "xdut.qn", half_pct)], False),
+        "letter": ([mim_line("XCtest", "xdut.ip", "0", letter)], True),
     }
     for case, (lines, compare) in cases.items():
         tails = (("shared", None), ("split", netlist)) if compare else (("shared", None),)
