@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim test split clean
+.PHONY: all netlist schematics sim test split ripple sweep clean
 
 all: netlist
 
@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # Main bench and tests
 # ------------------------------------------------------------------------------
 
-sim: netlist
+sim: netlist extracted
 	signoff sim signoff/qvco.toml function --corner tt
 
 test: netlist
@@ -40,8 +40,50 @@ test: netlist
 
 # Shared tail against split tails, and the IQ capacitor on either tank. No row
 # uses it, so the sign-off run leaves it out; its results are recorded apart.
+# The extracted core has no device names to edit, so it runs on the schematic.
 split: netlist
-	signoff sim signoff/qvco.toml split --corner tt,ss_cold,ss_hot,ff_cold --out build/signoff/split
+	signoff sim signoff/qvco.toml split --corner tt,ss_cold,ss_hot,ff_cold --schematic --out build/signoff/split
+
+# 10 mV of 20 MHz on the supply at mid-band, with a tuning source of 0 and
+# 1 kohm. No row uses it; the spur row comes from the model.
+ripple: netlist extracted
+	signoff sim signoff/qvco.toml ripple --corner tt,ss_hot --out build/signoff/ripple
+
+# Coupling-gate lag and coupling ratio against IMRR, shared and split tails.
+# The extracted core has no device names to edit, so it runs on the schematic.
+sweep: netlist
+	signoff sim signoff/qvco.toml sweep --corner tt,ss_cold --schematic --out build/signoff/sweep
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-png extracted rules
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# Magic draws the core from the kit's generators in a few seconds, so it is
+# always redrawn. Its GDS lacks EXTBlock over the rppd resistors, which a
+# KLayout step adds.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/qvco_core.magic.gds build/layout/qvco_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/qvco_core.magic.gds build/layout/qvco_core.gds
+
+# Magic gives every transistor finger an instance of its own; the identical
+# parallel fingers are merged for the whole-circuit runs.
+extracted: layout
+	signoff extract -D merged= signoff/qvco_core.toml
+	$(PYTHON) -m qvco.merge build/extracted/qvco_core.spice build/extracted/qvco_core_merged.spice
+
+# The project's own LU.b and wide-metal spacing check of the drawn core
+rules: layout
+	$(PYTHON) -m qvco.rules build/layout/qvco_core.gds --top qvco_core --strict
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/qvco_core.gds -rd png=doc/qvco_core_layout.png -r layout/png.py
 
 clean:
 	rm -rf build

@@ -2,7 +2,9 @@
 * harness.spice   sources and loads around the whole QVCO
 * ==============================================================================
 * Parameters set by the deck before this file: vtune_v, code, en_low (1 for an
-* enable edge at t_en, 0 for enable high from the operating point), t_en.
+* enable edge at t_en, 0 for enable high from the operating point), t_en,
+* ripple_v (peak 20 MHz ripple on the supply), rtune_source (the tuning
+* source's resistance) and ibias_rout (the reference's output resistance).
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -14,14 +16,15 @@
 * Supply, reference and controls
 * ------------------------------------------------------------------------------
 
-Vsupply  vdd_source  0           {vdd}
+Vsupply  vdd_source  0           DC {vdd} SIN({vdd} {ripple_v} 20e6 0 0 0)
 Rsupply  vdd_source  vdd         0.05
 Iref     vdd         ibias       50u
+Rref     vdd         ibias       {ibias_rout}
 
 Venable  en_source   0           PWL(0 {vdd*(1-en_low)} {t_en} {vdd*(1-en_low)} {t_en+200p} {vdd})
 Renable  en_source   en          1k
 Vtune    tune_source 0           {vtune_v}
-Rtune    tune_source vtune       1k
+Rtune    tune_source vtune       {rtune_source}
 
 Vb0      b0_source   0           {vdd*bit0}
 Rb0      b0_source   b0          1k

@@ -8,6 +8,9 @@ iq_mismatch: whole QVCO with 0.5 % extra capacitance across the I tank
 .param code = 16
 .param en_low = 0
 .param t_en = 0
+.param ripple_v = 0
+.param rtune_source = 1k
+.param ibias_rout = 1e12
 .include benches/harness.spice
 
 * 0.5 % of the differential tank capacitance at code 16, 1.423 pF at the

@@ -8,12 +8,15 @@ startup: whole QVCO from an enable edge
 .param code = 16
 .param en_low = 1
 .param t_en = 10n
+.param ripple_v = 0
+.param rtune_source = 1k
+.param ibias_rout = 1e12
 .include benches/harness.spice
 
 .control
 set num_threads=1
 save @inoise_ip[current] ioutp ioutn qoutp qoutn xdut.vtail xdut.vbuf xdut.vvar xdut.voff xdut.vcmb
-tran 5p 120n
+tran 5p 165n
 
 * gated bias nodes 60 ns after the edge, against their final value
 meas tran vtail_60 find v(xdut.vtail) at=70n
@@ -24,6 +27,24 @@ let vtail_settle_pct = 100*abs(vtail_60 - vtail_end)/vtail_end
 let vbuf_settle_pct = 100*abs(vbuf_60 - vbuf_end)/vbuf_end
 echo "vtail_settle_pct = $&vtail_settle_pct"
 echo "vbuf_settle_pct = $&vbuf_settle_pct"
+
+* reference diode and vvar at the edge, against their level just before it
+meas tran vtail_before avg v(xdut.vtail) from=5n to=10n
+meas tran vtail_low min v(xdut.vtail) from=10n to=40n
+meas tran vvar_before avg v(xdut.vvar) from=5n to=10n
+meas tran vvar_low min v(xdut.vvar) from=10n to=110n
+let vtail_dip_mv = 1e3*(vtail_before - vtail_low)
+let vvar_dip_mv = 1e3*(vvar_before - vvar_low)
+echo "vtail_dip_mv = $&vtail_dip_mv"
+echo "vvar_dip_mv = $&vvar_dip_mv"
+
+* frequency 100 ns after the edge against the end of the run, 20 cycles each
+meas tran early_first when v(ioutp,ioutn)=0 rise=1 from=110n
+meas tran early_last when v(ioutp,ioutn)=0 rise=21 from=110n
+meas tran late_first when v(ioutp,ioutn)=0 rise=1 from=150n
+meas tran late_last when v(ioutp,ioutn)=0 rise=21 from=150n
+let f_error_khz = 1e-3*20*(1/(early_last - early_first) - 1/(late_last - late_first))
+echo "f_error_khz = $&f_error_khz"
 
 * bias voltages
 meas tran vvar_v avg v(xdut.vvar) from=110n to=120n

@@ -8,6 +8,9 @@ wrong_start: whole QVCO started in the wrong sequence
 .param code = 16
 .param en_low = 0
 .param t_en = 0
+.param ripple_v = 0
+.param rtune_source = 1k
+.param ibias_rout = 1e12
 .include benches/harness.spice
 
 * ------------------------------------------------------------------------------

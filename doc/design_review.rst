@@ -170,9 +170,9 @@ changed plan, working by hand calculation. The findings are listed below.
        layout and mismatch terms of the linear budget, and a mismatch of the
        two lag resistors adds a phase error of its own (about 29 dB by hand).
      - high
-     - Not fixed yet. The mismatch row was met at tt (34.1 dB worst of 20
-       samples). The smallest lag resistor that still recovers a wrong start,
-       or a higher coupling ratio, is left for the corner work.
+     - Not fixed in the first cut. The mismatch row was met at tt (34.1 dB
+       worst of 20 samples). Fixed later by a shorter lag resistor and a
+       higher coupling ratio (finding D3).
      - ``iq`` at every corner, ``iq_mismatch``; pending until the corners and
        the extracted core are closed.
    * - C2
@@ -214,3 +214,178 @@ changed plan, working by hand calculation. The findings are listed below.
      - low
      - A low-pass at the tail gate, to be sized with the phase-noise model.
      - ``phase_noise`` (stretch), with the model.
+
+3 Repairs after the first cut
+=============================
+
+A review of the first cut, by reading its netlists, benches and waveforms
+and rerunning its benches, asked for the repairs below. Each row gives the
+fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - ``iq`` measured its 2.40 GHz point at 2377.8 MHz at tt, so the worst
+       IMRR of the row was not taken at the band edge.
+     - medium
+     - ``iq`` measures a third tuning point and then tunes each of its
+       three points with up to three runs, and prints the frequency of each
+       point and the largest error (``f_error_mhz``). ``tuning`` does the
+       same for its mid-band point.
+     - ``iq`` and ``tuning`` at every corner in the sign-off run.
+   * - P2
+     - The block testbenches typed out the kit's model path and had not been
+       rerun after the last core and bank changes.
+     - medium
+     - The testbenches run through ``signoff sim benches/blocks/blocks.toml``
+       with no machine path, at the four corners and four crossings.
+     - Corner crossings of the leaf cells, sections 3 and 4.
+   * - P3
+     - At the enable edge the tail gate shared charge with the reference
+       diode node (C4).
+     - medium
+     - The tail is switched at its source by ``Mtail_switch`` (840 um,
+       gate on the new core port ``en``), and the tail gate stays on the
+       diode. ``startup`` prints the dip of the diode node
+       (``vtail_dip_mv``), of ``vvar`` (``vvar_dip_mv``) and the frequency
+       error 100 ns after the edge (``f_error_khz``).
+     - ``startup`` at every corner in the sign-off run.
+   * - P4
+     - ``vvar`` and the tail follow the reference current, so a reference of
+       finite output resistance moves them with vdd (C3).
+     - medium
+     - ``tuning`` at ss_hot on the extracted core, with the bench current
+       given a Norton resistance (``--at ibias_rout``), gave a pushing of
+       19.0 MHz/V with an ideal source, 16.6 MHz/V with 1 Mohm and
+       2.9 MHz/V with 100 kohm (the tail current rises with vdd and partly
+       cancels the rest). The README's port table asks for 1 Mohm or more,
+       with the pin at up to 0.82 V.
+     - One run of each value at ss_hot, outside the sign-off run.
+   * - P5
+     - Whole-circuit runs are dominated by the bank's unit instances, and
+       the drawn core adds Magic's per-finger instances.
+     - medium
+     - Merged bank devices changed the bank (Design failures, section 11),
+       so each bit is one kit unit device with m set to its unit count. The
+       extracted core's identical parallel fingers are merged by
+       ``qvco.merge`` (Design failures, section 13).
+     - ``tests/test_merge.py``, ``tests/test_schematics.py`` and the time of
+       the sign-off run in the README.
+
+4 Review of the enable switch and the varactor network
+======================================================
+
+The tail switch at the tail source, the new core port ``en`` and the
+varactor network against supply ripple changed the plan, so the changed plan
+was reviewed by a reader who had only the specification and the changed
+plan, working by hand calculation. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The replica switch under the reference diode makes ``vvar`` follow
+       vdd, by up to -51 mV/V, about 15 MHz/V of pushing.
+     - high
+     - The tail switch and every replica were made three times wider
+       (840 um in the core, 6 um under the diode). ``bias_en`` gives -3.2 to
+       -13.3 mV/V over the eight block corners (schematic). The high level
+       of ``en`` is the core's vdd (README port table).
+     - ``bias_en`` at the corner crossings, ``pushing`` at every corner.
+   * - V2
+     - ``voff`` dips after the enable edge and takes about 160 ns to return,
+       so the bank's off bias is still moving at 100 ns.
+     - medium
+     - Not changed. ``voff`` returns within 1 % in 154 to 180 ns
+       (``bias_en``, schematic). The swing and the sequence 100 ns after the
+       edge are rows of ``startup`` at every corner, on the extracted core.
+     - ``swing``, ``startup_time`` and ``sequence`` at every corner.
+   * - V3
+     - The body-effect cancel (the MIM from the channel-side node to vss) was
+       trimmed at one tuning point and one corner.
+     - medium
+     - ``make ripple`` runs mid-band at tt and ss_hot with 0 and 1 kohm
+       tuning sources. Runs away from mid-band are listed in the README with
+       the ripple results.
+     - ``make ripple``; the ``spur`` row from the model.
+   * - V4
+     - The 20 kohm gate resistors and the 4 kohm tuning resistor put the
+       varactor-bias FM noise near -111 dBc/Hz at 1 MHz (hand estimate).
+     - medium
+     - Not changed. Lower resistors with larger capacitors keep the time
+       constants, but the coupling MIMs are part of the tank, so they cannot
+       grow without retuning the band. The phase-noise model must carry
+       these resistors.
+     - ``phase_noise`` (stretch), with the model.
+   * - V5
+     - The tuning port's own pole (about 3.2 MHz) has little margin over
+       corners.
+     - low
+     - Hand estimate with the 1 kohm source: 5 kohm against about 9 pF on the
+       tuning node gives 3.5 MHz at typical and about 2.8 MHz with the slow
+       resistor and capacitor corners, above the 2 MHz that a PLL needs.
+     - Not simulated; the model is to state the pole over corners.
+   * - V6
+     - Three ripple periods after 30 ns leave the 35 to 50 ns network
+       transient in the fit.
+     - low
+     - ``make ripple`` settles for 250 ns and fits over eight periods.
+     - ``make ripple``.
+   * - V7
+     - A kit device with m may not scale its mismatch as separate units do.
+     - low
+     - Read in the kit's mismatch library: the threshold and mobility spread
+       are divided by the square root of m times w times l, as for m
+       separate units. Not compared by simulation.
+     - ``imrr_mismatch`` on the extracted core.
+
+5 Findings while drawing the core
+=================================
+
+The findings below came up while the core was drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The drawn straps add about 180 fF to each tank node, where the
+       schematic had estimated 100 fF, and code 16 fell to 2355.2 MHz.
+     - high
+     - The bank's fixed plate was resized (Design failures, section 14).
+     - ``function_typ`` on the extracted core.
+   * - D2
+     - The sign-off tool refuses a command bench that reads the GDS and not
+       the netlist, so the LU.b and wide-metal rows of the core cannot be
+       judged there.
+     - medium
+     - The rows stay in ``signoff/pending`` with a reason that starts with
+       'tool:'. ``make rules`` runs the own rule script on the core's GDS in
+       CI and fails on any violation.
+     - ``make rules`` in CI, ``tests/test_rules.py``.
+   * - D3
+     - The shared tail costs IMRR against split tails, and the coupling lag
+       costs more.
+     - high
+     - The coupling-gate resistor was cut from 250 to 125 ohm and the coupling
+       ratio raised from 0.45 to 0.61 (IMRR sweep of the core), which still
+       recovers a wrong start at every corner.
+     - ``iq`` and ``sequence_recovery`` at every corner, ``make sweep``.

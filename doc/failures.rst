@@ -6,8 +6,9 @@
 Design failures
 ===============
 
-Each note gives what failed, in which run, its cause and the fix taken. All
-runs are schematic runs with estimated wire loads.
+Each note gives what failed, in which run, its cause and the fix taken. Notes
+1 to 9 come from schematic runs with estimated wire loads. From note 10 on,
+each note says whether its runs used the schematic or the extracted core.
 
 1 Code 16 off the band
 ======================
@@ -106,5 +107,139 @@ it, and no benefit is assumed in the IMRR budget.
 than the 25 mV/V of the pushing budget. Its PMOS mirror has 0.3 V or less
 across it at 1.08 V. Holding ``voff`` with a source in the pushing runs at
 ss_cold (made before the tail fix of note 3) changed the pushing by about
-1 MHz/V, so ``voff`` was left as it is. ``vvar`` does not
-move with the supply (below 0.001 mV/V in the same bench).
+1 MHz/V, so ``voff`` was left as it is. ``vvar`` did not
+move with the supply (below 0.001 mV/V in the same bench) until the tail was
+switched at its source (note 12).
+
+10 Supply spur through the varactor network
+===========================================
+
+Trial ripple runs (whole circuit, schematic, old bias and bank, code 16 at
+0.55 V, 10 mV peak of 20 MHz on the supply, three ripple periods, frequency
+from the zero-crossing times) put the 20 MHz frequency deviation far over
+the 1 MHz/V or so that -46 dBc allows. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Varactor network
+     - tt, 1 kohm source (MHz/V)
+     - tt, 0 ohm (MHz/V)
+     - ss_hot (MHz/V)
+   * - first cut: 2 kohm gate resistors, 500 ohm tuning resistor, 7 um MIM
+       to vss
+     - 110 (-31.2 dBc)
+     - 27
+     - not run
+   * - 20 kohm gate and 4 kohm tuning resistors, 7 um MIM to vss
+     - 42.8
+     - 43.4
+     - not run
+   * - the same with 20, 30, 36 and 40 um MIM to vss
+     - 30.3, 15.0, 4.6, 2.7
+     - not run
+     - 4.7 (36 um, 1 kohm), 11.7 (36 um, 0 ohm, -50.7 dBc)
+
+In the first cut the bench's 1 kohm tuning source in series with the 500 ohm
+tuning resistor gave the channel side of the varactors a time constant near
+7 ns, against 2.4 ns on the gate side, so at 20 MHz the two terminals saw
+different ripple. Long time constants on both sides (35 to 50 ns) made the
+source resistance irrelevant, and what remained was the body effect, since
+the varactor body sits at vss while both terminals follow vdd. The MIM from
+the channel-side node to vss sets that node's share of the ripple a little
+below the gate side's, which cancels the body effect. 36 um was kept. The
+result with the final core is in the README (``make ripple``).
+
+11 Merged bank devices change the bank
+======================================
+
+Merging each bit's unit switches and plates into one switch and one MIM of
+the same total width, fingers and area (``bank_ac`` at tt, schematic) moved
+the largest code step by 1.7 % and the closed-bit Q by up to 47 %, because
+one wide MIM has less edge capacitance and one wide switch a different
+finger resistance than the units. Each bit is instead one kit unit device
+with m set to its unit count, which reproduced the unit bank exactly in
+``bank_ac`` and ran in 13 s against 25 s.
+
+12 ``vvar`` follows the supply through the tail switch replica
+==============================================================
+
+With the tail switched at its source, the reference diode got a copy of the
+switch (2 um, gate at vdd) so that the tail current tracks. The drop across
+that copy falls as vdd rises, and ``vvar`` sits above it, so ``bias_en``
+gave ``vvar`` a slope of -11.5 to -51.5 mV/V at the eight block corners,
+beyond the 25 mV/V budget at four of them. The tail switch and every
+replica were made three times wider (840 um in the core, 6 um under the
+diode), which cut the drop to about 3 mV. ``bias_en`` at ss_cold then gave
+-13.3 mV/V (schematic).
+
+13 Extracted core too slow to simulate
+======================================
+
+The first whole-circuit ``function`` run on the extracted core had not
+finished after 7 minutes on a busy machine, against 48 s on the schematic.
+Magic extracts every transistor finger as an instance of its own, 792 PSP
+instances where the schematic has 15. ``qvco.merge`` merges the identical
+parallel fingers into one instance with m set to their count (36
+instances), which gives the same currents, charges and noise, and the run
+took 48 s again. The kit's mismatch model divides the threshold and
+mobility spread by the square root of m times the area, so a merged
+instance draws the spread of its fingers taken together.
+
+14 Code 16 off the band on the extracted core
+=============================================
+
+``function`` at tt on the extracted core gave 2355.2 MHz at code 16 and
+0.55 V, against 2481.1 MHz on the schematic without wire loads, because the
+drawn straps add about 180 fF to each tank node (91 fF of it to the tail
+strap) where the old estimate was 100 fF. The bank's fixed plate was cut
+from 719 fF to 511 fF per node (21.84 um to 18.40 um square), and the same
+run gave 2435.6 MHz. After the coupling pair and its gate resistor were
+resized for IMRR (the IMRR sweep of the core), the run gave 2475.2 MHz, and
+a 600 fF plate (19.95 um square) brought it to 2438.1 MHz.
+
+15 Amplitude modulation from the supply
+=======================================
+
+``make ripple`` on the extracted core before the fix below (code 12 at tt,
+code 8 at ss_hot, mid-band) gave -47.2 dBc at tt and -45.4 dBc at ss_hot
+with the 0 ohm tuning source, and -47.6 and -46.0 dBc with 1 kohm, against
+the -46 dBc target. The fit from the zero crossings showed that the
+frequency deviation was small (1.5 to 8.8 MHz/V, a phase-modulation
+sideband of -53 to -69 dBc) and that the buffers' amplitude modulation
+(0.76 % at tt and 0.96 % at ss_hot for 10 mV, -48.4 and -46.4 dBc) set the
+figure. A diagnostic run at ss_hot (extracted core, 260 ns, ripple on,
+scratch deck through ``signoff sim``) gave 0.44 % on the tanks and 0.97 % at
+the buffer outputs, with 1.1 mV of ripple on ``vbuf``, 5.1 mV on ``vcmb``
+and 3.5 mV on the buffer tails. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Change (diagnostic run at ss_hot)
+     - Tank AM
+     - Buffer AM
+     - ``vbuf`` ripple
+   * - none
+     - 0.44 %
+     - 0.97 %
+     - 1.11 mV
+   * - ``vcmb`` held by 4 pF in place of 1 pF, buffer gate resistors 8 kohm
+       in place of 32 kohm
+     - 0.44 %
+     - 0.98 %
+     - 1.07 mV
+   * - 12 pF MOS capacitor on ``vtail`` (M31), the first change undone
+     - 0.27 %
+     - 0.80 %
+     - 0.83 mV
+
+The quiet ``vcmb`` cut the ripple on the buffer tails from 3.5 to 1.3 mV but
+left the modulation as it was, so it was undone. The tank's common mode
+carries the full ripple and reaches ``vtail`` through the tail's drain-gate
+overlap, which moved the tail current and every current mirrored from
+``vtail``. M31 holds ``vtail`` (0.08 mV of ripple left) and was kept. The
+rest of the buffer modulation follows ``vbuf``, whose source was not found.
+The figures of ``make ripple`` with M31 are in the README.

@@ -285,6 +285,7 @@ def main(argv=None):
                                      description="LU.b and wide-metal spacing of a GDS")
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to check (default: the only top cell)")
+    parser.add_argument("--strict", action="store_true", help="exit 3 when any rule is violated")
     arguments = parser.parse_args(argv)
 
     try:
@@ -297,6 +298,10 @@ def main(argv=None):
         print(f"rules: note: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {format_figure(value)}")
+    violated = [name for name, value in figures.items() if name.endswith("_violations") and value != 0]
+    if arguments.strict and violated:
+        print(f"rules: violated: {', '.join(violated)}", file=sys.stderr)
+        return 3
     return 0
 
 

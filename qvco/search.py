@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from qvco import measure
+from qvco import measure, ripple as sidebands
 
 ROOT = Path(__file__).resolve().parent.parent
 BAND_LOW_MHZ = 2400.0
@@ -29,6 +29,11 @@ EXTRA_CAP_SHARE = 0.005
 CODES = 32
 STEP_SHARE = 0.0059         # frequency step per code as a share of f, from the bank LSB over the tank
 PUSH_STEP_V = 0.05
+RIPPLE_V = 0.010
+RIPPLE_HZ = 20e6
+RIPPLE_PERIODS = 8
+RIPPLE_SETTLE_NS = 250      # five of the varactor network's 50 ns time constants
+SOURCE_RANGE_OHM = (1e-3, 1e3)   # the tuning source's resistance, 0 to 1 kohm
 COIL_NH = 3.0
 
 # typical kit MIM: 1.5 fF/um2 and 0.04 fF/um of perimeter
@@ -52,11 +57,15 @@ class Corner:
             self.folder = Path(environ["SIGNOFF_DIR"])
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.name = environ.get("SIGNOFF_CORNER", "corner")
+            # a Norton reference for the port table's output resistance (--at ibias_rout=...)
+            self.ibias_rout = float(environ.get("SIGNOFF_IBIAS_ROUT", "1e12"))
+            self.vtune = float(environ["SIGNOFF_VTUNE_V"]) if "SIGNOFF_VTUNE_V" in environ else None
         except (KeyError, ValueError) as error:
             raise RunError(f"signoff environment incomplete: {error}") from error
         self.count = 0
 
-    def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None):
+    def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None,
+             ripple_v=0.0, source_ohm=1000.0):
         lines = [f"{title}",
                  f".include {self.header}",
                  f".include {netlist or self.netlist}",
@@ -64,7 +73,10 @@ class Corner:
                  f".param vtune_v = {vtune:.6f}",
                  f".param code = {int(code)}",
                  f".param en_low = {int(en_low)}",
-                 ".param t_en = 1u" if en_low else ".param t_en = 0"]
+                 ".param t_en = 1u" if en_low else ".param t_en = 0",
+                 f".param ripple_v = {ripple_v:g}",
+                 f".param rtune_source = {source_ohm:g}",
+                 f".param ibias_rout = {self.ibias_rout:g}"]
         if vdd is not None:
             lines.append(f".param vdd = {vdd:.6f}")
         lines.append(f".include {ROOT / 'benches' / 'harness.spice'}")
@@ -238,13 +250,15 @@ def tuning(corner):
     print(f"code = {code}")
     print(f"fmin_mhz = {low:.3f}")
     print(f"fmax_mhz = {high:.3f}")
-    vtune, base = tune_to(corner, code, BAND_MID_MHZ, points)
+    # the tuning curve is S-shaped, so a third run may be needed to land within 10 MHz
+    vtune, base = tune_to(corner, code, BAND_MID_MHZ, points, limit=3)
     # the second supply lies inside 1.08 to 1.32 V
     other = corner.vdd + PUSH_STEP_V if corner.vdd + PUSH_STEP_V <= 1.32 + 1e-9 else corner.vdd - PUSH_STEP_V
     moved = oscillate(corner, code, vtune, vdd=other)
     pushing = (moved.f_hz - base.f_hz) / (other - corner.vdd) / 1e6
     print(f"vtune_mid_v = {vtune:.4f}")
     print(f"f_mid_mhz = {base.f_hz / 1e6:.3f}")
+    print(f"f_error_mhz = {abs(base.f_hz / 1e6 - BAND_MID_MHZ):.3f}")
     print(f"pushing_mhz_per_v = {abs(pushing):.3f}")
 
 
@@ -260,15 +274,52 @@ def iq(corner):
     print(f"cdiff_pf = {capacitance * 1e12:.4f}")
     print(f"cextra_ff = {extra * 1e15:.3f}")
     print(f"cextra_side_um = {side:.4f}")
-    results = []
+    results, errors = [], []
     # the band edges first, so that mid-band is placed between four measured points
     for target in (BAND_LOW_MHZ, BAND_HIGH_MHZ, BAND_MID_MHZ):
-        _, result = tune_to(corner, code, target, points, limit=1, stop_ns=45, settle_ns=30,
+        _, result = tune_to(corner, code, target, points, limit=3, stop_ns=45, settle_ns=30,
                             extra_lines=[mim_line("XCextra", "xdut.ip", "xdut.in", side)])
         print(f"imrr_{int(target)}_db = {result.imrr_db:.3f}")
         print(f"f_{int(target)}_mhz = {result.f_hz / 1e6:.3f}")
         results.append(result.imrr_db)
+        errors.append(abs(result.f_hz / 1e6 - target))
+    print(f"f_error_mhz = {measure.worst(errors, lowest=False):.3f}")
     print(f"imrr_db = {measure.worst(results):.3f}")
+
+
+def ripple(corner):
+    """Supply-ripple sidebands at mid-band, at both ends of the tuning source range.
+
+    --at vtune_v=V runs at that tuning voltage of the covering code instead,
+    to check the body-effect cancel away from mid-band.
+    """
+    code, _, _, points = find_code(corner, limit=2)
+    if corner.vtune is None:
+        vtune, result = tune_to(corner, code, BAND_MID_MHZ, points)
+    else:
+        vtune = corner.vtune
+        result = oscillate(corner, code, vtune)
+    print(f"code = {code}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"f_mhz = {result.f_hz / 1e6:.3f}")
+    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
+    runs = []
+    for source in SOURCE_RANGE_OHM:
+        label = f"source{source:g}"
+        text = corner.deck(f"ripple run {label}", code, vtune, TRAN.format(stop=stop),
+                           ripple_v=RIPPLE_V, source_ohm=source)
+        folder = corner.run(text, f"ripple_{label}")
+        waves = measure.read_wrdata(folder / "out.txt")
+        figures = sidebands.report(waves, RIPPLE_SETTLE_NS * 1e-9, RIPPLE_HZ, RIPPLE_V,
+                                   [("ioutp", "ioutn"), ("qoutp", "qoutn")])
+        tag = "0" if source < 1 else f"{source / 1e3:g}k"
+        for name, value in figures.items():
+            print(f"{name}_source_{tag} = {value:.3f}")
+        runs.append(figures)
+    spur = measure.worst([run["spur_dbc"] for run in runs], lowest=False)
+    check = measure.worst([abs(run["spur_dbc"] - run["spur_crossings_dbc"]) for run in runs], lowest=False)
+    print(f"spur_dbc = {spur:.3f}")
+    print(f"spur_check_db = {check:.3f}")
 
 
 def split_tail(text):
@@ -290,7 +341,7 @@ def split_tail(text):
             split.append(line)
             continue
         name = fields[0].lower()
-        if name.startswith("xmtail"):
+        if name == "xmtail":
             params = dict(field.split("=", 1) for field in fields[5:] if "=" in field)
             width = float(params["w"].rstrip("u")) / 2
             fingers = int(params["ng"]) // 2
@@ -338,11 +389,174 @@ def split(corner):
             print(f"imrr_{case}_{tail}_db = {result.imrr_db:.3f}")
 
 
+# ------------------------------------------------------------------------------
+# Coupling sweep
+# ------------------------------------------------------------------------------
+
+RPPD_SHEET_OHM = 260.0
+RPPD_HEADS_OHM_UM = 71.0    # both heads of an rppd, so that w=2u l=1.65u reads 250 ohm
+RPPD_MIN_LENGTH_UM = 0.5
+WRONG_START_NS = 80
+WRONG_START_SETTLE_NS = 55
+
+# gate resistor (ohm) and coupling ratio, the core as drawn first
+SWEEP_CASES = {
+    "r125_m061": (125.0, 0.6111),
+    "r250_m045": (250.0, 0.45),
+    "r105_m061": (105.0, 0.6111),
+    "r125_m070": (125.0, 0.70),
+}
+SWEEP_SPLIT = ("r125_m061",)
+SWEEP_WRONG_START = ("r125_m061", "r105_m061", "r125_m070")
+
+
+def core_span(lines):
+    """First and last line of the qvco_core subcircuit."""
+    start = next((n for n, line in enumerate(lines) if line.lower().startswith(".subckt qvco_core ")), None)
+    if start is None:
+        raise RunError("no qvco_core in the cell netlist")
+    end = next((n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends")), None)
+    if end is None:
+        raise RunError("qvco_core has no .ends")
+    return start, end
+
+
+def micron(value):
+    """A SPICE length in um, from 1.65u or 1.65e-6."""
+    try:
+        return float(value[:-1]) if value.lower().endswith("u") else float(value) * 1e6
+    except ValueError as error:
+        raise RunError(f"length {value!r} not understood") from error
+
+
+def instance_params(fields):
+    return {field.split("=", 1)[0].lower(): field.split("=", 1)[1] for field in fields if "=" in field}
+
+
+def set_params(fields, **values):
+    keys = [field.split("=", 1)[0].lower() if "=" in field else None for field in fields]
+    missing = [key for key in values if key not in keys]
+    if missing:
+        raise RunError(f"{fields[0]} has no {', '.join(missing)}")
+    return " ".join(f"{key}={values[key]}" if key in values else field
+                    for key, field in zip(keys, fields))
+
+
+def rppd_length_um(ohm, width_um):
+    """Length of a kit rppd of the given width for ohm, at typical sheet resistance."""
+    length = (ohm * width_um - RPPD_HEADS_OHM_UM) / RPPD_SHEET_OHM
+    if length < RPPD_MIN_LENGTH_UM - 1e-9:
+        raise RunError(f"{ohm:g} ohm needs l={length:.3f}u at w={width_um:g}u, "
+                       f"below the {RPPD_MIN_LENGTH_UM}u minimum")
+    return length
+
+
+def resize_coupling(text, lag_ohm, ratio):
+    """The cell netlist with every coupling-gate resistor at lag_ohm and the coupling ratio at ratio.
+
+    The ratio is set at the same total width of switch and coupling device on
+    each tank node, so that the tank load stays as it is. Each device keeps
+    its number of fingers, and lengths and widths go to 0.01 um.
+    """
+    lines = text.splitlines()
+    start, end = core_span(lines)
+    devices = {}
+    for n in range(start + 1, end):
+        fields = lines[n].split()
+        name = fields[0].lower() if fields else ""
+        if name.startswith(("xrcg_", "xmcpl_", "xmsw_")):
+            devices[name] = (n, fields)
+    nodes = ("ip", "in", "qp", "qn")
+    wanted = [f"{kind}_{node}" for kind in ("xrcg", "xmcpl", "xmsw") for node in nodes]
+    missing = [name for name in wanted if name not in devices]
+    if missing:
+        raise RunError(f"qvco_core lacks {', '.join(missing)}")
+
+    # gate resistors
+    for node in nodes:
+        n, fields = devices[f"xrcg_{node}"]
+        width = micron(instance_params(fields).get("w", ""))
+        length = rppd_length_um(lag_ohm, width)
+        lines[n] = set_params(fields, l=f"{round(length, 2):g}u")
+
+    # coupling ratio
+    for node in nodes:
+        switch_n, switch = devices[f"xmsw_{node}"]
+        couple_n, couple = devices[f"xmcpl_{node}"]
+        try:
+            total = micron(instance_params(switch)["w"]) + micron(instance_params(couple)["w"])
+        except KeyError as error:
+            raise RunError(f"pair at {node} has no width") from error
+        new_switch = round(total / (1 + ratio), 2)
+        new_couple = round(total - new_switch, 2)
+        lines[switch_n] = set_params(switch, w=f"{new_switch:g}u")
+        lines[couple_n] = set_params(couple, w=f"{new_couple:g}u")
+    return "\n".join(lines) + "\n"
+
+
+def burst_lines(text):
+    """The wrong-sequence burst of the wrong_start deck: its parameters and sources."""
+    lines = [line.strip() for line in text.splitlines()
+             if line.lower().startswith((".param burst", "iburst_"))]
+    if sum(line.lower().startswith("iburst_") for line in lines) != 4:
+        raise RunError("the wrong_start deck has no four-source burst")
+    return lines
+
+
+def recovers(corner, netlist, burst, case):
+    """1 when a start forced into the Q-leading sequence ends with I leading Q, else 0."""
+    name = f"wrong_start_{case}"
+    text = corner.deck(f"search run {name}", 16, 0.55, TRAN.format(stop=WRONG_START_NS),
+                       extra_lines=burst, netlist=netlist)
+    folder = corner.run(text, name)
+    waves = measure.read_wrdata(folder / "out.txt")
+    time = waves["time"]
+    mask = time >= WRONG_START_SETTLE_NS * 1e-9
+    i_signal = measure.differential(waves, "ioutp", "ioutn")[mask]
+    q_signal = measure.differential(waves, "qoutp", "qoutn")[mask]
+    try:
+        result = measure.quadrature(time[mask], i_signal, q_signal)
+    except measure.MeasureError as error:
+        raise RunError(f"{name}: {error}") from error
+    sequence = measure.sequence(time[mask], i_signal, q_signal)
+    print(f"# {name}: {result.f_hz / 1e6:.2f} MHz, phase {result.phase_deg:.2f} deg, i_leads_q {sequence}")
+    return int(sequence == 1)
+
+
+def sweep(corner):
+    """IMRR against coupling-gate lag and coupling ratio at code 16 and 0.55 V, and wrong-start recovery."""
+    cells = Path(corner.netlist).read_text()
+    burst = burst_lines((ROOT / "benches" / "wrong_start.sp").read_text())
+    capacitance = tank_capacitance(corner, 16)
+    side = mim_side_um(EXTRA_CAP_SHARE * capacitance)
+    capacitor = [mim_line("XCtest", "xdut.ip", "xdut.in", side)]
+    print(f"cdiff_pf = {capacitance * 1e12:.4f}")
+
+    netlists = {}
+    for case, (ohm, ratio) in SWEEP_CASES.items():
+        netlists[case] = corner.folder / f"cells_{case}.spice"
+        netlists[case].write_text(resize_coupling(cells, ohm, ratio))
+        tails = [("shared", netlists[case])]
+        if case in SWEEP_SPLIT:
+            split_cells = corner.folder / f"cells_{case}_split.spice"
+            split_cells.write_text(split_tail(netlists[case].read_text()))
+            tails.append(("split", split_cells))
+        for tail, netlist in tails:
+            result = oscillate(corner, 16, 0.55, stop_ns=45, settle_ns=30, extra_lines=capacitor,
+                               netlist=netlist, label=f"_{case}_{tail}")
+            print(f"imrr_{case}_{tail}_db = {result.imrr_db:.3f}")
+            if tail == "shared":
+                print(f"f_{case}_mhz = {result.f_hz / 1e6:.3f}")
+
+    for case in SWEEP_WRONG_START:
+        print(f"recovers_{case} = {recovers(corner, netlists[case], burst, case)}")
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    benches = {"tuning": tuning, "iq": iq, "split": split}
+    benches = {"tuning": tuning, "iq": iq, "split": split, "ripple": ripple, "sweep": sweep}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m qvco.search tuning|iq|split", file=sys.stderr)
+        print("usage: python3 -m qvco.search tuning|iq|split|ripple|sweep", file=sys.stderr)
         return 2
     try:
         benches[argv[0]](Corner())

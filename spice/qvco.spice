@@ -28,7 +28,7 @@ xbank_i  ip  in  b0 b1 b2 b3 b4  voff  vdd  vss  qvco_bank
 xbank_q  qp  qn  b0 b1 b2 b3 b4  voff  vdd  vss  qvco_bank
 
 * cores and shared tail
-xcore    ip  in  qp  qn  vtail  vvar  vtune  vdd  vss  qvco_core
+xcore    ip  in  qp  qn  vtail  vvar  vtune  en  vdd  vss  qvco_core
 
 * bias
 xbias    ibias  en  vtail  vvar  voff  vcmb  vbuf  vdd  vss  qvco_bias

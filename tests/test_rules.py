@@ -327,6 +327,15 @@ def test_command_prints_every_figure(tmp_path):
     }
 
 
+def test_strict_command_fails_on_a_violation_only(tmp_path):
+    dirty = write(tmp_path / "dirty.gds", tie(0, 0) + lines("Metal1", 0.5, 0.5, 0.21, 2.0))
+    clean = write(tmp_path / "clean.gds", tie(0, 0) + lines("Metal1", 0.5, 0.5, 0.22, 2.0))
+    assert run(dirty).returncode == 0
+    assert run(dirty, "--strict").returncode == 3
+    assert run(clean, "--strict").returncode == 0
+    assert run(tmp_path / "none.gds", "--strict").returncode == 1
+
+
 def test_command_checks_the_named_top(tmp_path):
     layout = db.Layout()
     layout.dbu = 0.001

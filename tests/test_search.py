@@ -208,3 +208,145 @@ def test_split_tail_refuses_an_unknown_core():
         search.split_tail(CORE.replace("qvco_core", "other_core"))
     with pytest.raises(search.RunError):
         search.split_tail(CORE.replace("XMtail tail", "XMbig tail"))
+
+
+# ------------------------------------------------------------------------------
+# Coupling sweep netlists
+# ------------------------------------------------------------------------------
+
+COUPLED = """* cells
+.subckt qvco_bias ibias vtail vss
+XRbias ibias vtail vss rppd w=2u l=1.65u m=1 b=0
+XMcpl_ip ibias ibias vss vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+.ends
+.subckt qvco_core ip in qp qn vtail vvar vtune en vdd vss
+XMsw_ip ip in tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMsw_in in ip tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMsw_qp qp qn tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMsw_qn qn qp tail vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XMcpl_ip ip cg_ip tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XRcg_ip qp cg_ip vss rppd w=2u l=1.65u m=1 b=0
+XMcpl_in in cg_in tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XRcg_in qn cg_in vss rppd w=2u l=1.65u m=1 b=0
+XMcpl_qp qp cg_qp tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XRcg_qp in cg_qp vss rppd w=2u l=1.65u m=1 b=0
+XMcpl_qn qn cg_qn tail vss sg13_lv_nmos w=72u l=0.13u ng=16 m=1
+XRcg_qn ip cg_qn vss rppd w=2u l=1.65u m=1 b=0
+XMtail tail vtail tail_source vss sg13_lv_nmos w=280u l=0.5u ng=140 m=1
+XRvar_ip vvar var_ip vss rppd w=1u l=76.7u m=1 b=0
+.ends
+"""
+
+NODES = ("ip", "in", "qp", "qn")
+
+
+def changed(before, after):
+    """Lines of after that differ from before, keyed by instance name."""
+    old, new = before.splitlines(), after.splitlines()
+    assert len(old) == len(new)
+    lines = [b for a, b in zip(old, new) if a != b]
+    names = {line.split()[0]: line for line in lines}
+    assert len(names) == len(lines)
+    return names
+
+
+def test_resize_at_the_present_sizing_changes_nothing():
+    assert search.resize_coupling(COUPLED, 250.0, 0.45) == COUPLED
+
+
+def test_resize_back_from_another_sizing():
+    other = search.resize_coupling(COUPLED, 125.0, 0.6111)
+    assert "XMsw_in in ip tail vss sg13_lv_nmos w=144u l=0.13u ng=32 m=1" in other.splitlines()
+    assert "XMcpl_in in cg_in tail vss sg13_lv_nmos w=88u l=0.13u ng=16 m=1" in other.splitlines()
+    assert search.resize_coupling(other, 250.0, 0.45) == COUPLED
+
+
+def test_resize_sets_every_gate_resistor():
+    lines = changed(COUPLED, search.resize_coupling(COUPLED, 125.0, 0.45))
+    assert lines == {
+        "XRcg_ip": "XRcg_ip qp cg_ip vss rppd w=2u l=0.69u m=1 b=0",
+        "XRcg_in": "XRcg_in qn cg_in vss rppd w=2u l=0.69u m=1 b=0",
+        "XRcg_qp": "XRcg_qp in cg_qp vss rppd w=2u l=0.69u m=1 b=0",
+        "XRcg_qn": "XRcg_qn ip cg_qn vss rppd w=2u l=0.69u m=1 b=0",
+    }
+
+
+def test_resize_sets_the_ratio_at_the_same_pair_width():
+    lines = changed(COUPLED, search.resize_coupling(COUPLED, 250.0, 0.60))
+    expected = {}
+    for node, gate in zip(NODES, ("in", "ip", "qn", "qp")):
+        expected[f"XMsw_{node}"] = f"XMsw_{node} {node} {gate} tail vss sg13_lv_nmos w=145u l=0.13u ng=32 m=1"
+        expected[f"XMcpl_{node}"] = f"XMcpl_{node} {node} cg_{node} tail vss sg13_lv_nmos w=87u l=0.13u ng=16 m=1"
+    assert lines == expected
+
+
+def test_resize_to_a_low_ratio():
+    lines = changed(COUPLED, search.resize_coupling(COUPLED, 250.0, 0.30))
+    switch = dict(field.split("=") for field in lines["XMsw_qn"].split()[6:])
+    couple = dict(field.split("=") for field in lines["XMcpl_qn"].split()[6:])
+    switch_w, couple_w = float(switch["w"][:-1]), float(couple["w"][:-1])
+    assert couple_w / switch_w == pytest.approx(0.30, abs=1e-4)
+    assert switch_w + couple_w == pytest.approx(232.0, abs=1e-3)
+    assert (switch["w"], couple["w"]) == ("178.46u", "53.54u")
+    assert (switch["ng"], couple["ng"]) == ("32", "16")
+
+
+def test_resize_of_both():
+    lines = changed(COUPLED, search.resize_coupling(COUPLED, 105.0, 0.60))
+    assert len(lines) == 12
+    assert lines["XRcg_qp"] == "XRcg_qp in cg_qp vss rppd w=2u l=0.53u m=1 b=0"
+    assert lines["XMcpl_in"] == "XMcpl_in in cg_in tail vss sg13_lv_nmos w=87u l=0.13u ng=16 m=1"
+
+
+def test_rppd_length_follows_width_and_value():
+    assert search.rppd_length_um(250.0, 2.0) == pytest.approx(1.65, abs=1e-3)
+    assert search.rppd_length_um(125.0, 2.0) == pytest.approx(0.6885, abs=1e-3)
+    assert search.rppd_length_um(250.0, 4.0) == pytest.approx(3.5731, abs=1e-3)
+
+
+def test_resize_refuses_a_resistor_below_the_minimum_length():
+    with pytest.raises(search.RunError):
+        search.resize_coupling(COUPLED, 90.0, 0.45)
+    with pytest.raises(search.RunError):
+        search.rppd_length_um(100.0, 2.0)
+    assert search.rppd_length_um(100.5, 2.0) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["XRcg_qn", "XMcpl_ip", "XMsw_qp"])
+def test_resize_refuses_a_missing_device(name):
+    text = "\n".join(line for line in COUPLED.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(search.RunError):
+        search.resize_coupling(text, 125.0, 0.45)
+
+
+def test_resize_refuses_no_core_or_no_length():
+    with pytest.raises(search.RunError):
+        search.resize_coupling(COUPLED.replace("qvco_core", "other_core"), 125.0, 0.45)
+    with pytest.raises(search.RunError):
+        search.resize_coupling(COUPLED.replace("w=2u l=1.65u m=1 b=0\nXMcpl_qn", "w=2u m=1 b=0\nXMcpl_qn"),
+                               125.0, 0.45)
+
+
+def test_resized_core_still_splits():
+    text = search.split_tail(search.resize_coupling(COUPLED, 125.0, 0.60))
+    split = core_of(text, "qvco_core")
+    assert "XMcpl_qp qp cg_qp tail_q vss sg13_lv_nmos w=87u l=0.13u ng=16 m=1" in split
+    assert "XRcg_qp in cg_qp vss rppd w=2u l=0.69u m=1 b=0" in split
+
+
+def test_burst_lines_of_the_wrong_start_deck():
+    deck = """wrong start
+.param vtune_v = 0.55
+.param burst = 3m
+.param burst_f = 2.30e9
+Iburst_ip  0  xdut.ip  SIN(0 {burst}  {burst_f} 0 0 0)
+Iburst_in  0  xdut.in  SIN(0 {-burst} {burst_f} 0 0 0)
+Iburst_qp  0  xdut.qp  SIN(0 {burst}  {burst_f} 0 0 90)
+Iburst_qn  0  xdut.qn  SIN(0 {-burst} {burst_f} 0 0 90)
+.end
+"""
+    lines = search.burst_lines(deck)
+    assert lines[:2] == [".param burst = 3m", ".param burst_f = 2.30e9"]
+    assert len(lines) == 6
+    with pytest.raises(search.RunError):
+        search.burst_lines(deck.replace("Iburst_qn", "* Iburst_qn"))

@@ -34,6 +34,9 @@ T {vvar} -95 24 0 0 0.2 0.2 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=vtune dir=in}
 L 7 -120 50 -100 50 {}
 T {vtune} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=en dir=in}
+L 7 -120 70 -100 70 {}
+T {en} -95 64 0 0 0.2 0.2 {}
 B 5 117.5 87.5 122.5 92.5 {name=vdd dir=inout}
 L 7 120 90 100 90 {}
 T {vdd} 40 84 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ BITS         = 5
 UNIT_MIM     = "5.67u"     # square side of one unit plate
 UNIT_SWITCH  = "32u"       # total width of one unit switch
 UNIT_FINGERS = 8
-FIXED_MIM    = "21.84u"    # square side of the fixed plate per node
+FIXED_MIM    = "19.95u"    # square side of the fixed plate per node
 BIAS_LENGTH  = "30u"       # rhigh hold resistor, 0.5 um wide
 TANK_WIRE    = "140f"
 UNIT_WIRE    = 1.0         # fF per unit on each switch node
@@ -28,7 +28,7 @@ sheet = Sheet("qvco_bank", PORTS)
 # fixed part
 for tank in ("tp", "tn"):
     sheet.mim(f"CF_{tank}", tank, "vss", FIXED_MIM, FIXED_MIM,
-              note="719 fF, centres code 16 at 2.44 GHz")
+              note="600 fF, centres code 16 at 2.44 GHz with the drawn core")
     sheet.wire_load(f"CW_{tank}", tank, "vss", TANK_WIRE,
                     note="tank bus and top plates")
 
@@ -61,16 +61,15 @@ for bit in range(BITS):
     sheet.resistor("rhigh", f"RB{bit}", right, bias, "0.5u", BIAS_LENGTH,
                    note="about 90 kohm, far above the node reactance")
 
-    # unit cells
-    for unit in range(2 ** bit):
-        sheet.mim(f"CA{bit}_{unit}", "tp", left, UNIT_MIM, UNIT_MIM,
-                  note="49 fF unit plate, 35.5 fF step per node")
-        sheet.mim(f"CB{bit}_{unit}", "tn", right, UNIT_MIM, UNIT_MIM,
-                  note="49 fF unit plate, 35.5 fF step per node")
-        sheet.nmos(f"MS{bit}_{unit}", left, gate, right, "vss", UNIT_SWITCH, "0.13u",
-                   ng=UNIT_FINGERS, note="unit switch, 20 ohm on, on-state Q above 50 at ss")
-
+    # Each bit's units are one kit device with m set to their count, which
+    # simulates as the units in parallel and keeps each unit's junction and
+    # plate resistance. Kit devices only: the project's own cells take no m.
     units = 2 ** bit
+    sheet.mim(f"CA{bit}", "tp", left, UNIT_MIM, UNIT_MIM, note=f"{units} unit plates of 49 fF", m=units)
+    sheet.mim(f"CB{bit}", "tn", right, UNIT_MIM, UNIT_MIM, note=f"{units} unit plates of 49 fF", m=units)
+    sheet.nmos(f"MS{bit}", left, gate, right, "vss", UNIT_SWITCH, "0.13u", ng=UNIT_FINGERS, m=units,
+               note="unit switch, 20 ohm on, on-state Q above 50 at ss")
+
     sheet.wire_load(f"CWA{bit}", left, "vss", f"{UNIT_WIRE * units:g}f",
                     note="bottom plates and drain strap")
     sheet.wire_load(f"CWB{bit}", right, "vss", f"{UNIT_WIRE * units:g}f",

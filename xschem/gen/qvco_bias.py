@@ -14,17 +14,32 @@ sheet = Sheet("qvco_bias", [
 # ------------------------------------------------------------------------------
 
 # The reference current crosses R4 before its diode, so the input pin sits at
-# Vgs + 50 uA x R4. That node is vvar: it is set by the reference current alone
-# and follows the NMOS threshold as the varactors do.
-sheet.resistor("rppd", "R4", "ibias", "iref", "1u", "12u", note="3.2 kohm, vvar 0.72 V at typical")
+# Vgs + 50 uA x R4 above the diode's switch. That node is vvar. It follows the
+# NMOS threshold as the varactors do, and the switch drop, which falls as vdd
+# rises, moves it by about -6 mV/V.
+sheet.resistor("rppd", "R4", "ibias", "vtail", "1u", "12u", note="3.2 kohm, vvar 0.72 V at typical")
 
 # The diode is one finger of the tail, so the tail mirrors the reference
-# current with no PMOS stage that could follow vdd.
-sheet.nmos("M1", "iref", "iref", "vss", "vss", "2u", "0.5u", ng=1, note="50 uA, one finger of the tail")
-sheet.nmos("M2", "pa", "iref", "vss", "vss", "2u", "0.5u", ng=1, note="50 uA into the PMOS diode")
-sheet.nmos("M3", "nc", "iref", "vss", "vss", "0.8u", "0.5u", ng=1, note="20 uA for the voff reference")
+# current with no PMOS stage that could follow vdd. The tail is switched at
+# its source in the core, so vtail is the diode node and stays biased.
+sheet.nmos("M1", "vtail", "vtail", "diode_source", "vss", "2u", "0.5u", ng=1, note="50 uA, one finger of the tail")
+
+# M27 copies one of the 140 parts of the core's tail switch (840 um, L 0.13 um),
+# so the diode sees the tail's drain-source drop. The drop falls as vdd rises
+# and vvar sits above it, so the switch is wide enough to keep vvar's supply
+# slope within its 25 mV/V share of the pushing budget.
+sheet.nmos("M27", "diode_source", "vdd", "vss", "vss", "6u", "0.13u", ng=1, note="replica of the tail switch, 3 mV")
+
+sheet.nmos("M2", "pa", "vtail", "m2_source", "vss", "2u", "0.5u", ng=1, note="50 uA into the PMOS diode")
+sheet.nmos("M3", "nc", "vtail", "m3_source", "vss", "0.8u", "0.5u", ng=1, note="20 uA for the voff reference")
 sheet.nmos("M24", "pk", "cb", "nc", "vss", "4u", "0.5u", ng=2, note="cascode, keeps the sink off the supply")
-sheet.nmos("M4", "vcmb", "iref", "vss", "vss", "0.4u", "0.5u", ng=1, note="10 uA, common-mode drop")
+sheet.nmos("M4", "vcmb", "vtail", "m4_source", "vss", "0.4u", "0.5u", ng=1, note="10 uA, common-mode drop")
+
+# The sinks get the same switch drop at the same current density. Without it
+# they run high and voff rises by about 0.1 V.
+sheet.nmos("M28", "m2_source", "vdd", "vss", "vss", "6u", "0.13u", ng=1, note="switch drop for M2")
+sheet.nmos("M29", "m3_source", "vdd", "vss", "vss", "2.4u", "0.13u", ng=1, note="switch drop for M3")
+sheet.nmos("M30", "m4_source", "vdd", "vss", "vss", "1.2u", "0.13u", ng=1, note="switch drop for M4")
 
 # ------------------------------------------------------------------------------
 # Enable inverter
@@ -34,14 +49,10 @@ sheet.pmos("M5", "enb", "en", "vdd", "vdd", "1u", "0.13u", note="minimum inverte
 sheet.nmos("M6", "enb", "en", "vss", "vss", "0.5u", "0.13u", note="minimum inverter")
 
 # ------------------------------------------------------------------------------
-# Tail and buffer bias, gated by en
+# Buffer bias, gated by en
 # ------------------------------------------------------------------------------
 
 sheet.pmos("M7", "pa", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA diode, PMOS unit 10u/1u")
-sheet.nmos("M9", "vtail", "en", "iref", "vss", "10u", "0.13u", ng=2, note="pass gate, 3 ns into the tail gate")
-sheet.pmos("M8", "vtail", "enb", "iref", "vdd", "10u", "0.13u", ng=2, note="pass gate, PMOS half")
-sheet.nmos("M11", "vtail", "enb", "vss", "vss", "2u", "0.13u", note="holds the tail off")
-
 sheet.pmos("M12", "ba", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA, 1 unit")
 sheet.pmos("M13", "vbuf", "enb", "ba", "vdd", "4u", "0.13u", note="series switch")
 sheet.nmos("M14", "vbuf", "vcmb", "bt", "vss", "1.5u", "0.13u", note="one pair slice at the buffer current density")
@@ -56,7 +67,9 @@ sheet.nmos("M26", "cb", "cb", "vss", "vss", "0.5u", "4u", note="cascode gate nea
 # Buffer input common mode
 # ------------------------------------------------------------------------------
 
-sheet.resistor("rppd", "R1", "vdd", "vcmb", "1u", "38u", note="10 kohm, vcmb 0.1 V below vdd")
+# R1 carries M4's 10 uA. Its drop spreads by a factor of 1.4 over the corners,
+# so it is centred at 0.15 V to stay inside the 0.1 to 0.2 V window.
+sheet.resistor("rppd", "R1", "vdd", "vcmb", "1u", "54u", note="14 kohm, vcmb 0.15 V below vdd")
 sheet.mim("C1", "vcmb", "vss", "26u", "26u", note="1 pF, holds vcmb against gate kickback")
 
 # ------------------------------------------------------------------------------

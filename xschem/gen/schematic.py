@@ -51,16 +51,16 @@ class Sheet:
     # Devices
     # --------------------------------------------------------------------------
 
-    def nmos(self, name, d, g, s, b, w, l, ng=1, note=""):
-        attributes = f"name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_nmos spiceprefix=X"
+    def nmos(self, name, d, g, s, b, w, l, ng=1, note="", m=1):
+        attributes = f"name={name} l={l} w={w} ng={ng} m={m} model=sg13_lv_nmos spiceprefix=X"
         self._add("sg13_lv_nmos", attributes, {"D": d, "G": g, "S": s, "B": b}, note)
 
     def pmos(self, name, d, g, s, b, w, l, ng=1, note=""):
         attributes = f"name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X"
         self._add("sg13_lv_pmos", attributes, {"D": d, "G": g, "S": s, "B": b}, note)
 
-    def mim(self, name, top, bottom, w, l, note=""):
-        attributes = f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X"
+    def mim(self, name, top, bottom, w, l, note="", m=1):
+        attributes = f"name={name} model=cap_cmim w={w} l={l} m={m} spiceprefix=X"
         self._add("cap_cmim", attributes, {"c0": top, "c1": bottom}, note)
 
     def wire_load(self, name, plus, minus, c, note=""):
