@@ -262,10 +262,11 @@ fix and the run or test that covers it.
        finite output resistance moves them with vdd (C3).
      - medium
      - ``tuning`` at ss_hot on the extracted core, with the bench current
-       given a Norton resistance (``--at ibias_rout``), gave a pushing of
-       19.0 MHz/V with an ideal source, 16.6 MHz/V with 1 Mohm and
-       2.9 MHz/V with 100 kohm (the tail current rises with vdd and partly
-       cancels the rest). The README's port table asks for 1 Mohm or more,
+       given a Norton resistance (``signoff sim signoff/qvco.toml tuning
+       --corner ss_hot --at ibias_rout=1e12,1e6,1e5``, other blocks on the
+       schematic), gave a pushing of 17.3 MHz/V with an ideal source,
+       14.8 MHz/V with 1 Mohm and 4.5 MHz/V with 100 kohm (the tail current
+       rises with vdd and partly cancels the rest). The README's port table asks for 1 Mohm or more,
        with the pin at up to 0.82 V.
      - One run of each value at ss_hot, outside the sign-off run.
    * - P5
@@ -317,9 +318,11 @@ plan, working by hand calculation. The findings are listed below.
      - The body-effect cancel (the MIM from the channel-side node to vss) was
        trimmed at one tuning point and one corner.
      - medium
-     - ``make ripple`` runs mid-band at tt and ss_hot with 0 and 1 kohm
-       tuning sources. Runs away from mid-band are listed in the README with
-       the ripple results.
+     - Not trimmed again after the coupling resize. ``make ripple``
+       (extracted core, mid-band only) gives -43.63 / -44.50 dBc at tt and
+       -44.83 / -45.38 dBc at ss_hot with 0 / 1 kohm tuning sources, inside
+       the specification's -40 dBc and outside the -46 dBc design target
+       (Design failures, section 15). Away from mid-band it was not run.
      - ``make ripple``; the ``spur`` row from the model.
    * - V4
      - The 20 kohm gate resistors and the 4 kohm tuning resistor put the

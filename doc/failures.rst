@@ -149,7 +149,7 @@ source resistance irrelevant, and what remained was the body effect, since
 the varactor body sits at vss while both terminals follow vdd. The MIM from
 the channel-side node to vss sets that node's share of the ripple a little
 below the gate side's, which cancels the body effect. 36 um was kept. The
-result with the final core is in the README (``make ripple``).
+figures of ``make ripple`` on the final, extracted core are in note 15.
 
 11 Merged bank devices change the bank
 ======================================
@@ -240,6 +240,61 @@ The quiet ``vcmb`` cut the ripple on the buffer tails from 3.5 to 1.3 mV but
 left the modulation as it was, so it was undone. The tank's common mode
 carries the full ripple and reaches ``vtail`` through the tail's drain-gate
 overlap, which moved the tail current and every current mirrored from
-``vtail``. M31 holds ``vtail`` (0.08 mV of ripple left) and was kept. The
+``vtail``. M31 held ``vtail`` (0.08 mV of ripple left) but slowed the tail
+current's settling after the enable edge (``startup``, schematic bias, same
+scratch runs): 99 to 125 ns to settle with 12 pF, 61.6 ns with 3 pF (27 ns to
+90 %), against the start-up rows that the plan budgets. M31 was removed. The
 rest of the buffer modulation follows ``vbuf``, whose source was not found.
-The figures of ``make ripple`` with M31 are in the README.
+
+After the coupling pair and its gate resistor were resized for IMRR (note
+16), the frequency pushing at 20 MHz rose at tt, and the final ``make
+ripple`` (extracted core, other blocks schematic, code chosen nearest
+2.43 GHz, mid-band only) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner, point
+     - 0 ohm source
+     - 1 kohm source
+     - Pushing at 20 MHz, 0 / 1 kohm
+     - Buffer AM
+   * - tt, code 12, 0.383 V, 2430.5 MHz
+     - -43.63 dBc
+     - -44.50 dBc
+     - 15.3 / 10.7 MHz/V
+     - 0.76 %
+   * - ss_hot, code 8, 0.443 V, 2416.3 MHz
+     - -44.83 dBc
+     - -45.38 dBc
+     - 10.5 / 6.1 MHz/V
+     - 0.96 %
+
+The spectrum and the zero-crossing fit agreed within 0.10 dB in every case.
+At tt the AM sideband (-48.4 dBc) and the PM sideband (-48.3 dBc with the
+0 ohm source) add; at ss_hot the AM sideband (-46.4 dBc) sets the figure.
+The specification's -40 dBc is met with 3.6 dB to spare; the design target
+of -46 dBc is missed by 2.4 dB at tt and 1.2 dB at ss_hot. The attempts are
+the three varactor networks of note 10 and the three supply-path changes
+above. The body-effect cancel (36 um MIM) was trimmed before the coupling
+resize and was not trimmed again. Away from mid-band the run was not made.
+
+16 IMRR design targets missed on the drawn core
+===============================================
+
+The design targets were ``iq`` at least 38 dB at every corner on the
+schematic and the 20-sample mismatch run at least 35 dB at ss_cold. The
+sweep of "IMRR sweep of the coupling in the core" (``make sweep``,
+schematic, code 16 at 0.55 V) gave the drawn sizing (125 ohm lag resistor,
+coupling ratio 0.61) 42.08 dB at tt and 38.71 dB at ss_cold with the shared
+tail. A shorter lag resistor (105 ohm) or a larger ratio (0.70) added at most
+0.6 dB, and split tails gave 51.74 and 53.27 dB at the same point. On the
+extracted core ``iq`` gave 35.8 dB at ss_cold (the ``core_imrr`` row of the
+drawn core reads 36.0 dB), and the 20-sample mismatch run at ss_cold
+(outside CI, extracted core) gave 31.78 dB at its worst sample. Both design
+targets are missed; the specification's own IMRR row is met at every corner
+(figures in the README). The loss from schematic to extracted core was not
+traced to one cause; the drawn straps add capacitance and resistance to the
+coupling paths that the schematic sweep did not have. The shared tail stays,
+because the specification asks for it.
