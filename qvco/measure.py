@@ -227,20 +227,29 @@ USAGE = """usage: python3 -m qvco.measure FILE [options]
 """
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
+def parse_arguments(argv, defaults):
+    """Split FILE --key value ... into the file and the options, or None."""
+    argv = list(argv)
     if not argv or argv[0].startswith("-"):
-        print(USAGE, file=sys.stderr)
-        return 2
+        return None
     path = argv.pop(0)
-    options = {"--i": "ioutp,ioutn", "--q": "qoutp,qoutn", "--settle": "0",
-               "--enable": None, "--swing-at": "100"}
+    options = dict(defaults)
     while argv:
         key = argv.pop(0)
         if key not in options or not argv:
-            print(USAGE, file=sys.stderr)
-            return 2
+            return None
         options[key] = argv.pop(0)
+    return path, options
+
+
+def main(argv=None):
+    parsed = parse_arguments(sys.argv[1:] if argv is None else argv,
+                             {"--i": "ioutp,ioutn", "--q": "qoutp,qoutn", "--settle": "0",
+                              "--enable": None, "--swing-at": "100"})
+    if parsed is None:
+        print(USAGE, file=sys.stderr)
+        return 2
+    path, options = parsed
     try:
         waves = read_wrdata(path)
         time = waves["time"]

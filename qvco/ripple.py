@@ -152,19 +152,13 @@ def report(waves, settle, ripple_hz, ripple_v, pairs):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv or argv[0].startswith("-"):
+    parsed = measure.parse_arguments(sys.argv[1:] if argv is None else argv,
+                                     {"--i": "ioutp,ioutn", "--q": "qoutp,qoutn", "--settle": "30",
+                                      "--ripple-mhz": "20", "--ripple-mv": "10"})
+    if parsed is None:
         print(USAGE, file=sys.stderr)
         return 2
-    path = argv.pop(0)
-    options = {"--i": "ioutp,ioutn", "--q": "qoutp,qoutn", "--settle": "30",
-               "--ripple-mhz": "20", "--ripple-mv": "10"}
-    while argv:
-        key = argv.pop(0)
-        if key not in options or not argv:
-            print(USAGE, file=sys.stderr)
-            return 2
-        options[key] = argv.pop(0)
+    path, options = parsed
     try:
         waves = measure.read_wrdata(path)
         figures = report(waves, float(options["--settle"]) * 1e-9, float(options["--ripple-mhz"]) * 1e6,

@@ -229,3 +229,14 @@ def test_start_that_never_gets_ready_prints_the_rest(tmp_path, capsys):
     assert "ready_ns" not in printed
     assert "ready_ns not measured" in captured.err
     assert float(printed["swing_mv"]) == pytest.approx(500.0, rel=0.01)
+
+
+def test_arguments_split_into_file_and_options():
+    defaults = {"--settle": "0", "--enable": None}
+    assert measure.parse_arguments(["a.txt", "--enable", "10"], defaults) == \
+        ("a.txt", {"--settle": "0", "--enable": "10"})
+    assert defaults["--enable"] is None
+    assert measure.parse_arguments([], defaults) is None
+    assert measure.parse_arguments(["--enable", "10"], defaults) is None
+    assert measure.parse_arguments(["a.txt", "--enable"], defaults) is None
+    assert measure.parse_arguments(["a.txt", "--swing", "1"], defaults) is None

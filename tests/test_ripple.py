@@ -145,3 +145,15 @@ def test_command_line_on_a_written_file(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["spur_dbc"]) == pytest.approx(-45.0, abs=0.3)
     assert float(printed["spur_crossings_dbc"]) == pytest.approx(-45.0, abs=0.3)
+
+
+def test_garbled_options_fail(tmp_path, capsys):
+    time, signal = modulated(deviation=sideband_depth(-45.0))
+    rows = np.column_stack([time, signal / 2, -signal / 2, signal / 2, -signal / 2])
+    path = tmp_path / "out.txt"
+    np.savetxt(path, rows, header="time ioutp ioutn qoutp qoutn", comments="")
+    assert ripple.main([str(path), "--settle"]) == 2
+    assert ripple.main([str(path), "--enable", "10"]) == 2
+    assert ripple.main(["--settle", "30", str(path)]) == 2
+    assert ripple.main([str(path), "--ripple-mhz", "x"]) == 1
+    assert "spur_dbc" not in capsys.readouterr().out
