@@ -39,10 +39,12 @@ echo "vtail_dip_mv = $&vtail_dip_mv"
 echo "vvar_dip_mv = $&vvar_dip_mv"
 
 * frequency 100 ns after the edge against the end of the run, 20 cycles each
-meas tran early_first when v(ioutp,ioutn)=0 rise=1 from=110n
-meas tran early_last when v(ioutp,ioutn)=0 rise=21 from=110n
-meas tran late_first when v(ioutp,ioutn)=0 rise=1 from=150n
-meas tran late_last when v(ioutp,ioutn)=0 rise=21 from=150n
+* (a control-section meas takes no v(a,b), so the difference is a vector)
+let vout_i = v(ioutp) - v(ioutn)
+meas tran early_first when vout_i=0 rise=1 from=110n
+meas tran early_last when vout_i=0 rise=21 from=110n
+meas tran late_first when vout_i=0 rise=1 from=150n
+meas tran late_last when vout_i=0 rise=21 from=150n
 let f_error_khz = 1e-3*20*(1/(early_last - early_first) - 1/(late_last - late_first))
 echo "f_error_khz = $&f_error_khz"
 

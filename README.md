@@ -76,8 +76,9 @@ that are not met and parts not built yet are listed in `signoff/pending`.
 
 RESULTS_TABLE
 
-The planted fault `tests/faults/swap_q_coupling.patch` (the Q core's
-coupling polarity swapped) was caught by `sequence` in the same run.
+The planted fault `tests/faults/swap_q_coupling.patch` swaps the Q core's
+coupling polarity in the schematic and the layout alike, so that LVS still
+matches, and the core is extracted again. FAULT_SENTENCE
 
 The drawn core has its own configuration, `signoff/qvco_core.toml`, whose
 results in the same CI run are given below. `core_imrr` and `core_sequence`
