@@ -58,7 +58,7 @@ The ports of the top cell `qvco` (`spice/qvco.spice`) are listed below.
 | Port | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
-| `ibias` | input | reference current of 50 uA into the mirror. The pin sits at 0.66 to 0.82 V, and the source needs an output resistance of at least 1 Mohm |
+| `ibias` | input | reference current of 50 uA into the mirror. The pin sits at 0.65 to 0.80 V (bias testbench at the eight block corners, schematic), and the source must hold its current up to 0.82 V with an output resistance of at least 1 Mohm |
 | `en` | input | enable, static CMOS with its high level at `vdd`. Low turns the tail and buffers off, while `vvar` and `voff` stay on |
 | `vtune` | input | 0 V to `vdd` keeps the oscillation. The band is covered within 0.2 to 0.9 V, and frequency rises with `vtune`. Source resistance 0 to 1 kohm. The tuning port's pole is about 3.5 MHz (hand estimate, not simulated) |
 | `b0` to `b4` | input | static CMOS bank code, binary, `b4` the most significant bit. Code 16 is nominal, and the code may be stepped while the VCO runs |
@@ -74,24 +74,66 @@ core is the extracted layout with its capacitance in every row, and the
 bank, bias block and buffers are schematics with estimated wire loads. Rows
 that are not met and parts not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| `function_typ` (MHz, code 16, 0.55 V) | 2400 to 2480 | 2438.1 | | | | met |
+| `function_quadrature` (dB) | at least 30 | 58.8 | 57.2 | 62.9 | 58.6 | met |
+| `band_low` (MHz) | at most 2400 | 2374.3 | 2369.7 | 2363.0 | 2380.1 | met |
+| `band_high` (MHz) | at least 2480 | 2518.0 | 2530.8 | 2519.0 | 2503.6 | met |
+| covering code (printed by `tuning`) | | 12 | 7 | 8 | 18 | |
+| `imrr` (dB, 0.5 % across the I tank) | at least 30 | 39.3 | 35.8 | 42.7 | 39.4 | met |
+| `imrr_mismatch` (dB, 20 samples at tt) | at least 30 | 33.4 to 50.2 | | | | met |
+| `pushing` (MHz/V) | at most 30 | 13.6 | 18.5 | 17.3 | 6.9 | met |
+| `spur` (dBc, model) | at most -40 | | | | | not built |
+| `swing` (mV) | at least 300 | 607.6 | 620.8 | 544.9 | 631.3 | met |
+| `startup_time` (ns) | at most 100 | 13.1 | 14.6 | 16.3 | 11.0 | met |
+| `sequence` | at least 1 | 1 | 1 | 1 | 1 | met |
+| `supply_current` (mA) | at most 14 | 11.58 | | | | met |
+| `model_agreement` (dB) | at most 2 | | | | | not built |
+| `phase_noise` (dBc/Hz, stretch) | at most -110 | | | | | not built |
+| `sequence_recovery` (own row) | at least 1 | 1 | 1 | 1 | 1 | met |
+| `noise_live` (own row, uA) | at least 1 | 10.4 | 10.4 | 10.4 | 10.4 | met |
+
+The sign-off tool marks these rows "met on the schematic", because the bank,
+bias block and buffers are schematics, while the core in every run is the
+extracted netlist. `iq` measured its three points within 8.1 MHz of 2.40,
+2.44 and 2.48 GHz at every corner, and the IMRR above is the worst of the
+three. `startup` printed a frequency error of 32 to 581 kHz 100 ns after the
+enable edge (worst ss_hot). At the edge the reference diode node dipped by
+198 to 261 mV and was within 0.2 % of its final value 60 ns later, and
+`vvar` dipped by 0.7 to 1.5 mV.
 
 The planted fault `tests/faults/swap_q_coupling.patch` swaps the Q core's
-coupling polarity in the schematic and the layout alike, so that LVS still
-matches, and the core is extracted again. FAULT_SENTENCE
+coupling polarity in the schematic and the layout alike, and the core is
+extracted again. LVS of the patched core still matched (one run of `signoff
+run signoff/qvco_core.toml --only lvs` on a patched copy). The fault was
+caught by `sequence` in the CI run, which read 0 at every corner.
 
 The drawn core has its own configuration, `signoff/qvco_core.toml`, whose
 results in the same CI run are given below. `core_imrr` and `core_sequence`
 come from the extracted core alone, with lumped coils, kit MIMs for the bank
 and buffer loads and 0.5 % of the tank capacitance across the I tank.
 
-CORE_TABLE
+| Row or check | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| DRC | no violation | | | | | met |
+| LVS | match | 29 devices and 10 ports | | | | met |
+| `core_imrr` (dB) | at least 30 | 38.6 | 36.0 | 37.9 | 39.8 | met |
+| `core_sequence` (own row) | at least 1 | 1 | 1 | 1 | 1 | met |
+| `core_lu_b` and four wide-metal spacing rows | 0 violations | | | | | tool: refused, see below |
+
+The extraction adds 1884 fF of wiring capacitance, and the core measures
+47465 um2. The planted layout fault `tests/faults/coupling_gate_strap.patch`
+(the n-side coupling devices given the p-side coupling-gate strap) was
+caught by LVS in the same run.
 
 The LU.b and wide-metal spacing rows of the drawn core are refused by the
 sign-off tool, because their bench reads the GDS and not the netlist, so
 they stay open in `signoff/pending` with a reason that starts with 'tool:'.
 `make rules` runs the same script (`qvco/rules.py`) on the core's GDS in CI
-and fails on any violation. RULES_SENTENCE
+and fails on any violation. In the same CI run it gave 0 violations of
+every rule, and the N+ area farthest from a substrate tie lay 16.37 um from
+it.
 
 Only `SIGNOFF PASS` is signed off, and it is the last line that `signoff
 run` prints. The run ends `SIGNOFF OPEN` while `signoff/pending` holds rows.
@@ -99,8 +141,8 @@ run` prints. The run ends `SIGNOFF OPEN` while `signoff/pending` holds rows.
 ## 4 Runs outside the sign-off
 
 Several records are make targets or single runs outside CI, because no row
-uses them or they take longer than CI allows. Each was run once, on the
-views named with it.
+uses them or they take longer than CI allows. The figures come from one run
+of each, on the views named with it.
 
 The 20 MHz supply ripple was simulated by `make ripple` (10 mV peak on the
 supply, extracted core, other blocks schematic, the code nearest 2.43 GHz,
@@ -163,7 +205,9 @@ The make targets are listed below.
 
 CI (`.ci/run`) builds everything from source, runs `signoff run` whole on
 `signoff/qvco_core.toml` and `signoff/qvco.toml`, runs `make rules` and
-`make test`, and prints `signoff/pending`. CI_TIME
+`make test`, and prints `signoff/pending`. The CI run of these figures, on
+a clean clone with 8 cores, took 17.9 minutes of wall time, the planted
+faults included. Its CPU time was not measured.
 
 ## 6 Tools
 
@@ -175,7 +219,7 @@ The following tools are needed. The PDK is IHP SG13G2 under `$PDK_ROOT`.
 | ngspice 45 | simulation, one thread per run |
 | xschem | netlists of the leaf cells |
 | Magic | layout of the core from the kit's generators |
-| KLayout Python module | EXTBlock over the rppd resistors, the own rule check and the layout PNG |
+| KLayout | its Python module adds EXTBlock over the rppd resistors and runs the own rule check, and the program draws the layout PNG |
 | Python 3 with numpy and pytest | measurements, command benches, tests |
 | GNU make, patch | build and planted faults |
 
