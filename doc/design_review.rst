@@ -255,7 +255,9 @@ fix and the run or test that covers it.
        gate on the new core port ``en``), and the tail gate stays on the
        diode. ``startup`` prints the dip of the diode node
        (``vtail_dip_mv``), of ``vvar`` (``vvar_dip_mv``) and the frequency
-       error 100 ns after the edge (``f_error_khz``).
+       error 100 ns after the edge (``f_error_khz``). The CI run on the
+       extracted core gave dips of 198 to 261 mV and 0.7 to 1.5 mV and an
+       error of 32 to 581 kHz over the four corners.
      - ``startup`` at every corner in the sign-off run.
    * - P4
      - ``vvar`` and the tail follow the reference current, so a reference of
