@@ -136,11 +136,16 @@ def test_garbled_file_fails(tmp_path, capsys):
     assert "spur_dbc" not in capsys.readouterr().out
 
 
-def test_command_line_on_a_written_file(tmp_path, capsys):
-    time, signal = modulated(deviation=sideband_depth(-45.0))
+def write_outputs(path, dbc):
+    """I and Q buffer outputs of one FM signal, in the columns that read_wrdata takes."""
+    time, signal = modulated(deviation=sideband_depth(dbc))
     rows = np.column_stack([time, signal / 2, -signal / 2, signal / 2, -signal / 2])
-    path = tmp_path / "out.txt"
     np.savetxt(path, rows, header="time ioutp ioutn qoutp qoutn", comments="")
+    return path
+
+
+def test_command_line_on_a_written_file(tmp_path, capsys):
+    path = write_outputs(tmp_path / "out.txt", -45.0)
     assert ripple.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["spur_dbc"]) == pytest.approx(-45.0, abs=0.3)
@@ -148,10 +153,7 @@ def test_command_line_on_a_written_file(tmp_path, capsys):
 
 
 def test_garbled_options_fail(tmp_path, capsys):
-    time, signal = modulated(deviation=sideband_depth(-45.0))
-    rows = np.column_stack([time, signal / 2, -signal / 2, signal / 2, -signal / 2])
-    path = tmp_path / "out.txt"
-    np.savetxt(path, rows, header="time ioutp ioutn qoutp qoutn", comments="")
+    path = write_outputs(tmp_path / "out.txt", -45.0)
     assert ripple.main([str(path), "--settle"]) == 2
     assert ripple.main([str(path), "--enable", "10"]) == 2
     assert ripple.main(["--settle", "30", str(path)]) == 2
