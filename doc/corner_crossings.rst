@@ -115,8 +115,12 @@ circuit.
 3 Results
 =========
 
-Every figure in the table below comes from one run of ``signoff sim
-benches/blocks/blocks.toml BENCH --corner NAME`` on the final blocks. The
+Every bias, bank and buffer figure in the table below comes from one run of
+``signoff sim benches/blocks/blocks.toml bank_ac bank_tran bias_en
+bias_noise buffer_tran`` over the eight corners, made after ``voff`` was
+taken from the reference input node. The core figures come from the earlier
+run of the ``core`` bench; the core and its testbench, which has its own
+reference, did not change since. The
 bias, bank and buffer figures are from schematic netlists, with the bank
 merged per bit and the bias block switched at the tail source through the
 840 um switch. The bank has the 19.95 um fixed plate of Design failures,
@@ -164,14 +168,14 @@ their requirement are marked with an asterisk.
    * - bias
      - ``bias_en``
      - ``voff`` (V)
-     - 0.757
-     - 0.728
-     - 0.834
-     - 0.683
-     - 0.744
-     - 0.749
+     - 0.727
+     - 0.796
+     - 0.804
+     - 0.659
+     - 0.794
+     - 0.664
+     - 0.773
      - 0.689
-     - 0.830
    * - bias
      - ``bias_en``
      - ``vcmb`` below VDD (mV)
@@ -188,7 +192,7 @@ their requirement are marked with an asterisk.
      - tail current (mA)
      - 6.63
      - 6.55
-     - 6.56
+     - 6.55
      - 6.70
      - 6.53
      - 6.66
@@ -197,36 +201,36 @@ their requirement are marked with an asterisk.
    * - bias
      - ``bias_en``
      - ``vbuf`` within 1 % after the edge (ns)
-     - 22.5
-     - 22.3
-     - 29.2
-     - 19.1
-     - 20.1
-     - 27.3
-     - 28.1
-     - 19.4
+     - 22.1
+     - 21.9
+     - 28.5
+     - 18.8
+     - 19.8
+     - 26.7
+     - 27.6
+     - 19.0
    * - bias
      - ``bias_en``
      - tail current within 1 % after the edge (ns)
-     - 17.4
-     - 15.9
-     - 20.4
-     - 15.4
-     - 15.6
+     - 17.3
+     - 15.5
+     - 20.0
+     - 15.5
+     - 15.3
+     - 20.8
      - 20.3
-     - 19.9
-     - 15.7
+     - 15.4
    * - bias
      - ``bias_en``
      - ``voff`` back within 1 % after the edge (ns)
-     - 171
-     - 166
-     - 180
-     - 154
-     - 163
-     - 176
-     - 176
-     - 162
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 45
+     - 33
+     - 0
    * - bias
      - ``bias_en``
      - ``vvar`` slope (mV/V)
@@ -241,56 +245,56 @@ their requirement are marked with an asterisk.
    * - bias
      - ``bias_en``
      - ``voff`` slope (mV/V)
-     - 68*
-     - 87*
-     - 234*
-     - 48*
-     - 51*
-     - 104*
-     - 139*
-     - 56*
+     - -6.4
+     - -13.4
+     - -13.1
+     - -3.4
+     - -5.0
+     - -8.2
+     - -13.2
+     - -3.4
    * - bias
      - ``bias_noise``
      - ``vvar`` noise at 1 MHz (nV/rtHz)
-     - 1.80
-     - 1.50
-     - 1.96
-     - 1.63
-     - 1.50
-     - 2.21
-     - 2.20
+     - 1.77
      - 1.48
+     - 1.94
+     - 1.62
+     - 1.48
+     - 2.18
+     - 2.17
+     - 1.46
    * - bank
      - ``bank_ac``
      - node capacitance, code 0 and 31 (pF)
-     - 1.163, 2.263
-     - 1.253, 2.486
-     - 1.249, 2.487
-     - 1.077, 2.040
-     - 1.252, 2.486
-     - 1.075, 2.041
-     - 1.082, 2.041
-     - 1.242, 2.486
+     - 1.165, 2.263
+     - 1.249, 2.486
+     - 1.250, 2.487
+     - 1.079, 2.040
+     - 1.249, 2.486
+     - 1.079, 2.041
+     - 1.078, 2.040
+     - 1.251, 2.486
    * - bank
      - ``bank_ac``
      - smallest and largest step (fF)
-     - 34.6, 38.4
-     - 38.8, 42.7
+     - 34.5, 38.3
      - 38.9, 42.9
+     - 38.9, 42.8
      - 30.2, 33.7
-     - 38.8, 42.8
-     - 30.3, 33.8
-     - 30.0, 33.6
-     - 39.2, 43.0
+     - 38.9, 42.9
+     - 30.2, 33.6
+     - 30.2, 33.8
+     - 38.9, 42.7
    * - bank
      - ``bank_ac``
      - Q of a closed bit 4
      - 98
-     - 76
+     - 77
      - 62
      - 139
      - 111
-     - 83
+     - 82
      - 74
      - 112
    * - bank
@@ -382,11 +386,11 @@ their requirement are marked with an asterisk.
      - 1
      - 1
 
-Every requirement is held at every corner except the ``voff`` supply slope.
+Every requirement is held at every corner.
 The lowest buffer swing is at ``x_ff_hot_low`` and ``x_ss_hot_bcs``, where
 the load resistors are at their low corner, and the lowest bank Q is at
 ``ss_hot``, not at a crossing. The tail current reaches 90 % of its final
-value within 8.8 to 11.2 ns of the edge, and ``vvar`` never leaves its 1 %
+value within 8.3 to 10.3 ns of the edge, and ``vvar`` never leaves its 1 %
 band. The core's IMRR is lowest, 36.0 dB, at ``ss_cold``, and its phase
 is 88.2 to 89.4 degrees.
 
@@ -410,22 +414,20 @@ the narrower switches, and the tail current is 6.53 to 6.70 mA.
 ----------------------------------
 
 When the tail switch closes, the tail's source falls and pulls the diode node
-down by 169 to 216 mV through the tail's gate capacitance. The diode node is
-back within 1 % after 11 to 16 ns, but the ``voff`` sink follows the dip, and
-``voff`` drops by 16 to 24 mV and needs 154 to 180 ns to return within 1 %,
-set by its resistor and the 2 pF bank stand-in. ``voff`` is not gated, so
-the 60 ns rule does not bind it, but the bank sees the step after the edge.
-Before the tail was switched at its source the dip was 34 to 38 mV and took
-268 to 302 ns (``tt``, ``ss_cold``, ``ss_hot``).
+down by 168 to 214 mV through the tail's gate capacitance. The diode node is
+back within 1 % after 11 to 16 ns. ``voff`` is a filtered copy of the
+reference input node (26 kohm and 1 pF), so it dips by only 4.4 to 9.6 mV and
+is back within 1 % after at most 45 ns (``x_ff_hot_low``); at five corners it
+never leaves its 1 % band. When ``voff`` came from a PMOS mirror into a
+resistor it dropped by 16 to 24 mV and needed 154 to 180 ns.
 
 4.3 ``voff`` slope
 ------------------
 
-``voff`` moves by 48 to 234 mV/V, most at ``ss_hot`` and ``x_ss_hot_bcs``,
-where the PMOS mirror has the least headroom, and misses the 25 mV/V budget at
-every corner. The wider switches leave it much as it was (71 mV/V at ``tt``
-before, 68 mV/V now). It is recorded at tt only, in Design failures,
-section 9.
+``voff`` moves by -3.4 to -13.4 mV/V, inside the 25 mV/V budget at every
+corner, because it follows the reference input node as ``vvar`` does. The
+PMOS mirror that generated it before had 0.3 V or less across it at 1.08 V
+and moved it by 48 to 234 mV/V (Design failures, sections 9 and 19).
 
 4.4 ``vcmb``
 ------------

@@ -31,14 +31,10 @@ sheet.nmos("M1", "vtail", "vtail", "diode_source", "vss", "2u", "0.5u", ng=1, no
 sheet.nmos("M27", "diode_source", "vdd", "vss", "vss", "6u", "0.13u", ng=1, note="replica of the tail switch, 3 mV")
 
 sheet.nmos("M2", "pa", "vtail", "m2_source", "vss", "2u", "0.5u", ng=1, note="50 uA into the PMOS diode")
-sheet.nmos("M3", "nc", "vtail", "m3_source", "vss", "0.8u", "0.5u", ng=1, note="20 uA for the voff reference")
-sheet.nmos("M24", "pk", "cb", "nc", "vss", "4u", "0.5u", ng=2, note="cascode, keeps the sink off the supply")
 sheet.nmos("M4", "vcmb", "vtail", "m4_source", "vss", "0.4u", "0.5u", ng=1, note="10 uA, common-mode drop")
 
-# The sinks get the same switch drop at the same current density. Without it
-# they run high and voff rises by about 0.1 V.
+# The sinks get the same switch drop at the same current density.
 sheet.nmos("M28", "m2_source", "vdd", "vss", "vss", "6u", "0.13u", ng=1, note="switch drop for M2")
-sheet.nmos("M29", "m3_source", "vdd", "vss", "vss", "2.4u", "0.13u", ng=1, note="switch drop for M3")
 sheet.nmos("M30", "m4_source", "vdd", "vss", "vss", "1.2u", "0.13u", ng=1, note="switch drop for M4")
 
 # ------------------------------------------------------------------------------
@@ -60,9 +56,6 @@ sheet.nmos("M15", "bt", "vbuf", "vss", "vss", "4u", "0.5u", ng=1,
            note="buffer tail unit, drain at the buffer tail voltage")
 sheet.nmos("M16", "vbuf", "enb", "vss", "vss", "2u", "0.13u", note="holds the buffer tails off")
 
-sheet.pmos("M25", "cb", "pa", "vdd", "vdd", "4u", "4u", note="5 uA, long against supply pull")
-sheet.nmos("M26", "cb", "cb", "vss", "vss", "0.5u", "4u", note="cascode gate near 0.75 V")
-
 # ------------------------------------------------------------------------------
 # Buffer input common mode
 # ------------------------------------------------------------------------------
@@ -76,18 +69,13 @@ sheet.mim("C1", "vcmb", "vss", "26u", "26u", note="1 pF, holds vcmb against gate
 # Tuning references
 # ------------------------------------------------------------------------------
 
-# The output device sees only 0.33 V at 1.08 V, so the mirror runs in weak
-# inversion with a low-voltage cascode that keeps both drains at the same level.
-sheet.pmos("M17", "pm", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA, weak inversion")
-sheet.pmos("M18", "pg", "pk", "pm", "vdd", "40u", "0.5u", ng=4, note="cascode")
-sheet.resistor("rppd", "R2", "pg", "pk", "1u", "19u", note="5 kohm, 0.1 V across each mirror device")
-
 sheet.resistor("rppd", "R3", "ibias", "vvar", "1u", "100u", note="26 kohm filter, carries no DC")
 sheet.nmos("M21", "vss", "vvar", "vss", "vss", "640u", "10u", ng=32, note="78 pF MOS filter capacitor, pole near 80 kHz")
 
-sheet.pmos("M22", "om", "pg", "vdd", "vdd", "100u", "2u", ng=10, note="20 uA into the voff resistor")
-sheet.pmos("M23", "voff", "pk", "om", "vdd", "40u", "0.5u", ng=4, note="cascode")
-sheet.resistor("rppd", "R5", "voff", "vss", "1u", "173u", note="sets voff, 0.75 V, no DC load")
+# voff is a second filtered copy of the reference input node. A PMOS mirror
+# into a resistor had 0.3 V or less across it at 1.08 V and moved voff by 48
+# to 234 mV/V; the bank's hold resistors draw no DC, so the copy needs none.
+sheet.resistor("rppd", "R6", "ibias", "voff", "1u", "100u", note="26 kohm filter, carries no DC")
 sheet.mim("C2", "voff", "vss", "26u", "26u", note="1 pF, holds voff while bank bits switch")
 
 # ------------------------------------------------------------------------------
@@ -98,6 +86,5 @@ sheet.wire_load("C3", "vtail", "vss", "20f", note="route to the core tail")
 sheet.wire_load("C4", "vbuf", "vss", "20f", note="route to both buffers")
 sheet.wire_load("C5", "vcmb", "vss", "20f", note="route to both buffers")
 sheet.wire_load("C6", "pa", "vss", "5f", note="mirror gate strap")
-sheet.wire_load("C7", "pg", "vss", "10f", note="mirror gate strap")
 
 sheet.write(".")
