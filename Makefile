@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim test split ripple sweep clean
+.PHONY: all netlist schematics sim test split ripple sweep spur-check plots schematic-png clean
 
 all: netlist
 
@@ -38,11 +38,12 @@ sim: netlist extracted
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-# Shared tail against split tails, and the IQ capacitor on either tank. No row
-# uses it, so the sign-off run leaves it out; its results are recorded apart.
-# The extracted core has no device names to edit, so it runs on the schematic.
+# Shared tail against split tails, and the IQ capacitor on either tank, with
+# the model beside the transistors. No row uses it, so the sign-off run leaves
+# it out; its results are recorded apart. The extracted core has no device
+# names to edit, so it runs on the schematic.
 split: netlist
-	signoff sim signoff/qvco.toml split --corner tt,ss_cold,ss_hot,ff_cold --schematic --out build/signoff/split
+	signoff sim signoff/qvco.toml split model_split --corner tt,ss_cold,ss_hot,ff_cold --schematic --out build/signoff/split
 
 # 10 mV of 20 MHz on the supply at mid-band, with a tuning source of 0 and
 # 1 kohm. No row uses it; the spur row comes from the model.
@@ -53,6 +54,29 @@ ripple: netlist extracted
 # The extracted core has no device names to edit, so it runs on the schematic.
 sweep: netlist
 	signoff sim signoff/qvco.toml sweep --corner tt,ss_cold --schematic --out build/signoff/sweep
+
+# The model at the points of make ripple, for the comparison of the spur
+# (give them as RIPPLE_TT=code,vtune and RIPPLE_SS_HOT=code,vtune).
+RIPPLE_TT     ?= 12,0.3826
+RIPPLE_SS_HOT ?= 8,0.443
+
+spur-check: netlist extracted
+	signoff sim signoff/qvco.toml model --corner tt --at code=$(word 1,$(subst $(comma), ,$(RIPPLE_TT))) --at vtune_v=$(word 2,$(subst $(comma), ,$(RIPPLE_TT))) --out build/signoff/spur_check_tt
+	signoff sim signoff/qvco.toml model --corner ss_hot --at code=$(word 1,$(subst $(comma), ,$(RIPPLE_SS_HOT))) --at vtune_v=$(word 2,$(subst $(comma), ,$(RIPPLE_SS_HOT))) --out build/signoff/spur_check_ss_hot
+
+comma := ,
+
+# Datasheet plots at the typical corner. The folder is emptied first so that
+# no older run mixes into a plot.
+plots: netlist extracted
+	rm -rf build/plots
+	signoff sim signoff/qvco.toml curves --corner tt --out build/plots/curves
+	signoff sim signoff/qvco.toml startup --corner tt --out build/plots/startup
+	signoff sim signoff/qvco.toml ripple --corner tt --out build/plots/ripple
+	$(PYTHON) -m qvco.plots build/plots
+
+schematic-png: xschem/qvco_core.sch
+	$(PYTHON) xschem/png.py xschem/qvco_core.sch doc/qvco_core_schematic.png
 
 # ------------------------------------------------------------------------------
 # Layout of the core

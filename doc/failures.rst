@@ -298,3 +298,145 @@ targets are missed; the specification's own IMRR row is met at every corner
 traced to one cause; the drawn straps add capacitance and resistance to the
 coupling paths that the schematic sweep did not have. The shared tail stays,
 because the specification asks for it.
+
+17 Supply spur of the model
+===========================
+
+The ``spur`` row is the model's larger sideband for 10 mV peak of 20 MHz on
+the supply. It is built from the 20 MHz transfer of the supply to each bias
+node (``.ac`` of the whole circuit with ``en`` high) and the frequency and
+amplitude sensitivity of the oscillator to each node. It is compared with
+``make ripple`` at the same code and tuning voltage (tt: code 12, 0.383 V;
+ss_hot: code 8, 0.443 V), whose transistor figures are -43.63 and -44.50 dBc
+at tt and -44.83 and -45.38 dBc at ss_hot for the 0 ohm and 1 kohm tuning
+source (note 15). Three forms of the sensitivities were tried; the first two
+ran before the change of note 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Sensitivities
+     - tt, 0 / 1 kohm (dBc)
+     - ss_hot, 0 / 1 kohm (dBc)
+   * - small-signal capacitance of the tank (``.ac``, en low) at the bias
+       point, one-sided 20 mV steps, frequency moved through the
+       describing function
+     - -17.0 (model's own point, code 15)
+     - not run
+   * - the same with two-sided 10 mV steps at the varactor, scaled by the
+       slope of the tank's C(V) averaged over the measured varactor swing;
+       tank DC and tail current through the describing function
+     - -37.74 / -38.08
+     - -43.41 / -43.68
+   * - static sensitivities of the oscillating transistors, one transient
+       per node with every other bias node held by a source behind a 1 H
+       choke
+     - -42.90 / -43.35
+     - -45.59 / -46.25
+
+The first form lost the gate term: the forced gate voltage was held in a
+vector of the operating point's plot, which the next analysis hid, so the
+gate sensitivity read zero and the channel term stood alone. Its small-signal
+steps were also one-sided on a C(V) curve that doubles within 100 mV, which
+made the channel side look weaker than the gate side (a body factor of 0.85
+to 0.95, where the varactor alone gives about 1.1). In the second form the
+varactor terms cancelled as the design intends, but the describing
+function's own frequency shift for a higher tank DC level (28.8 MHz/V) and a
+higher tail current (821 MHz/V on ``vtail``) was twice what the transistors
+show: the ``pushing`` row reads 13.6 MHz/V at tt for the whole static supply
+path. The model holds no device charge, so it misses the capacitances that
+move against these shifts. The third form measures the sensitivities on the
+transistors, 10.4 MHz/V for the tank DC level and 400 MHz/V on ``vtail`` at
+tt, and is the one kept. It is within 1.2 dB of ``make ripple`` at both
+corners and both source resistances. The figures of the second and third
+rows come from ``signoff sim signoff/qvco.toml model --at code=N --at
+vtune_v=V`` (extracted core) at the points above; the final comparison, made
+after note 19, is in the datasheet.
+
+18 IMRR agreement of the model at ss_hot
+========================================
+
+The ``model_agreement`` row compares the model's IMRR with the transistors'
+at the covering code near 2.44 GHz with 0.5 % of the tank capacitance across
+the I tank (``agree`` bench, extracted core). Three forms of the model were
+run at all four corners; each row below is one run of ``signoff sim
+signoff/qvco.toml agree`` per corner. The transistor figures are 39.30,
+35.82, 43.24 and 39.38 dB at the buffer outputs (tt, ss_cold, ss_hot,
+ff_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 13 13 14 14
+
+   * - Model
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+   * - coupling lag 1 / (1 + j w tau) from ``.ac`` of the gate resistor
+       and device with the drain quiet (15.2 ps at tt), IMRR at the tanks
+     - 1.18
+     - not run
+     - not run
+     - not run
+   * - lag 1 / (a + j w tau) with the drain driven 90 degrees ahead, as
+       in the I-leading mode (a = 1.09, 16.5 ps at tt), and the buffers'
+       static compression of the amplitude ratio
+     - 0.86
+     - 2.17
+     - 2.65
+     - 1.73
+   * - the same with the tail node's capacitance (1.5 pF at tt from
+       ``.ac`` of the balanced core and its extracted wiring), solved over
+       the period with the devices (after note 19)
+     - 1.68
+     - 0.18
+     - 2.79
+     - 0.73
+
+The first and second rows ran before note 19, the third after it; the
+transistor figures moved by less than 0.02 dB with that change. At ss_hot
+the third form matches the transistors' amplitude ratio at the tanks
+(1.0263 against 1.0265) but gives a phase error of -0.82 degrees against
+-0.50 degrees, so it reads 40.45 dB against 43.24 dB. The buffers add less
+than 0.05 degrees there, so the difference lies in the core. The phase error
+at ss_hot depends steeply on the tail node's dynamics: the same parameters
+with a tail capacitance of 1.0, 1.5 and 2.0 pF give -1.07, -0.82 and -0.39
+degrees, while the tt parameters of the second row's run give 38.3 and
+37.1 dB at 1.0 and 2.0 pF, so no single lumped capacitance serves all four
+corners. The model holds no device
+charge other than the tail node's, which is the likely cause. The row stays
+in ``signoff/pending`` with 2.79 dB at ss_hot as its best figure.
+
+19 ``voff`` from the reference input node
+=========================================
+
+``voff`` came from a weak-inversion PMOS mirror into a 37 kohm resistor.
+With 0.3 V or less across the mirror at 1.08 V it moved by 48 to 234 mV/V
+over the eight block corners (``bias_en``, schematic), against its 25 mV/V
+share of the pushing budget (note 9), and the ``.ac`` of the whole circuit
+put 36 % of a 20 MHz supply ripple on it at tt. The bank's hold resistors
+draw no DC, so ``voff`` is now a second filtered copy of the reference input
+node, as ``vvar`` is: 26 kohm to ``ibias`` and the 1 pF MIM that was there.
+The mirror, its cascode and the 20 uA sink went, which saves 25 uA. ``voff``
+now sits at 0.659 to 0.804 V and moves by -3.4 to -13.4 mV/V over the eight
+corners (``signoff sim benches/blocks/blocks.toml`` with all five block
+benches, schematic); the bank's node capacitance moved by at most 9 fF of 1.0 to 2.5 pF.
+
+20 Trim of the tuning MIM to vss for the spur
+=============================================
+
+At its own point at tt (code 14, 0.438 V) the model put the supply spur at
+-39.54 dBc, because the varactor gate and channel terms cancel less well
+there than at the ``make ripple`` point. The 20 MHz transfer to the channel
+side is 0.81 of the gate side's with the 36 um MIM to ``vss``, while the
+sensitivities measured at that point ask for about 0.93. The MIM was cut to
+26 um (1.0 pF) in the schematic and the layout, and the core drawn and
+extracted again (DRC and LVS clean). The ``model`` bench at all four corners
+(extracted core) then gave -36.80, -34.29, -38.17 and -38.25 dBc at tt,
+ss_cold, ss_hot and ff_cold, against -39.54, not run, -41.32 and -49.75 dBc
+before. The channel node lost part of its RF ground with the smaller MIM,
+which raised its sensitivity to the channel side from 425 to 458 MHz/V at
+tt, so the transfer alone did not predict the change. The 36 um MIM was
+restored.

@@ -109,12 +109,23 @@ set wr_vecnames
 wrdata out.txt ioutp ioutn qoutp qoutn"""
 
 
+TRAN_TANK = """save ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn
+tran 5p {stop}n
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn"""
+
+
 def oscillate(corner, code, vtune, vdd=None, stop_ns=30, settle_ns=None, cycles=None,
-              extra_lines=(), netlist=None, label=""):
-    """Frequency (MHz) and quadrature of one run from the operating point."""
+              extra_lines=(), netlist=None, label="", tank=False):
+    """Frequency (MHz) and quadrature of one run from the operating point.
+
+    With tank=True the tank nodes are saved too, and their quadrature is
+    attached to the result as .tank.
+    """
     name = f"code{code}_vt{vtune:.3f}" + (f"_vdd{vdd:.3f}" if vdd is not None else "") + label
-    text = corner.deck(f"search run {name}", code, vtune, TRAN.format(stop=stop_ns), vdd=vdd,
-                       extra_lines=extra_lines, netlist=netlist)
+    text = corner.deck(f"search run {name}", code, vtune, (TRAN_TANK if tank else TRAN).format(stop=stop_ns),
+                       vdd=vdd, extra_lines=extra_lines, netlist=netlist)
     folder = corner.run(text, name)
     waves = measure.read_wrdata(folder / "out.txt")
     time = waves["time"]
@@ -125,6 +136,10 @@ def oscillate(corner, code, vtune, vdd=None, stop_ns=30, settle_ns=None, cycles=
     try:
         result = measure.quadrature(time[mask], i_signal[mask], q_signal[mask],
                                     cycles=cycles or measure.SEQUENCE_CYCLES)
+        if tank:
+            result.tank = measure.quadrature(time[mask], measure.differential(waves, "xdut.ip", "xdut.in")[mask],
+                                             measure.differential(waves, "xdut.qp", "xdut.qn")[mask],
+                                             cycles=cycles or measure.SEQUENCE_CYCLES)
     except measure.MeasureError as error:
         raise RunError(f"{name}: {error}") from error
     print(f"# {name}: {result.f_hz / 1e6:.2f} MHz, I {result.amp_i * 1e3:.0f} mV, "

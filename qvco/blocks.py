@@ -1,0 +1,802 @@
+# ==============================================================================
+# blocks.py   block simulations and the model and agree benches
+# ==============================================================================
+"""Parameters of the describing-function model from block simulations.
+
+Every deck includes the corner's header and the cell netlists that signoff
+writes, so the tables come from the extracted core where it is drawn. The
+core's own device lines are copied out of the cell netlist, so the .dc and
+.noise runs see the same devices, fingers and junction areas as the core.
+"""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from qvco import measure, model, search
+
+TANK_NODES = ("ip", "in", "qp", "qn")
+OTHER_TANK = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
+SUPPLY_NODES = {
+    "gate": "xdut.xcore.var_ip",
+    "channel": "xdut.xcore.var_sd",
+    "vvar": "xdut.vvar",
+    "vtail": "xdut.vtail",
+    "voff": "xdut.voff",
+    "tail": "xdut.xcore.tail",
+    "tank": "xdut.ip",
+    "pin": "vtune",
+    "vbuf": "xdut.vbuf",
+    "vcmb": "xdut.vcmb",
+    "vdd": "vdd",
+}
+SOURCE_TEST_OHM = 1e3
+SOURCE_OPEN_OHM = 1e12
+SOURCE_SHORT_OHM = 1e-3
+STEP_V = 0.02                   # perturbation of each bias node
+AC_BAND = (2.0e9, 3.0e9, 21)
+TABLE_VG = (0.3, 1.9, 0.025)
+TABLE_VD = (0.3, 1.9, 0.05)
+TABLE_VS = (0.0, 1.2, 0.05)
+TAIL_VT = (0.0, 1.2, 0.01)
+TAIL_OFFSETS = (-STEP_V, 0.0, STEP_V)
+LAG_SWING_V = 0.3
+LAG_PHASES = 8
+NOISE_PHASES = 16
+OFFSET_HZ = 1e6
+CURVE_OFFSETS = tuple(round(0.02 * k, 2) for k in range(-20, 21))
+VARACTOR_STEP_V = 0.01
+CODE_TABLE = ((8, 0.55), (16, 0.55), (24, 0.55), (16, 0.2), (16, 0.4), (16, 0.7), (16, 0.9))
+
+
+# ------------------------------------------------------------------------------
+# Core netlist
+# ------------------------------------------------------------------------------
+
+def core_lines(text):
+    """Device and capacitor lines of qvco_core, keyed by their role."""
+    lines = text.splitlines()
+    start, end = search.core_span(lines)
+    roles = {f"switch_{node}": [] for node in TANK_NODES}
+    roles.update({f"coupling_{node}": [] for node in TANK_NODES})
+    roles.update({f"gate_resistor_{node}": [] for node in TANK_NODES})
+    roles.update({"tail": [], "enable": [], "gate_wiring_ip": [], "tail_wiring": []})
+    opposite = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "+")):
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x" and len(fields) > 5 and fields[5].startswith("sg13_lv_nmos"):
+            drain, gate, source = fields[1:4]
+            if drain in TANK_NODES and source == "tail" and gate == opposite[drain]:
+                roles[f"switch_{drain}"].append(fields)
+            elif drain in TANK_NODES and source == "tail" and gate == f"cg_{drain}":
+                roles[f"coupling_{drain}"].append(fields)
+            elif drain == "tail" and gate == "vtail":
+                roles["tail"].append(fields)
+            elif drain == "tail_source" and gate == "en":
+                roles["enable"].append(fields)
+        elif kind == "x" and len(fields) > 4 and fields[4] == "rppd":
+            for node in TANK_NODES:
+                if set(fields[1:3]) == {OTHER_TANK[node], f"cg_{node}"}:
+                    roles[f"gate_resistor_{node}"].append(fields)
+        elif kind == "c" and len(fields) >= 4 and "cg_ip" in fields[1:3]:
+            roles["gate_wiring_ip"].append(fields)
+        if kind == "c" and len(fields) >= 4 and "tail" in fields[1:3]:
+            roles["tail_wiring"].append(fields)
+    missing = [role for role, found in roles.items() if not found and "wiring" not in role]
+    if missing:
+        raise search.RunError(f"qvco_core lacks {', '.join(missing)}")
+    return roles
+
+
+def capacitance(text):
+    """A SPICE capacitance such as 1.2f or 3.1e-15, in farads."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    try:
+        if text[-1].lower() in scale:
+            return float(text[:-1]) * scale[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError) as error:
+        raise search.RunError(f"capacitance {text!r} not understood") from error
+
+
+def renamed(fields, mapping, prefix):
+    """One instance line with its nodes mapped and its name suffixed."""
+    kind = fields[0][0].lower()
+    if kind == "c":
+        count = 2
+    elif fields[4:5] == ["rppd"] or fields[3:4] == ["cap_cmim"]:
+        count = 3 if fields[4:5] == ["rppd"] else 2
+    else:
+        count = 4
+    nodes = [mapping.get(node, node) for node in fields[1:1 + count]]
+    return " ".join([f"{fields[0]}_{prefix}"] + nodes + fields[1 + count:])
+
+
+def instance_lines(role_lines, mapping, prefix):
+    return [renamed(fields, mapping, f"{prefix}{k}") for k, fields in enumerate(role_lines)]
+
+
+# ------------------------------------------------------------------------------
+# Output of the control sections
+# ------------------------------------------------------------------------------
+
+VALUE = re.compile(r"^model_value\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_values(folder):
+    """The 'model_value NAME NUMBER' lines that a deck echoed."""
+    values = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise search.RunError(f"{folder}: unparsed value line {line!r}") from error
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise search.RunError(f"the block run printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def echo(name, expression):
+    return f"let model_x = {expression}\necho \"model_value {name} $&model_x\""
+
+
+def fit_admittance(path):
+    """C, L, G and dG/d(w/w_ref) of the differential tank from an .ac of 1/(v(ip)-v(in))."""
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise search.RunError(f"{path}: {error}") from error
+    if rows.shape[0] < 5 or rows.shape[1] != 3:
+        raise search.RunError(f"{path}: expected frequency, real and imaginary columns")
+    omega = 2 * math.pi * rows[:, 0]
+    w_ref = 2 * math.pi * 2.44e9
+    x = omega / w_ref
+    (a, b), *_ = np.linalg.lstsq(np.column_stack([x, -1 / x]), rows[:, 2], rcond=None)
+    slope, intercept = np.polyfit(x - 1.0, rows[:, 1], 1)
+    if not a > 0 or not b > 0:
+        raise search.RunError(f"{path}: the tank fit gives no positive L and C")
+    capacitance = a / w_ref
+    inductance = 1 / (b * w_ref)
+    if not 0.9 * search.COIL_NH * 1e-9 < inductance < 1.1 * search.COIL_NH * 1e-9:
+        raise search.RunError(f"{path}: fitted coil {inductance * 1e9:.3f} nH, not {search.COIL_NH} nH")
+    return {"c_f": float(capacitance), "l_h": float(inductance), "g_s": float(intercept),
+            "g_slope": float(slope), "w_ref": w_ref}
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+AC_TANK = """ac lin {points} {start:g} {stop:g}
+let ydiff = 1/(v(xdut.ip)-v(xdut.in))
+let yreal = real(ydiff)
+let yimag = imag(ydiff)
+wrdata {name}.txt yreal yimag"""
+
+
+def tank_codes(corner):
+    """Tank admittance with en low at a few codes and tuning voltages, in one run."""
+    control = ["set wr_singlescale", "set wr_vecnames", "op",
+               echo("vvar", "v(xdut.vvar)"), echo("voff", "v(xdut.voff)"), echo("vtail", "v(xdut.vtail)")]
+    for code, vtune in CODE_TABLE:
+        control += [f"alterparam code = {code}", f"alterparam vtune_v = {vtune}", "reset",
+                    AC_TANK.format(points=AC_BAND[2], start=AC_BAND[0], stop=AC_BAND[1],
+                                   name=f"code{code}_vt{vtune:g}")]
+    text = corner.deck("tank admittance at several codes", 16, 0.55, "\n".join(control), en_low=1,
+                       extra_lines=["Itest xdut.in xdut.ip dc 0 ac 1"])
+    folder = corner.run(text, "model_tank_codes")
+    tanks = {(code, vtune): fit_admittance(folder / f"code{code}_vt{vtune:g}.txt")
+             for code, vtune in CODE_TABLE}
+    values = read_values(folder)
+    return tanks, dict(zip(("vvar", "voff", "vtail"), need(values, "vvar", "voff", "vtail")))
+
+
+def tank_point(corner, code, vtune, side_um):
+    """Tank at one code and tuning voltage with en low, without and with the IQ capacitor."""
+    extra = ["Itest xdut.in xdut.ip dc 0 ac 1",
+             search.mim_line("XCextra", "xdut.ip", "extra_node", side_um),
+             "Rextra extra_node xdut.in 1e12"]
+    ac = lambda name: AC_TANK.format(points=AC_BAND[2], start=AC_BAND[0], stop=AC_BAND[1], name=name)
+    control = ["set wr_singlescale", "set wr_vecnames", "op", echo("vtail", "v(xdut.vtail)"),
+               ac("nominal"), "alter rextra = 1e-3", ac("extra")]
+    text = corner.deck(f"tank at code {code}", code, vtune, "\n".join(control), en_low=1, extra_lines=extra)
+    folder = corner.run(text, f"model_tank_code{code}")
+    nominal = fit_admittance(folder / "nominal.txt")
+    loaded = fit_admittance(folder / "extra.txt")
+    vtail = need(read_values(folder), "vtail")[0]
+    return nominal, loaded["c_f"] - nominal["c_f"], vtail
+
+
+def grid(spec):
+    start, stop, step = spec
+    return np.round(np.arange(start, stop + step / 2, step), 6)
+
+
+def device_tables(corner, roles, vtail):
+    """Drain current tables of one switching and one coupling device, the tail current and the gate lag."""
+    vdd = corner.vdd
+    lines = []
+    # switching and coupling devices of node ip, drains on one swept source
+    lines += instance_lines(roles["switch_ip"], {"ip": "d_sw", "in": "g_dev", "tail": "s_dev", "vss": "0"}, "sw")
+    lines += instance_lines(roles["coupling_ip"], {"ip": "d_cpl", "cg_ip": "g_dev", "tail": "s_dev", "vss": "0"},
+                            "cpl")
+    lines += ["Vd_sw d_sw_source 0 dc 1.2", "Vm_sw d_sw_source d_sw dc 0",
+              "Ed_cpl d_cpl_source 0 d_sw_source 0 1", "Vm_cpl d_cpl_source d_cpl dc 0",
+              "Vg_dev g_dev 0 dc 1.2", "Vs_dev s_dev 0 dc 0"]
+    # tail and its enable switch
+    lines += instance_lines(roles["tail"], {"tail": "t_drain", "vtail": "t_gate", "tail_source": "t_source",
+                                            "vss": "0"}, "tail")
+    lines += instance_lines(roles["enable"], {"tail_source": "t_source", "en": "t_enable", "vss": "0"}, "en")
+    lines += [f"Vt_gate t_gate 0 dc {vtail:.6f}", f"Vt_enable t_enable 0 dc {vdd:.6f}",
+              "Vt_drain t_drain 0 dc 0.3"]
+    # balanced core for the tail node at rest
+    balanced = {"ip": "b_tank", "in": "b_tank", "qp": "b_tank", "qn": "b_tank", "cg_ip": "b_tank",
+                "tail": "b_tail", "vtail": "t_gate", "tail_source": "b_source", "en": "t_enable", "vss": "0"}
+    for copy, node in enumerate(TANK_NODES):
+        lines += instance_lines(roles["switch_ip"], balanced, f"bsw{copy}")
+        lines += instance_lines(roles["coupling_ip"], balanced, f"bcpl{copy}")
+    lines += instance_lines(roles["tail"], balanced, "btail")
+    lines += instance_lines(roles["enable"], balanced, "ben")
+    lines += [f"Vb_tank b_tank 0 dc {vdd:.6f}", "Ib_tail 0 b_tail dc 0 ac 1"]
+    # gate lag: the coupling gate resistor and device of node ip, with the gate's wiring
+    lag = {"qp": "l_drive", "cg_ip": "l_gate", "ip": "l_drain", "tail": "l_source", "vss": "0"}
+    lines += instance_lines(roles["gate_resistor_ip"], lag, "lr")
+    lines += instance_lines(roles["coupling_ip"], lag, "lcpl")
+    lines += [f"Clag{k} l_gate 0 {fields[3]}" for k, fields in enumerate(roles["gate_wiring_ip"])]
+    # the drain is the other tank, 90 degrees ahead of the drive in the I-leading mode
+    lines += [f"Vl_drive l_drive 0 dc {vdd:.6f} ac 1", f"Vl_drain l_drain 0 dc {vdd:.6f} ac 1 90",
+              "Vl_source l_source 0 dc 0.3"]
+
+    vs_values = grid(TABLE_VS)
+    control = ["set wr_singlescale", "set wr_vecnames", "op", echo("tail_rest", "v(b_tail)"),
+               "let rest = v(b_tail)", "alter vl_source dc = $&rest",
+               # the tail node's capacitance at twice the carrier, where it swings
+               "ac lin 1 4.88e9 4.88e9", echo("tail_c", "imag(1/v(b_tail))/(2*pi*4.88e9)"), "destroy"]
+    for k, vs in enumerate(vs_values):
+        control += [f"alter vs_dev dc = {vs:g}",
+                    f"dc vg_dev {TABLE_VG[0]} {TABLE_VG[1]} {TABLE_VG[2]} vd_sw {TABLE_VD[0]} {TABLE_VD[1]} {TABLE_VD[2]}",
+                    "let i_switch = i(vm_sw)", "let i_coupling = i(vm_cpl)",
+                    "let gate = v(g_dev)", "let drain = v(d_sw)",
+                    f"wrdata devices_{k}.txt gate drain i_switch i_coupling", "destroy"]
+    for k, offset in enumerate(TAIL_OFFSETS):
+        control += [f"alter vt_gate dc = {vtail + offset:.6f}",
+                    f"dc vt_drain {TAIL_VT[0]} {TAIL_VT[1]} {TAIL_VT[2]}",
+                    "let i_tail = -i(vt_drain)", f"wrdata tail_{k}.txt i_tail", "destroy"]
+    for k in range(LAG_PHASES):
+        bias = vdd + LAG_SWING_V * math.cos(2 * math.pi * k / LAG_PHASES)
+        control += [f"alter vl_drive dc = {bias:.6f}", "ac lin 1 2.44e9 2.44e9",
+                    echo(f"lag_re_{k}", "real(v(l_gate))"), echo(f"lag_im_{k}", "imag(v(l_gate))"), "destroy"]
+    text = "\n".join(["core device tables", f".include {corner.header}"] + lines
+                     + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    folder = corner.run(text, "model_devices")
+    values = read_values(folder)
+
+    vg, vd = grid(TABLE_VG), grid(TABLE_VD)
+    switch = np.empty((len(vs_values), len(vg), len(vd)))
+    coupling = np.empty_like(switch)
+    for k in range(len(vs_values)):
+        data = measure_table(folder / f"devices_{k}.txt", ("gate", "drain", "i_switch", "i_coupling"))
+        if len(data["gate"]) != len(vg) * len(vd):
+            raise search.RunError(f"device table {k} has {len(data['gate'])} points, not {len(vg) * len(vd)}")
+        # the first source (gate) sweeps fastest
+        shape = (len(vd), len(vg))
+        if not np.allclose(data["gate"].reshape(shape)[0], vg, atol=1e-6):
+            raise search.RunError("device table gate axis out of order")
+        switch[k] = data["i_switch"].reshape(shape).T
+        coupling[k] = data["i_coupling"].reshape(shape).T
+    vt = grid(TAIL_VT)
+    tail = np.array([measure_table(folder / f"tail_{k}.txt", ("i_tail",))["i_tail"]
+                     for k in range(len(TAIL_OFFSETS))])
+    if tail.shape[1] != len(vt):
+        raise search.RunError("tail table length does not match its sweep")
+    gains = [complex(*need(values, f"lag_re_{k}", f"lag_im_{k}")) for k in range(LAG_PHASES)]
+    inverse = 1 / complex(np.mean(gains))
+    tau = inverse.imag / (2 * math.pi * 2.44e9)
+    return {
+        "switch": {"vg": vg.tolist(), "vd": vd.tolist(), "vs": vs_values.tolist(), "current": switch.tolist()},
+        "coupling": {"vg": vg.tolist(), "vd": vd.tolist(), "vs": vs_values.tolist(), "current": coupling.tolist()},
+        "tail": {"vt": vt.tolist(), "offsets": list(TAIL_OFFSETS), "current": tail.tolist()},
+        "tau_s": tau,
+        "lag_a": inverse.real,
+        "tail_rest_v": need(values, "tail_rest")[0],
+        "tail_c_f": need(values, "tail_c")[0] + sum(capacitance(fields[3]) for fields in roles["tail_wiring"]),
+    }
+
+
+def measure_table(path, names):
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+        header = path.read_text().split("\n", 1)[0].split()
+    except (OSError, ValueError) as error:
+        raise search.RunError(f"{path}: {error}") from error
+    result = {}
+    for name in names:
+        if name not in header:
+            raise search.RunError(f"{path}: no column {name}")
+        result[name] = rows[:, header.index(name)]
+    return result
+
+
+BUFFER_SWEEP = (-1.0, 1.0, 0.01)
+BUFFER_CASES = ("nominal", "vdd", "bias", "cm")
+
+
+def supply_transfer(corner, code, vtune):
+    """Operating point with en high, the 20 MHz transfer from vdd to each node, and a buffer's transfer.
+
+    A copy of the buffer on copies of vcmb and vbuf gives the static
+    transfer from its gates, which are forced, and a second copy the
+    divider from its input pins to its gates at 2.44 GHz.
+    """
+    extra = ["Vbuf_dvdd buf_dvdd 0 dc 0", "Vbuf_dbias buf_dbias 0 dc 0", "Vbuf_dcm buf_dcm 0 dc 0",
+             "Bbuf_vdd buf_vdd 0 v = v(vdd) + v(buf_dvdd)",
+             "Bbuf_bias buf_bias 0 v = v(xdut.vbuf) + v(buf_dbias)",
+             "Bbuf_cm buf_cm 0 v = v(xdut.vcmb) + v(buf_dcm)",
+             "xbuf_static buf_inp buf_inn buf_outp buf_outn buf_cm buf_bias buf_vdd 0 qvco_buffer",
+             "Vbuf_inp buf_inp 0 dc 1.2", "Vbuf_inn buf_inn 0 dc 1.2", "Vbuf_diff buf_diff 0 dc 0",
+             "Bbuf_gp xbuf_static.gp 0 v = v(buf_cm) + v(buf_diff) / 2",
+             "Bbuf_gn xbuf_static.gn 0 v = v(buf_cm) - v(buf_diff) / 2",
+             "xbuf_ac div_inp div_inn div_outp div_outn buf_cm buf_bias buf_vdd 0 qvco_buffer",
+             "Vdiv_inp div_inp 0 dc 1.2 ac 0", "Vdiv_inn div_inn 0 dc 1.2 ac 0"]
+    control = ["op"]
+    for name, node in SUPPLY_NODES.items():
+        control.append(echo(f"dc_{name}", f"v({node})"))
+    control.append("alter @vsupply[acmag] = 1")
+    for label, ohm in (("short", SOURCE_SHORT_OHM), ("test", SOURCE_TEST_OHM), ("open", SOURCE_OPEN_OHM)):
+        control += [f"alter rtune = {ohm:g}", f"ac lin 1 {search.RIPPLE_HZ:g} {search.RIPPLE_HZ:g}"]
+        for name, node in SUPPLY_NODES.items():
+            control += [echo(f"h_{label}_{name}_re", f"real(v({node}))"),
+                        echo(f"h_{label}_{name}_im", f"imag(v({node}))")]
+        control.append("destroy")
+    control += ["alter @vsupply[acmag] = 0", "alter @vdiv_inp[acmag] = 0.5", "alter @vdiv_inn[acmag] = -0.5",
+                "ac lin 1 2.44e9 2.44e9",
+                echo("divider", "abs(v(xbuf_ac.gp) - v(xbuf_ac.gn))"), "destroy",
+                "set wr_singlescale", "set wr_vecnames"]
+    for name in BUFFER_CASES:
+        if name != "nominal":
+            control.append(f"alter vbuf_d{name} dc = {STEP_V}")
+        control += [f"dc vbuf_diff {BUFFER_SWEEP[0]} {BUFFER_SWEEP[1]} {BUFFER_SWEEP[2]}",
+                    "let out = v(buf_outp) - v(buf_outn)", f"wrdata buffer_{name}.txt out", "destroy"]
+        if name != "nominal":
+            control.append(f"alter vbuf_d{name} dc = 0")
+    text = corner.deck(f"supply transfer at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
+    folder = corner.run(text, f"model_supply_code{code}")
+    values = read_values(folder)
+    transfers = {}
+    for name in SUPPLY_NODES:
+        transfers[name] = {label: list(need(values, f"h_{label}_{name}_re", f"h_{label}_{name}_im"))
+                           for label in ("short", "test", "open")}
+    operating = {name: need(values, f"dc_{name}")[0] for name in SUPPLY_NODES}
+    sweep = grid(BUFFER_SWEEP)
+    buffer = {"v_in": sweep.tolist(), "divider": need(values, "divider")[0], "step_v": STEP_V}
+    for name in BUFFER_CASES:
+        output = measure_table(folder / f"buffer_{name}.txt", ("out",))["out"]
+        if len(output) != len(sweep):
+            raise search.RunError(f"buffer transfer has {len(output)} points, not {len(sweep)}")
+        buffer["v_out" if name == "nominal" else f"v_out_{name}"] = output.tolist()
+    return transfers, operating, buffer
+
+
+def device_noise(corner, roles, solution, core, vtail, f_hz):
+    """Drain noise current density of the ip switching and coupling devices and the tail, over one period."""
+    lines = []
+    lines += instance_lines(roles["switch_ip"], {"ip": "d_sw", "in": "g_sw", "tail": "s_sw", "vss": "0"}, "sw")
+    lines += instance_lines(roles["coupling_ip"], {"ip": "d_cpl", "cg_ip": "g_cpl", "tail": "s_cpl", "vss": "0"},
+                            "cpl")
+    lines += instance_lines(roles["tail"], {"tail": "d_tail", "vtail": "g_tail", "tail_source": "s_tail",
+                                            "vss": "0"}, "tail")
+    lines += instance_lines(roles["enable"], {"tail_source": "s_tail", "en": "e_tail", "vss": "0"}, "en")
+    for device in ("sw", "cpl", "tail"):
+        lines += [f"V{device}_drain {device}_supply 0 dc 1.2", f"V{device}_sense {device}_supply d_{device} dc 0",
+                  f"H{device}_out {device}_out 0 V{device}_sense 1"]
+    lines += ["Vsw_gate g_sw 0 dc 1.2 ac 1", "Vsw_source s_sw 0 dc 0.3",
+              "Vcpl_gate g_cpl 0 dc 1.2 ac 1", "Vcpl_source s_cpl 0 dc 0.3",
+              f"Vtail_gate g_tail 0 dc {vtail:.6f} ac 1", f"Vtail_enable e_tail 0 dc {corner.vdd:.6f}"]
+
+    w = 2 * math.pi * solution.f_hz
+    gates = model.lagged(solution.waves.qp, core.v_dc, core.lag(w))
+    step = model.SAMPLES // NOISE_PHASES
+    control = []
+    for k in range(NOISE_PHASES):
+        n = k * step
+        tail_v = float(core.tail_node["ip"][n])
+        bias = {"sw": (solution.waves.in_[n], solution.waves.ip[n], tail_v),
+                "cpl": (gates[n], solution.waves.ip[n], tail_v)}
+        for device, (gate, drain, source) in bias.items():
+            control += [f"alter v{device}_gate dc = {gate:.6f}", f"alter v{device}_drain dc = {drain:.6f}",
+                        f"alter v{device}_source dc = {source:.6f}",
+                        f"noise v({device}_out) v{device}_gate lin 1 {f_hz:.6g} {f_hz:.6g}",
+                        echo(f"noise_{device}_{k}", "mean(onoise_spectrum)"), "destroy"]
+        control += [f"alter vtail_drain dc = {tail_v:.6f}",
+                    f"noise v(tail_out) vtail_gate lin 1 {f_hz:.6g} {f_hz:.6g}",
+                    echo(f"noise_tail_{k}", "mean(onoise_spectrum)"), "destroy"]
+    text = "\n".join(["core device noise", f".include {corner.header}"] + lines
+                     + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    folder = corner.run(text, "model_noise")
+    values = read_values(folder)
+    density = {device: np.array([need(values, f"noise_{device}_{k}")[0] ** 2 for k in range(NOISE_PHASES)])
+               for device in ("sw", "cpl", "tail")}
+    return density, np.arange(NOISE_PHASES) * step
+
+
+def noise_factor(density, phases, solution, tank_g, temp_c):
+    """F = 1 + (core noise into the I tank's differential port) / (4 k T G).
+
+    A noise current drawn at one tank node reaches the differential port as
+    half its value, and ip and in take turns, so the devices add
+    mean(S_sw + S_cpl) / 2. The tail's noise divides among the conducting
+    devices by their current, so the I tank sees ((i_ip - i_in) / 2 / I_T)^2
+    of it. The average over the period ignores where in the cycle the noise
+    falls, so F is an estimate.
+    """
+    devices = float(np.mean(density["sw"] + density["cpl"])) / 2
+    drawn = solution.drawn
+    total = sum(drawn[node] for node in TANK_NODES)
+    weight = ((drawn["ip"] - drawn["in"]) / 2 / total)[phases]
+    tail = float(np.mean(weight ** 2 * density["tail"]))
+    thermal = 4 * model.BOLTZMANN * (temp_c + 273.15) * tank_g
+    return 1.0 + (devices + tail) / thermal
+
+
+SENSITIVITY_NS = 30
+SENSITIVITY_SETTLE_NS = 20
+HELD = ("gate0", "gate1", "gate2", "gate3", "voff", "vtail", "vbuf", "vcmb")
+# moved node, the held sources it moves, and the step
+SENSITIVITY_CASES = (
+    ("base", (), 0.0),
+    ("gate", ("gate0", "gate1", "gate2", "gate3"), VARACTOR_STEP_V),
+    ("channel", (), VARACTOR_STEP_V),
+    ("vdd", (), STEP_V),
+    ("vtail", ("vtail",), STEP_V),
+    ("voff", ("voff",), STEP_V),
+)
+
+
+def held_nodes():
+    gates = {f"gate{k}": f"xdut.xcore.var_{node}" for k, node in enumerate(TANK_NODES)}
+    return dict(gates, voff="xdut.voff", vtail="xdut.vtail", vbuf="xdut.vbuf", vcmb="xdut.vcmb")
+
+
+def sensitivity_runs(corner, code, vtune):
+    """Frequency and tank amplitude of the transistors with each bias node moved alone.
+
+    Every bias node is held at its operating point by a source behind a
+    10 uH choke (150 kohm at 2.44 GHz), which leaves the node free at the
+    tank's frequency; a 1 H choke stalled the transient at ss_cold. One node is
+    moved in each transient (the channel side through vtune, the supply
+    through the source's offset), so each figure is the static sensitivity
+    of the oscillating circuit, varactor swing and all.
+    """
+    nodes = held_nodes()
+    extra = []
+    for name, node in nodes.items():
+        extra += [f"Vforce_{name} force_{name} 0 dc 0", f"Rforce_{name} force_{name} choke_{name} 1e12",
+                  f"Lforce_{name} choke_{name} {node} 10u"]
+    control = ["set wr_singlescale", "set wr_vecnames", "op"]
+    for name, node in nodes.items():
+        control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest"]
+        for case, moved, step in SENSITIVITY_CASES:
+            if name in moved:
+                control += [f"let {name}_moved = v({node}) + {step}", f"set {name}_moved = $&{name}_moved"]
+        control += [f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = 1e-3"]
+    saved = "xdut.ip xdut.in xdut.qp xdut.qn xdut.xcore.var_ip xdut.xcore.var_sd"
+    offset = corner.vdd
+    for case, moved, step in SENSITIVITY_CASES:
+        apply, undo = [f"alter vforce_{name} dc = ${name}_moved" for name in moved], \
+            [f"alter vforce_{name} dc = ${name}_rest" for name in moved]
+        if case == "channel":
+            apply, undo = [f"alter vtune dc = {vtune + step:.6f}"], [f"alter vtune dc = {vtune:.6f}"]
+        if case == "vdd":
+            apply = [f"alter @vsupply[sin] = [ {offset + step:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
+            undo = [f"alter @vsupply[sin] = [ {offset:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
+        control += apply + [f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata {case}.txt {saved}",
+                            "destroy"] + undo
+    text = corner.deck(f"sensitivities at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
+    folder = corner.run(text, f"model_sensitivity_code{code}")
+
+    results = {}
+    for case, moved, step in SENSITIVITY_CASES:
+        waves = measure.read_wrdata(folder / f"{case}.txt")
+        time = waves["time"]
+        mask = time >= SENSITIVITY_SETTLE_NS * 1e-9
+        i_signal = measure.differential(waves, "xdut.ip", "xdut.in")[mask]
+        q_signal = measure.differential(waves, "xdut.qp", "xdut.qn")[mask]
+        result = measure.quadrature(time[mask], i_signal, q_signal)
+        entry = {"f_hz": result.f_hz, "amp_v": 0.5 * (result.amp_i + result.amp_q), "step_v": step}
+        if case == "base":
+            varactor = measure.differential(waves, "xdut.xcore.var_ip", "xdut.xcore.var_sd")[mask]
+            entry["swing_v"] = min(result.amp_i, result.amp_q)
+            entry["varactor_v"] = measure.quadrature(time[mask], i_signal, varactor).amp_q
+        results[case] = entry
+    base = results["base"]
+    sensitivity = {case: {"hz_per_v": (entry["f_hz"] - base["f_hz"]) / entry["step_v"],
+                          "am_per_v": (entry["amp_v"] - base["amp_v"]) / base["amp_v"] / entry["step_v"]}
+                   for case, entry in results.items() if case != "base"}
+    return sensitivity, base
+
+
+# ------------------------------------------------------------------------------
+# Parameter table and model figures
+# ------------------------------------------------------------------------------
+
+def interpolate_tank(tanks, code, vtune):
+    """Tank C at any code and tuning voltage from the code table (linear in both)."""
+    codes = sorted(c for c, v in tanks if v == 0.55)
+    c_code = np.interp(code, codes, [tanks[(c, 0.55)]["c_f"] for c in codes])
+    vtunes = sorted(v for c, v in tanks if c == 16)
+    c_vtune = np.interp(vtune, vtunes, [tanks[(16, v)]["c_f"] for v in vtunes])
+    base = dict(tanks[(16, 0.55)])
+    base["c_f"] = float(c_code + c_vtune - tanks[(16, 0.55)]["c_f"])
+    return base
+
+
+def frequency_at(table, tank, guess=None):
+    # the tail capacitance moves the frequency by under 0.1 %, so the code search leaves it out
+    table = dict(table, tank=tank, tail_c_f=0.0)
+    solution = model.solve(model.tank_from(table), model.tank_from(table), model.core_from(table), guess)
+    return solution
+
+
+def choose_point(table, tanks, limit=4):
+    """Covering code and tuning voltage for 2.44 GHz from the model's own frequencies.
+
+    The code search is that of the transistor benches, with the model's
+    frequencies at both ends of the tuning range in place of transients.
+    """
+    tried = {}
+    code = 16
+    for _ in range(limit):
+        low = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_LOW)).f_hz / 1e6
+        high = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_HIGH)).f_hz / 1e6
+        tried[code] = {search.VTUNE_LOW: low, search.VTUNE_HIGH: high}
+        if search.margin(*sorted((low, high))) >= 0:
+            break
+        following = search.predicted_code(code, *sorted((low, high)))
+        if following in tried:
+            following = code + (1 if math.sqrt(low * high) > search.BAND_MID_MHZ else -1)
+        if following in tried or not 0 <= following < search.CODES:
+            break
+        code = following
+    code = max(tried, key=lambda c: search.margin(*sorted(tried[c].values())))
+    points = dict(tried[code])
+    low, high = sorted(points.values())
+    for _ in range(3):
+        vtune = search.vtune_for(search.BAND_MID_MHZ, points)
+        points[vtune] = frequency_at(table, interpolate_tank(tanks, code, vtune)).f_hz / 1e6
+    return code, vtune, low, high
+
+
+SPUR_NODES = {"gate": "gate", "channel": "channel", "vdd": "vdd", "vtail": "vtail", "voff": "voff"}
+
+
+def spur(table, source_ohm):
+    """Larger supply sideband for 10 mV peak of 20 MHz on vdd, and its FM and AM phasors.
+
+    FM = sum of df/dV_x H_x v and AM = sum of dA/A/dV_x H_x v over the bias
+    nodes, with the sensitivities of the oscillating transistors and the
+    transfers H_x from .ac at 20 MHz. The buffers pass part of the tank's AM
+    and add their own from vdd, vbuf and vcmb.
+    """
+    transfers = table["supply"]
+
+    def transfer(name):
+        entry = transfers.get(name)
+        if entry is None:
+            raise model.ModelError(f"the parameter table has no supply transfer to {name}")
+        return model.thevenin_transfer(complex(*entry["short"]), complex(*entry["open"]),
+                                       complex(*entry["test"]), SOURCE_TEST_OHM, source_ohm)
+
+    deviation, depth, parts = 0j, 0j, {}
+    for name, node in SPUR_NODES.items():
+        entry = table["sensitivity"][name]
+        h = transfer(node)
+        parts[name] = entry["hz_per_v"] * h * search.RIPPLE_V
+        deviation += parts[name]
+        depth += entry["am_per_v"] * h * search.RIPPLE_V
+    buffer = model.buffer_from(table)
+    amplitude = table["transistor"]["swing_v"]
+    output = buffer.compression(amplitude) * depth
+    for name, node in (("vdd", "vdd"), ("bias", "vbuf"), ("cm", "vcmb")):
+        output += buffer.modulation(name, amplitude) * transfer(node) * search.RIPPLE_V
+    value = model.sidebands_dbc(table["transistor"]["f_hz"], deviation, output, search.RIPPLE_HZ)
+    return value, deviation, depth, output, parts
+
+
+def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities=False):
+    """Parameter table at one code and tuning voltage.
+
+    It holds the tank with and without the IQ capacitor, the device tables
+    and gate lag, the supply transfers and the buffer, and with
+    sensitivities=True the transistors' frequency and amplitude
+    sensitivities to each bias node.
+    """
+    tank, extra_c, vtail = tank_point(corner, code, vtune, side_um)
+    if devices is None:
+        devices = device_tables(corner, roles, vtail)
+    transfers, operating, buffer = supply_transfer(corner, code, vtune)
+    table = {"corner": corner.name, "temp_c": float(corner.temp), "vdd": corner.vdd, "code": code,
+             "vtune_v": vtune, "v_tank_dc": operating["tank"], "v_tail_gate": vtail, "tank": tank,
+             "extra_c_f": extra_c, "supply": transfers, "operating": operating, "buffer": buffer}
+    if sensitivities:
+        table["sensitivity"], table["transistor"] = sensitivity_runs(corner, code, vtune)
+    table.update(devices)
+    model.check_parameters(table)
+    (corner.folder / f"parameters_code{code}.json").write_text(json.dumps(table))
+    return table
+
+
+def solve_pair(table):
+    """The model without and with the IQ capacitor across the I tank."""
+    tank = model.tank_from(table)
+    plain = model.solve(tank, tank, model.core_from(table))
+    guess = (2 * math.pi * plain.f_hz, plain.amp_i, plain.amp_q, math.radians(plain.phase_deg))
+    loaded = model.solve(model.tank_from(table, table["extra_c_f"]), tank, model.core_from(table), guess)
+    return plain, loaded
+
+
+def model_bench(corner):
+    roles = core_lines(Path(corner.netlist).read_text())
+    tanks, bias = tank_codes(corner)
+    first = {"corner": corner.name, "temp_c": float(corner.temp), "v_tank_dc": corner.vdd, "tank": tanks[(16, 0.55)],
+             "extra_c_f": 0.0}
+    devices = device_tables(corner, roles, bias["vtail"])
+    first.update(devices)
+    (corner.folder / "parameters_codes.json").write_text(json.dumps({"table": first, "tanks": [
+        [code, vtune, tank] for (code, vtune), tank in tanks.items()]}))
+    if corner.code is None or corner.vtune is None:
+        code, vtune, low, high = choose_point(first, tanks)
+        print(f"fmin_mhz = {low:.3f}")
+        print(f"fmax_mhz = {high:.3f}")
+    else:
+        # a point given with --at code=N,vtune_v=V, for comparisons with the transistor benches
+        code, vtune = corner.code, corner.vtune
+    print(f"code = {code}")
+    print(f"vtune_v = {vtune:.4f}")
+    side = search.mim_side_um(search.EXTRA_CAP_SHARE * interpolate_tank(tanks, code, vtune)["c_f"])
+    table = build_table(corner, code, vtune, side, roles, devices, sensitivities=True)
+    plain, loaded = solve_pair(table)
+    transistor = table["transistor"]
+    print(f"f_mhz = {plain.f_hz / 1e6:.3f}")
+    print(f"f_transistor_mhz = {transistor['f_hz'] / 1e6:.3f}")
+    print(f"amp_mv = {plain.amp_i * 1e3:.1f}")
+    print(f"tank_swing_mv = {transistor['swing_v'] * 1e3:.1f}")
+    print(f"varactor_swing_mv = {transistor['varactor_v'] * 1e3:.1f}")
+    print(f"imrr_tank_db = {loaded.imrr_db:.3f}")
+    print(f"imrr_db = {model.buffer_from(table).imrr_db(loaded):.3f}")
+    print(f"phase_error_deg = {loaded.phase_deg - 90:.4f}")
+    print(f"amplitude_ratio = {loaded.ratio:.5f}")
+    print(f"tau_ps = {table['tau_s'] * 1e12:.3f}")
+    print(f"lag_a = {table['lag_a']:.4f}")
+    for name, entry in table["sensitivity"].items():
+        print(f"kf_{name}_mhz_per_v = {entry['hz_per_v'] / 1e6:.3f}")
+        print(f"ka_{name}_pct_per_v = {entry['am_per_v'] * 100:.3f}")
+
+    spurs = []
+    for source in search.SOURCE_RANGE_OHM:
+        value, deviation, depth, output, parts = spur(table, source)
+        tag = "0" if source < 1 else f"{source / 1e3:g}k"
+        print(f"spur_source_{tag}_dbc = {value:.3f}")
+        print(f"deviation_source_{tag}_khz = {abs(deviation) / 1e3:.2f}")
+        for name, part in parts.items():
+            print(f"deviation_{name}_source_{tag}_khz = {abs(part) / 1e3:.2f}")
+        print(f"am_tank_source_{tag}_ppm = {abs(depth) * 1e6:.1f}")
+        print(f"am_output_source_{tag}_ppm = {abs(output) * 1e6:.1f}")
+        spurs.append(value)
+    print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
+
+    core = model.core_from(table)
+    core.currents(plain.waves, 2 * math.pi * plain.f_hz)
+    density, phases = device_noise(corner, roles, plain, core, table["v_tail_gate"], plain.f_hz)
+    tank = model.tank_from(table)
+    g = tank.admittance(2 * math.pi * plain.f_hz).real
+    factor = noise_factor(density, phases, plain, g, table["temp_c"])
+    q_loaded = 2 * math.pi * plain.f_hz * tank.c_f / g
+    print(f"noise_factor = {factor:.3f}")
+    print(f"q_loaded = {q_loaded:.3f}")
+    pn = model.leeson_dbc_hz(plain.f_hz, OFFSET_HZ, q_loaded, factor, transistor["swing_v"], g, table["temp_c"])
+    print(f"pn_1mhz_dbc_hz = {pn:.2f}")
+
+
+def agree_bench(corner):
+    code, _, _, points = search.find_code(corner, limit=2)
+    print(f"code = {code}")
+    capacitance = search.tank_capacitance(corner, code)
+    side = search.mim_side_um(search.EXTRA_CAP_SHARE * capacitance)
+    capacitor = [search.mim_line("XCextra", "xdut.ip", "xdut.in", side)]
+    vtune, result = search.tune_to(corner, code, search.BAND_MID_MHZ, points, limit=3, stop_ns=45,
+                                   settle_ns=30, extra_lines=capacitor, tank=True)
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"f_transistor_mhz = {result.f_hz / 1e6:.3f}")
+    print(f"imrr_transistor_db = {result.imrr_db:.3f}")
+    print(f"imrr_tank_transistor_db = {result.tank.imrr_db:.3f}")
+    print(f"phase_error_transistor_deg = {result.phase_deg - 90:.4f}")
+    print(f"ratio_transistor = {result.ratio:.5f}")
+    print(f"ratio_tank_transistor = {result.tank.ratio:.5f}")
+
+    roles = core_lines(Path(corner.netlist).read_text())
+    table = build_table(corner, code, vtune, side, roles)
+    _, loaded = solve_pair(table)
+    buffer = model.buffer_from(table)
+    imrr = buffer.imrr_db(loaded)
+    print(f"f_model_mhz = {loaded.f_hz / 1e6:.3f}")
+    print(f"imrr_model_db = {imrr:.3f}")
+    print(f"imrr_tank_model_db = {loaded.imrr_db:.3f}")
+    print(f"phase_error_model_deg = {loaded.phase_deg - 90:.4f}")
+    print(f"ratio_tank_model = {loaded.ratio:.5f}")
+    print(f"ratio_model = {buffer.amplitude(loaded.amp_q) / buffer.amplitude(loaded.amp_i):.5f}")
+    print(f"imrr_delta_db = {abs(imrr - result.imrr_db):.3f}")
+
+
+def split_bench(corner):
+    """The model beside make split: code 16 at 0.55 V, shared and split tails.
+
+    A capacitor from one tank node to ground adds a quarter of itself to the
+    differential capacitance; its common-mode part is left out.
+    """
+    code, vtune = 16, 0.55
+    capacitance = search.tank_capacitance(corner, code)
+    side = search.mim_side_um(search.EXTRA_CAP_SHARE * capacitance)
+    roles = core_lines(Path(corner.netlist).read_text())
+    table = build_table(corner, code, vtune, side, roles)
+    buffer = model.buffer_from(table)
+    tank = model.tank_from(table)
+    # the drawn MIM against its nominal value, for the letter's larger capacitor
+    scale = table["extra_c_f"] / (search.EXTRA_CAP_SHARE * capacitance)
+    letter = scale * 0.05 * 2 * capacitance / 4
+    cases = {"across_i": (tank.shifted(table["extra_c_f"]), tank),
+             "across_q": (tank, tank.shifted(table["extra_c_f"])),
+             "letter": (tank.shifted(letter), tank)}
+    print(f"cdiff_pf = {capacitance * 1e12:.4f}")
+    for case, (tank_i, tank_q) in cases.items():
+        for tail in ("shared", "split"):
+            if case == "across_q" and tail == "split":
+                continue
+            solution = model.solve(tank_i, tank_q, model.core_from(table, split=tail == "split"))
+            print(f"imrr_{case}_{tail}_db = {buffer.imrr_db(solution):.3f}")
+            print(f"imrr_tank_{case}_{tail}_db = {solution.imrr_db:.3f}")
+            print(f"phase_error_{case}_{tail}_deg = {solution.phase_deg - 90:.4f}")
+            print(f"ratio_tank_{case}_{tail} = {solution.ratio:.5f}")
+
+
+class BenchCorner(search.Corner):
+    def __init__(self, environ=None):
+        import os
+        environ = os.environ if environ is None else environ
+        super().__init__(environ)
+        try:
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.code = int(float(environ["SIGNOFF_CODE"])) if "SIGNOFF_CODE" in environ else None
+        except (KeyError, ValueError) as error:
+            raise search.RunError(f"signoff environment incomplete: {error}") from error
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    benches = {"model": model_bench, "agree": agree_bench, "split": split_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m qvco.blocks model|agree|split", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]](BenchCorner())
+    except (search.RunError, measure.MeasureError, model.ModelError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

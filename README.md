@@ -20,8 +20,11 @@ rises with `vtune`. Two CML buffers with rppd loads drive 100 fF per side.
 The core is drawn in Magic from the kit's own device generators
 (`layout/qvco_core.tcl`) and extracted with its capacitance, and every row
 of the whole circuit is simulated on the extracted core. The bank, the bias
-block and the buffers are schematics with estimated wire loads. The Python
-model is not built yet.
+block and the buffers are schematics with estimated wire loads. A Python
+describing-function model (`qvco/model.py`, parameters from block
+simulations in `qvco/blocks.py`) gives the supply spur and a Leeson estimate
+of the phase noise, and is compared with the transistors on IMRR. The
+datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -181,8 +184,8 @@ The design targets of 38 dB for `iq` and 35 dB for this run are missed
 
 Each leaf cell's testbench was run once at the four corners and at four
 crossings of the specification's ranges (`benches/blocks/blocks.toml`).
-Every requirement held except the supply slope of `voff`, which is listed in
-`signoff/pending`. The table is in `doc/corner_crossings.rst`.
+Every requirement held after `voff` was taken from the reference input node
+(`doc/failures.rst`, section 19). The table is in `doc/corner_crossings.rst`.
 
 ## 5 Use
 
@@ -200,7 +203,10 @@ The make targets are listed below.
 | `make test` | the tests that CI runs |
 | `make ripple` | the 20 MHz supply ripple run at tt and ss_hot |
 | `make sweep` | the IMRR sweep of the coupling, shared and split tails |
-| `make split` | shared against split tails at the four corners |
+| `make split` | shared against split tails at the four corners, with the model beside them |
+| `make spur-check` | the model at the points of `make ripple`, for the spur comparison |
+| `make plots` | the datasheet plots at tt into `doc/plot_*.png` |
+| `make schematic-png` | redraws `doc/qvco_core_schematic.png` |
 | `make clean` | removes `build/` |
 
 CI (`.ci/run`) builds everything from source, runs `signoff run` whole on
