@@ -57,8 +57,8 @@ sweep: netlist
 
 # The model at the points of make ripple, for the comparison of the spur
 # (give them as RIPPLE_TT=code,vtune and RIPPLE_SS_HOT=code,vtune).
-RIPPLE_TT     ?= 12,0.3826
-RIPPLE_SS_HOT ?= 8,0.443
+RIPPLE_TT     ?= 12,0.3839
+RIPPLE_SS_HOT ?= 8,0.4441
 
 spur-check: netlist extracted
 	signoff sim signoff/qvco.toml model --corner tt --at code=$(word 1,$(subst $(comma), ,$(RIPPLE_TT))) --at vtune_v=$(word 2,$(subst $(comma), ,$(RIPPLE_TT))) --out build/signoff/spur_check_tt

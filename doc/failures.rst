@@ -349,7 +349,14 @@ path. The model holds no device charge, so it misses the capacitances that
 move against these shifts. The third form measures the sensitivities on the
 transistors, 10.4 MHz/V for the tank DC level and 400 MHz/V on ``vtail`` at
 tt, and is the one kept. It is within 1.2 dB of ``make ripple`` at both
-corners and both source resistances. The figures of the second and third
+corners and both source resistances. The chokes that hold the other nodes
+needed two changes: at 1 H the transient of the ``vtail`` case stalled at
+its first step (ss_cold, and at tt once the supply case ran before it), and
+at 10 uH they rang with the bias capacitors at tens of MHz and moved the
+sensitivities (the model read -38.40 dBc at the final tt ripple point,
+5.9 dB off). At 1 mH, with the supply case last, every case ran at tt,
+ss_cold and ss_hot and the model is within 1.1 dB of the final ``make
+ripple`` (datasheet, Section 6). The figures of the second and third
 rows come from ``signoff sim signoff/qvco.toml model --at code=N --at
 vtune_v=V`` (extracted core) at the points above; the final comparison, made
 after note 19, is in the datasheet.

@@ -460,9 +460,9 @@ SENSITIVITY_CASES = (
     ("base", (), 0.0),
     ("gate", ("gate0", "gate1", "gate2", "gate3"), VARACTOR_STEP_V),
     ("channel", (), VARACTOR_STEP_V),
-    ("vdd", (), STEP_V),
     ("vtail", ("vtail",), STEP_V),
     ("voff", ("voff",), STEP_V),
+    ("vdd", (), STEP_V),
 )
 
 
@@ -474,9 +474,12 @@ def held_nodes():
 def sensitivity_runs(corner, code, vtune):
     """Frequency and tank amplitude of the transistors with each bias node moved alone.
 
-    Every bias node is held at its operating point by a source behind a
-    10 uH choke (150 kohm at 2.44 GHz), which leaves the node free at the
-    tank's frequency; a 1 H choke stalled the transient at ss_cold. One node is
+    Every bias node is held at its operating point by a source behind a 1 mH
+    choke, which leaves the node free at the tank's frequency and rings with
+    the bias capacitors over far longer than a run. A 10 uH choke rang within
+    the run and moved the sensitivities, and a 1 H choke stalled the
+    transient at its first step. The supply case runs last, because its
+    offset is restored by altering the source. One node is
     moved in each transient (the channel side through vtune, the supply
     through the source's offset), so each figure is the static sensitivity
     of the oscillating circuit, varactor swing and all.
@@ -485,7 +488,7 @@ def sensitivity_runs(corner, code, vtune):
     extra = []
     for name, node in nodes.items():
         extra += [f"Vforce_{name} force_{name} 0 dc 0", f"Rforce_{name} force_{name} choke_{name} 1e12",
-                  f"Lforce_{name} choke_{name} {node} 10u"]
+                  f"Lforce_{name} choke_{name} {node} 1m"]
     control = ["set wr_singlescale", "set wr_vecnames", "op"]
     for name, node in nodes.items():
         control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest"]
