@@ -1,0 +1,982 @@
+.. ============================================================================
+.. datasheet.rst   datasheet of the quadrature LC VCO
+.. ============================================================================
+
+=====================================
+remex-quad quadrature LC VCO, 2.4 GHz
+=====================================
+
+1 Description
+=============
+
+remex-quad is the quadrature LO source of a 2.4 GHz transceiver. It is a
+quadrature-coupled LC VCO in IHP SG13G2 with sg13_lv devices at 1.2 V, and it
+delivers I and Q from 2.40 to 2.48 GHz through two CML buffers, with I leading
+Q by 90 degrees.
+
+The I and Q cores are NMOS cross-coupled pairs (144 um) with a coupling pair
+(88 um, coupling ratio 0.61) in parallel. All eight devices return to one
+shared NMOS tail of 140 fingers of 2 um, which steers tank current towards the
+weaker core. The tail is switched at its source by an 840 um device on ``en``,
+so its gate stays on the reference diode while the VCO is off. Each coupling
+gate is driven from the other core through a 125 ohm rppd resistor, whose lag
+makes a start in the wrong sequence die out.
+
+Each tank has a lumped 3.0 nH centre-tapped coil (Q of 10 at 2.44 GHz and
+27 C), two AC-coupled NMOS varactors and a 5-bit switched MIM bank. Frequency
+rises with ``vtune``. The two buffers have rppd loads and drive 100 fF per
+side.
+
+The core (``qvco_core``) is drawn in Magic and extracted with its capacitance,
+and every sign-off row of the whole circuit is simulated on the extracted
+core. The bank, the bias block and the buffers are schematics with estimated
+wire loads. The coils are SPICE models in the top level
+(``spice/qvco.spice``).
+
+1.1 Block diagram
+-----------------
+
+The cells and the nets between them are shown below.
+
+::
+
+                 vdd                                   vdd
+                  |                                     |
+            +-----+-----+                         +-----+-----+
+            | coil 3 nH |                         | coil 3 nH |
+            +--+-----+--+                         +--+-----+--+
+            ip |     | in                         qp |     | qn
+       +-------+-----+------+               +--------+-----+------+
+       | bank I (b0..b4)    |               | bank Q (b0..b4)     |
+       +-------+-----+------+               +--------+-----+------+
+               |     |                               |     |
+       +-------+-----+-------------------------------+-----+------+
+       |  qvco_core (drawn): I pair + coupling, Q pair + coupling, |
+       |  varactors (vvar, vtune), shared tail (vtail), switch (en)|
+       +-------+-----+-------------------------------+-----+------+
+               |     |                               |     |
+       +-------+-----+------+               +--------+-----+------+
+       | buffer I           |               | buffer Q            |
+       +---+-----------+----+               +---+------------+----+
+         ioutp       ioutn                    qoutp        qoutn
+
+    qvco_bias: ibias, en -> vtail, vvar, voff, vcmb, vbuf
+
+The core is shown below as its schematic, with the I half on the left, the
+Q half mirrored on the right and the shared tail below (``make
+schematic-png``, drawn from ``xschem/qvco_core.sch``).
+
+.. figure:: qvco_core_schematic.png
+   :width: 100 %
+
+   Schematic of ``qvco_core``.
+
+1.2 Ports
+---------
+
+The ports of the top cell ``qvco`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V.
+   * - ``ibias``
+     - input
+     - Reference current of 50 uA into the mirror. The pin sits at 0.65 to
+       0.80 V (bias testbench at the eight block corners, schematic). The
+       source must hold its current up to 0.82 V with an output resistance of
+       at least 1 Mohm, because ``vvar`` and the tail current follow the
+       reference current.
+   * - ``en``
+     - input
+     - Enable, static CMOS with its high level at ``vdd``. Low turns the tail
+       and the buffers off, while ``vvar`` and ``voff`` stay on.
+   * - ``vtune``
+     - input
+     - Tuning voltage. The band is covered within 0.2 to 0.9 V, and frequency
+       rises with ``vtune``. Source resistance 0 to 1 kohm.
+   * - ``b0`` to ``b4``
+     - input
+     - Static CMOS bank code, binary, ``b4`` the most significant bit. Code 16
+       is nominal, and the code may be stepped while the VCO runs.
+   * - ``ioutp``, ``ioutn``, ``qoutp``, ``qoutn``
+     - output
+     - CML buffer outputs with rppd loads, specified into 100 fF per side.
+
+2 Electrical characteristics
+============================
+
+The characteristics are given at the four sign-off corners listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temp (C)
+     - Resistors, MIM, HBT
+   * - ``tt``
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ``ss_cold``
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ``ss_hot``
+     - ss
+     - 1.08
+     - 105
+     - wcs
+   * - ``ff_cold``
+     - ff
+     - 1.32
+     - -40
+     - bcs
+
+The table below gives every row of the specification and the project's own
+rows, each with its limit, the figure at each corner and its status. In every
+row the core is the extracted layout with its capacitance, and the bank, bias
+block and buffers are schematics with estimated wire loads. Because of these
+schematics the sign-off tool records the rows as met on the schematic. The
+mismatch row gives the worst and the mean of its fixed-seed samples at tt. The
+``spur`` and ``phase_noise`` rows come from the Python model (Sections 6 and
+7), ``model_agreement`` compares it with the transistors (Section 5.3), and
+``phase_noise`` is a stretch row that gates nothing.
+
+.. include:: characteristics.rst
+
+The table is generated from the ``values.csv`` of the CI run of ``signoff run
+signoff/qvco.toml`` by ``python3 -m qvco.datasheet``, with the limits of
+``signoff/qvco.toml`` and the rows listed in ``signoff/pending``, and it is
+not edited by hand.
+
+3 Tuning
+========
+
+3.1 Polarity and range
+----------------------
+
+Frequency rises with ``vtune``, because the varactor gates sit at ``vvar``
+on the tank side and their source and drain on the tuning node. The band is
+covered with ``vtune`` between 0.2 and 0.9 V. The port must keep the
+oscillation anywhere from 0 V to ``vdd``, and no sign-off row covers that
+wider range. The tuning port's own pole, 5 kohm (the 4 kohm tuning resistor
+and a 1 kohm source) against about 9 pF on the tuning node, is about 3.5 MHz
+at typical and about 2.8 MHz at the slow resistor and capacitor corners (hand
+estimate, not simulated).
+
+3.2 Bank
+--------
+
+The bank is a 5-bit binary switched MIM bank on each tank, set by the static
+code pins ``b0`` to ``b4``. Code 16 is centred on 2.44 GHz at 0.55 V and tt
+with the drawn core (2438.1 MHz in the CI run, extracted core). The step is
+34.6 to 38.4 fF on each tank node at tt, and 30.0 to 43.0 fF over the eight
+block corners, with the capacitance rising at every code step (``bank_ac``,
+schematic, in "Corner crossings of the leaf cells", Section 3). The frequency
+step of one code was not measured on its own.
+
+3.3 Band coverage
+-----------------
+
+The ``tuning`` bench searches each corner for the bank code whose range over
+0.2 to 0.9 V covers the band best. The covering code and its range at each
+corner in the CI run (extracted core, other blocks schematic) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Covering code
+     - Lowest frequency (MHz)
+     - Highest frequency (MHz)
+   * - ``tt``
+     - 12
+     - 2374.3
+     - 2518.0
+   * - ``ss_cold``
+     - 7
+     - 2369.7
+     - 2530.8
+   * - ``ss_hot``
+     - 8
+     - 2363.0
+     - 2519.0
+   * - ``ff_cold``
+     - 18
+     - 2380.1
+     - 2503.6
+
+The slow corners need fewer bank units and the fast corner more. The covering
+codes lie between 7 and 18, which leaves codes at both ends of the bank as
+margin, for example for the coil inductance, which the corners do not vary.
+
+3.4 Tuning gain
+---------------
+
+The tuning gain was taken from one run of the ``curves`` bench at tt
+(``make plots``, extracted core, other blocks schematic), which ran codes 8
+to 24 at five tuning voltages. The gain in MHz/V between neighbouring
+points is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - vtune (V)
+     - code 8
+     - code 12
+     - code 16
+     - code 20
+     - code 24
+   * - 0.2 to 0.4
+     - 352
+     - 329
+     - 308
+     - 288
+     - 271
+   * - 0.4 to 0.55
+     - 410
+     - 385
+     - 364
+     - 344
+     - 326
+   * - 0.55 to 0.7
+     - 136
+     - 122
+     - 109
+     - 98
+     - 88
+   * - 0.7 to 0.9
+     - 10
+     - 9
+     - 8
+     - 7
+     - 6
+
+The gain peaks between 0.4 and 0.55 V (326 to 410 MHz/V) and falls to
+under 10 MHz/V above 0.7 V, where the varactors reach their depletion
+floor, so a PLL loop filter must allow for a gain that varies by more than
+a factor of 3 across the band. The covering code 12 runs from 2373.9 MHz
+at 0.2 V to 2517.6 MHz at 0.9 V. IMRR with 0.5 % across
+the I tank stayed between 39.24 and 39.37 dB at five frequencies from 2.40
+to 2.48 GHz in the same run (``doc/plot_imrr_band.png``).
+
+.. figure:: plot_tuning.png
+   :width: 90 %
+
+   Tuning curves and tuning gain at tt (``make plots``, extracted core).
+
+4 Design choices
+================
+
+4.1 Coupling ratio
+------------------
+
+The coupling ratio is the width of the coupling device over that of the
+switching device on each tank node, 88 um against 144 um (0.61), chosen
+from the range of 0.4 to 0.7. The ratio sets how far the
+I-leading mode runs above the tank resonance, and in quadrature only the
+switching pairs give negative conductance, so the start-up loop gain falls as
+1 / (1 + m). The sweep of "IMRR sweep of the coupling in the core" (``make
+sweep``, schematic, code 16 at 0.55 V) kept the total width of 232 um per
+tank node and moved the ratio and the lag resistor. The drawn sizing (0.61,
+125 ohm) gained 3.6 dB at tt and 4.3 dB at ss_cold over the earlier sizing
+(0.45, 250 ohm), and the sweep did not separate the two changes. A ratio of
+0.70 added only 0.6 dB at tt and 0.4 dB at ss_cold while raising the
+frequency at code 16 and lowering the start-up gain, so 0.61 was kept. The
+start-up rows hold at every corner in Section 2.
+
+4.2 Coupling-gate lag
+---------------------
+
+With no phase shift in the coupling, both sequences are stable modes. The
+``wrong_start`` bench at tt, which forces Q to lead I with a decaying burst,
+ended with Q leading I at 2252.7 MHz on the schematic ("Design failures",
+Section 4). Each coupling gate is therefore driven through an rppd resistor,
+whose RC lag with the coupling device's gate adds negative conductance to the
+I-leading mode and takes it from the other. The lag also brings the mode
+nearer the tank, where a tank mismatch costs more phase, so the resistor is
+as short as the recovery allows. The values tried are listed below, from
+runs on the schematic unless the row names the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 48
+
+   * - Gate resistor
+     - Ratio
+     - IMRR at tt, ss_cold (dB)
+     - Wrong start
+   * - 1000 ohm
+     - 0.45
+     - not run
+     - not recovered after 80 ns at ff_cold ("Design failures", Section 4)
+   * - 500 ohm
+     - 0.45
+     - 35.0, 26.8 (``iq``)
+     - recovered at all four corners ("Design failures", Section 4)
+   * - 250 ohm
+     - 0.45
+     - 38.8, 35.1 (``iq``)
+     - recovered at tt, ss_hot and ff_cold ("Design failures", Section 4)
+   * - 125 ohm
+     - 0.61
+     - 42.08, 38.71 (``make sweep``, code 16 at 0.55 V)
+     - recovered at tt and ss_cold in ``make sweep``, and at every corner
+       in the ``sequence_recovery`` row of the CI run (extracted core)
+
+The drawn core uses 125 ohm (2 um wide, 0.69 um long). A 105 ohm resistor
+added 0.5 dB at both corners in the sweep, but it lies 0.03 um above the
+shortest rppd, and the wrong-start bench reads only whether a run recovered,
+not by how much, so it was not taken. A mismatch of the two lag resistors
+adds a phase error of its own, which the mismatch row covers.
+
+4.3 Tail sizing
+---------------
+
+The tail is 140 fingers of 2 um with a length of 0.5 um, and each finger is a
+copy of the reference diode at 50 uA, which sets 7.0 mA. The bias testbench
+gave 6.53 to 6.70 mA over the eight block corners (``bias_en``, schematic).
+The diode is one finger of the tail, so no PMOS stage lies between the
+reference and the tail to follow the supply. An earlier bias through a PMOS
+mirror moved the tail current by 48 %/V and gave 47 to 73 MHz/V of pushing
+("Design failures", Section 3). The long channel (0.5 um) and the bank
+switches of Section 4.5 keep the loss-to-frequency term of the pushing low.
+
+The tail is switched at its source by an 840 um device (56 fingers of 15 um)
+on ``en``, so its gate stays on the diode while the VCO is off. At the enable
+edge the diode node dipped by 198 to 261 mV and was within 0.2 % of its final
+value 60 ns later (``startup`` in the CI run, extracted core). The switch and
+its replica under the diode (6 um) were made three times wider than first
+designed, because the replica's drop fell as ``vdd`` rose and took ``vvar``
+with it. The ``vvar`` slope is now -3.2 to -13.3 mV/V over the eight block
+corners (``bias_en``, schematic), inside its 25 mV/V share of the pushing
+budget.
+
+4.4 Varactor and its network
+----------------------------
+
+The varactors are sg13_lv NMOS devices in inversion mode, 470 um wide and
+0.5 um long in 94 fingers on each tank node. The kit's own varactor is a
+thick-oxide device whose model aborts above 52 C, so it is not used. Each
+varactor gate is coupled to its tank node through a 28.2 um MIM and held at
+``vvar`` through 20 kohm. ``vvar`` is the reference input node, a diode plus
+3.2 kohm at 50 uA, filtered by 26 kohm and a 78 pF MOS capacitor. It sits at
+0.722 V at tt and 0.648 to 0.801 V over the eight block corners, at least
+279 mV from the nearer rail, with 1.48 to 2.21 nV/rtHz of noise at 1 MHz
+(``bias_en`` and ``bias_noise``, schematic). The varactors of one node swing
+0.42 pF over the tuning range in the core testbench (schematic).
+
+The source and drain of all four varactors share one node. It is fed from
+``vtune`` through 4 kohm and held to ``vdd`` by a 56.5 um MIM and to ``vss``
+by a 36 um MIM, so a supply ripple reaches both varactor terminals alike. Both
+time constants lie at 35 to 50 ns, long against a 20 MHz ripple, so the tuning
+source's resistance barely changes the ripple across the varactors. The
+varactor body sits at ``vss``, so the MIM to ``vss`` sets the channel side's
+share of the ripple a little below the gate side's, which cancels the body
+effect. In trial ripple runs (schematic, earlier bias and bank, 1 kohm tuning
+source) the 20 MHz pushing at tt fell from 110 MHz/V with the first network (2
+kohm gate and 500 ohm tuning resistors) to 4.6 MHz/V with the 36 um MIM
+("Design failures", Section 10).
+
+4.5 Bank step
+-------------
+
+A bank unit is a pair of MIM plates (5.67 um, 49 fF) in series with a switch
+of 32 um across the two tank nodes. Bit 0 holds one unit and each higher bit
+twice as many. Each bit is one kit device with m set to its unit count,
+because merged devices of the same total size changed the largest step by 1.7
+% and the closed-bit Q by up to 47 % ("Design failures", Section 11). A fixed
+plate of 19.95 um (600 fF) on each tank node centres code 16 with the drawn
+core. The switch nodes of an open bit are held at ``voff`` through about 90
+kohm, so their junction capacitance does not move with the supply. ``voff`` is a second filtered copy of the reference input node (26 kohm
+and 1 pF), so it follows the supply by -3.4 to -13.4 mV/V over the eight
+block corners (``bias_en``, schematic; "Design failures", Section 19).
+
+The step was chosen small against the range that one code tunes, so that
+some code covers the band with margin at every corner (Section 3.3), and the
+switch was sized for an on-state Q above 50 to keep the loss-to-frequency
+term of the pushing low. The closed bit 4 gave a Q of 62 to 139 over the
+eight block corners (``bank_ac``, schematic). The step spreads over the
+codes (Section 3.2), because each bit's hold resistors add the same junction
+capacitance whatever the bit's weight. A shorter hold resistor would halve the
+spread and double the open-state loss, so the spread was kept.
+
+4.6 Shared tail against split tails
+-----------------------------------
+
+The specification asks for I and Q cores that share one tail, which steers
+differential tank current between the cores and is expected to correct
+amplitude and phase together (the letter on the IQ accuracy of a
+quadrature-coupled LC-VCO whose I and Q cores share the current-source
+transistor (in Japanese), Section 3). The benefit was measured against the
+same core with the tail split into two equal halves.
+
+In this process and at these sizes the shared tail gave less IMRR than split
+tails at every point that was run. The figures are listed below, all with
+0.5 % of the tank capacitance across the I tank on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Run and sizing
+     - Corner
+     - Shared tail (dB)
+     - Split tails (dB)
+     - Split better by (dB)
+   * - ``make split``, earlier sizing (0.45, 250 ohm)
+     - tt
+     - 38.9
+     - 45.0
+     - 6.1
+   * - ``make sweep``, drawn sizing (0.61, 125 ohm), code 16 at 0.55 V
+     - tt
+     - 42.08
+     - 51.74
+     - 9.7
+   * - ``make sweep``, drawn sizing (0.61, 125 ohm), code 16 at 0.55 V
+     - ss_cold
+     - 38.71
+     - 53.27
+     - 14.6
+
+In the letter's own test (5 % of the tank capacitance on one node), the same
+``make split`` run gave the split tails 7.1 dB more than the shared tail at
+tt. ``make split`` runs all four corners, but only its tt figures are
+recorded. The split tails gain 1.5 dB from tt to ss_cold in the sweep, while
+the shared tail loses 3.4 dB. The letter's analysis assumes a current-limited
+core whose devices switch ideally (Section 3), and why this core departs from
+it was not investigated. The shared tail is kept because the specification
+asks for it, and no benefit from it is assumed in the IMRR budget.
+
+5 Model
+=======
+
+5.1 Equations
+-------------
+
+The Python model (``qvco/model.py``) is a first-harmonic (describing-function)
+model of the two coupled tanks. Each tank is described by its differential
+admittance and the fundamental of the current that the core draws from it:
+
+::
+
+    v_I(t) = A_I cos(w t)                 I tank, differential
+    v_Q(t) = A_Q cos(w t - phi)           Q tank, I leads Q by phi
+    Y(w)   = G + j (w C - 1 / (w L))      differential tank admittance
+    Y(w) V + I_1 = 0                      balance of each tank
+    I_1    = fundamental of (i_p - i_n) / 2
+    h(w)   = 1 / (a + j w tau)            coupling gate over its drive
+    sum_k i_k(v_g, v_d, v_T) = I_T(v_T) + C_T dv_T/dt     shared tail node
+
+The four unknowns w, A_I, A_Q and phi are solved by Newton's method from
+the two complex balances. At 128 phases of the period, the drain current of
+each of the eight devices comes from a table of drain current against gate,
+drain and source voltage (body at ``vss``), so the shared tail divides its
+current among the devices by their gate and drain voltages (the letter on
+the IQ accuracy of a quadrature-coupled LC-VCO whose I and Q cores share the
+current-source transistor (in Japanese), Section 3.2). The tail node's
+voltage over the period is solved with its capacitance C_T. The split-tail
+copy has two tail nodes of half the current and capacitance. The coupling
+gates follow the other tank through the first-order lag h(w), in which tau
+comes from the gate resistor and the coupling device's gate charge and a > 1
+from the charge it shares with the drain. IMRR follows equation (1) of the
+letter (Section 4.1) from the amplitude ratio A = A_Q / A_I and the phase
+error phi - 90 degrees. The output buffers pass the phase unchanged and
+compress the amplitude ratio through their static transfer.
+
+5.2 Parameters from block simulations
+-------------------------------------
+
+Every parameter comes from simulations at the corner in use, through the
+corner's models and the cell netlists that the sign-off run uses, with the
+extracted core. The ``model`` bench makes six ngspice runs a corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - Content
+   * - tank codes
+     - ``.ac`` of the I tank with ``en`` low at codes 8, 16 and 24 and at
+       five tuning voltages, for the model's own choice of the covering
+       code and of the tuning voltage for 2.44 GHz
+   * - devices
+     - ``.dc`` tables of one switching and one coupling device (the core's
+       own device lines), of the tail with its enable switch, ``.ac`` of the
+       coupling gate resistor and device with the drain driven 90 degrees
+       ahead (a, tau), and ``.ac`` of the balanced core's tail node at
+       4.88 GHz plus its extracted wiring (C_T)
+   * - tank
+     - ``.ac`` of the I tank at the chosen point without and with the IQ
+       capacitor (L, C, G and the capacitor's value)
+   * - supply
+     - operating point with ``en`` high, the 20 MHz transfer from ``vdd``
+       to the varactor gate, the varactor source and drain, ``vvar``,
+       ``vtail``, ``voff``, ``vbuf``, ``vcmb`` and the tank for a tuning
+       source of 0, 1 kohm and open, and the static transfer of a buffer
+       with its input divider
+   * - sensitivities
+     - six transients of the oscillating circuit, each with one bias node
+       moved and the others held behind chokes: the frequency and tank
+       amplitude against the varactor gate, the varactor source and drain,
+       ``vdd``, ``vtail`` and ``voff``
+   * - noise
+     - ``.noise`` of a switching device, a coupling device and the tail at
+       16 phases of the model's waveforms
+
+The varactor body sits at ``vss`` and is not tied to its channel side, so
+its transfer from ``vdd`` is zero and its term drops out.
+
+5.3 Agreement with the transistors
+----------------------------------
+
+The ``agree`` bench searches the covering code and the tuning voltage for
+2.44 GHz on the transistors, as ``iq`` does, with 0.5 % of the tank
+capacitance across the I tank, and runs the model at the same code and
+voltage with the same capacitor. The figures below come from the CI run of
+``signoff run signoff/qvco.toml`` (extracted core), from the bench's
+printed figures.
+
+The agreement at each corner is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - code, tuning voltage
+     - 12, 0.413 V
+     - 7, 0.378 V
+     - 8, 0.494 V
+     - 18, 0.385 V
+   * - frequency, transistors / model (MHz)
+     - 2442.4 / 2459.4
+     - 2436.0 / 2445.4
+     - 2441.9 / 2448.2
+     - 2445.5 / 2508.1
+   * - IMRR at the outputs, transistors (dB)
+     - 39.30
+     - 35.82
+     - 43.24
+     - 39.38
+   * - IMRR at the outputs, model (dB)
+     - 37.62
+     - 36.01
+     - 40.45
+     - 40.11
+   * - ``agree.imrr_delta_db`` (dB)
+     - 1.68
+     - 0.18
+     - 2.79
+     - 0.73
+   * - IMRR at the tanks, transistors / model (dB)
+     - 38.43 / 37.34
+     - 35.58 / 35.90
+     - 37.22 / 36.59
+     - 38.93 / 39.90
+   * - amplitude ratio at the tanks, transistors / model
+     - 1.0089 / 1.0072
+     - 1.0048 / 1.0050
+     - 1.0265 / 1.0263
+     - 1.0035 / 1.0046
+   * - phase error, transistors at the outputs / model (deg)
+     - -1.24 / -1.50
+     - -1.85 / -1.81
+     - -0.47 / -0.82
+     - -1.23 / -1.13
+
+The model follows the transistors within 2 dB at tt, ss_cold and ff_cold
+and misses by 2.79 dB at ss_hot, where it finds the amplitude ratio
+at the tanks but a phase error of -0.82 against -0.47 degrees. The three forms of the
+model that were tried are listed in "Design failures", Section 18, and the
+row stays in ``signoff/pending``.
+
+5.4 Shared tail and split tails
+-------------------------------
+
+The table below sets the model beside ``make split`` at tt (code 16 at
+0.55 V, schematic netlists, one run of ``signoff sim signoff/qvco.toml split
+model_split --corner tt --schematic``). IMRR is taken at the buffer outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - Transistors (dB)
+     - Model (dB)
+     - Model phase error (deg)
+   * - 0.5 % across the I tank, shared tail
+     - 42.09
+     - 39.27
+     - -1.24
+   * - 0.5 % across the I tank, split tails
+     - 51.43
+     - 45.33
+     - -0.49
+   * - 0.5 % across the Q tank, shared tail
+     - 42.07
+     - 39.26
+     - +1.24
+   * - 5 % of the tank on one node, shared tail
+     - 28.12
+     - 25.24
+     - -6.24
+   * - 5 % of the tank on one node, split tails
+     - 37.99
+     - 31.55
+     - -2.34
+
+The model reads the shared tail 2.8 dB below the transistors, outside the
+2 dB asked (listed in ``signoff/pending``), but it reproduces the ranking:
+split tails are better by 6.1 dB in the model and 9.3 dB on the
+transistors, and a capacitor on the Q tank gives the same IMRR with the
+phase error of opposite sign. In the model the difference comes from the
+shared tail node, which swings at twice the carrier. Without its
+capacitance the model gives the shared tail at the ``agree`` point at tt a
+phase error of -1.12 degrees; with the 1.5 pF of the block simulation it
+gives -1.50 degrees, against -1.24 degrees on the transistors (``agree``
+runs with the second and third forms of "Design failures", Section 18).
+With split tails each tail node carries only one core's switching, so the
+phase error falls (-0.49 degrees here) while the amplitude error grows
+(1.024 at the tanks against 1.0067), and the limiting buffers remove most of
+the amplitude error. The letter's steering of the tail current by drain
+voltage (Section 3.2) is present in the model's device tables: without the
+tail capacitance and with the first form of the lag, the model ranks the
+shared tail first, 40.5 against 38.8 dB at the tanks, as the letter does
+(the model evaluated on the parameters of the first ``agree`` run at tt).
+In this core the tail node's charge outweighs the steering.
+
+6 Supply spur
+=============
+
+The supply spur is the larger sideband for 10 mV peak of 20 MHz on
+``vdd``. The model builds it from two sets of block figures: the 20 MHz
+transfer H_x from the supply to each bias node x (``.ac`` of the whole
+circuit with ``en`` high, for a tuning source of 0, 1 kohm and open, so any
+source resistance follows from the vtune pin's Thevenin equivalent), and
+the static sensitivity of the oscillating transistors to each node, one
+transient a node with the other nodes held:
+
+::
+
+    FM:  df = sum_x (df/dV_x) H_x v          x = gate, channel, vdd, vtail, voff
+    AM:  dA/A = c sum_x (dA/A/dV_x) H_x v + sum_y (dB/B/dV_y) H_y v
+         y = vdd, vbuf, vcmb of the buffers, c = their compression
+    sideband = larger of |dA/A / 2 +- (df / f_m) / 2 e^(j angle)|
+
+The varactor gate and its source and drain are separate nodes with the
+body at ``vss``, so the body effect is in the two sensitivities and the
+varactor network's cancel appears as the difference of two large terms
+(about 3 MHz each at tt). The ``model`` bench evaluates the spur at its own
+covering code and tuning voltage for 2.44 GHz. The figures below come from
+the CI run (model, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - code, tuning voltage
+     - 14, 0.438 V
+     - 8, 0.352 V
+     - 8, 0.465 V
+     - 21, 0.315 V
+   * - transistor frequency (MHz)
+     - 2429.3
+     - 2409.5
+     - 2428.6
+     - 2381.5
+   * - FM deviation, 0 / 1 kohm (kHz)
+     - 330 / 325
+     - 81 / 85
+     - 187 / 194
+     - 25 / 50
+   * - output AM, 0 ohm (%)
+     - 0.62
+     - 0.80
+     - 0.82
+     - 0.57
+   * - sideband, 0 / 1 kohm (dBc)
+     - -38.94 / -39.01
+     - -44.46 / -44.39
+     - -41.14 / -41.02
+     - -49.25 / -49.01
+   * - ``model.spur_dbc`` (dBc)
+     - -38.94
+     - -44.39
+     - -41.02
+     - -49.01
+
+At tt the model's frequencies run 1.1 % above the transistors', so it
+chooses code 14 at 0.438 V where the transistors run code 12 near 0.41 V,
+and there the varactor terms cancel less well. The ``spur`` row is
+therefore not met at tt and stays in ``signoff/pending`` (attempts in
+"Design failures", Sections 17 and 20).
+
+The model was checked against ``make ripple`` at the transistors' own
+mid-band points (``make ripple`` and ``make spur-check``, extracted core,
+other blocks schematic). The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Corner, point
+     - Tuning source
+     - ``make ripple`` (dBc)
+     - Model (dBc)
+     - Model minus transistors (dB)
+   * - tt, code 12, 0.384 V
+     - 0 ohm
+     - -44.26
+     - -43.21
+     - +1.05
+   * - tt, code 12, 0.384 V
+     - 1 kohm
+     - -44.20
+     - -43.21
+     - +0.99
+   * - ss_hot, code 8, 0.444 V
+     - 0 ohm
+     - -46.51
+     - -46.87
+     - -0.36
+   * - ss_hot, code 8, 0.444 V
+     - 1 kohm
+     - -46.44
+     - -46.46
+     - -0.02
+
+Every difference is inside the 3 dB that the model is allowed. On the
+transistors the frequency deviation at tt is 10.4 MHz/V of ripple
+(104 kHz) and the model gives 152 kHz; the rest of the sideband is the
+buffers' amplitude modulation, which the model puts at 0.63 % (tt). The
+transistors meet the specification's -40 dBc at both points, and the
+-46 dBc design target at ss_hot but not at tt (``ripple_margin`` in
+``signoff/pending``).
+
+.. figure:: plot_ripple.png
+   :width: 90 %
+
+   Output spectrum at tt with 10 mV of 20 MHz on the supply (``make
+   plots``, the ``ripple`` bench, extracted core).
+
+7 Phase noise
+=============
+
+The phase noise is a Leeson estimate at 1 MHz offset, not a simulation:
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The ``model`` bench takes the noise factor F from ``.noise`` of a
+switching device, a coupling device and the tail at 16 phases of the
+model's waveforms, referred to the I tank's differential port and averaged
+over the period without weighting by where in the cycle the noise falls,
+against the tank's own 4kTG. The loaded Q is w C / G of the tank fit at the
+model's frequency, and the swing is the transistors' peak differential tank
+swing from the bench's own transient:
+
+::
+
+    L(1 MHz) = 10 log10( 2 F k T / P (1 + (f0 / (2 Q 1 MHz))^2) ),  P = A^2 G / 2
+
+The figures below come from the CI run (model, extracted core). Flicker
+noise and its up-conversion are not in the estimate.
+
+The estimate at each corner is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - code, tuning voltage
+     - 14, 0.438 V
+     - 8, 0.352 V
+     - 8, 0.465 V
+     - 21, 0.315 V
+   * - model frequency (MHz)
+     - 2456.8
+     - 2409.7
+     - 2428.2
+     - 2404.7
+   * - noise factor F
+     - 5.82
+     - 8.18
+     - 3.79
+     - 8.97
+   * - loaded Q
+     - 9.22
+     - 11.86
+     - 7.12
+     - 12.14
+   * - tank swing, transistors (mV)
+     - 717
+     - 849
+     - 579
+     - 796
+   * - ``model.pn_1mhz_dbc_hz`` (dBc/Hz)
+     - -118.76
+     - -121.19
+     - -116.71
+     - -120.46
+
+8 Layout of the core
+====================
+
+The core is placed by one Magic Tcl script (``layout/qvco_core.tcl``) from
+the kit's own device generators, and a KLayout step adds the EXTBlock layer
+over the rppd resistors, which Magic's GDS lacks (``make layout``). The I and
+Q halves are mirrored about the vertical axis. From the bottom up, the core
+holds these regions:
+
+- the tail row, 14 tail units and 4 switch units split evenly about the axis
+  as a common centroid, so both halves see the same source resistance
+- the pair rows, one per half, with the switching units as ABBA ABBA and the
+  coupling units as ABBA, dummies at both ends, and the four lag resistors in
+  the gap at the axis
+- the four coupling MIMs, the tuning MIM to ``vdd`` on the axis and the
+  varactor gate resistors at the sides
+- the varactors, in two back-to-back rows per half as a 2 x 2 common centroid
+- the tuning MIM to ``vss`` and the tuning resistor at the top
+
+The tail and tank straps carry up to 7 mA. At 105 C Metal2 to Metal5 are
+rated for 2 mA/um and each via cut for 0.4 mA (SG13G2 process specification,
+maximum current densities), so these straps are 4 um of Metal3. Each lag
+resistor takes the other core's tank node on a Metal5 track. The ``vss``
+spines and substrate tie strips run along the edges, and every port is
+labelled on metal in the top cell.
+
+In the CI run of ``signoff run signoff/qvco_core.toml`` the core had no DRC
+violation, matched its schematic in LVS with 29 devices and 10 ports, and
+measured 47465 um2. Its extraction added 1884 fF of wiring capacitance, about
+180 fF of it on each tank node ("Design failures", Section 14). In the same
+run ``make rules`` found no violation of LU.b or of the wide-metal spacing
+rules on the core's GDS, with the N+ area farthest from a substrate tie lying
+16.37 um from it. The layout is shown below.
+
+.. figure:: qvco_core_layout.png
+   :width: 90 %
+
+   The drawn core (``make layout-png``, from the GDS of ``make layout``).
+
+9 Figures
+=========
+
+The figures of the datasheet and the commands that make them are listed
+below. The plots are drawn from runs at tt on the extracted core with the
+other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - File
+     - Content
+     - Made by
+   * - ``doc/plot_tuning.png``
+     - tuning curves of several bank codes
+     - ``make plots`` (the ``curves`` bench at tt, then ``python3 -m
+       qvco.plots build/plots``)
+   * - ``doc/plot_imrr_band.png``
+     - IMRR across the band with the covering code
+     - the same ``curves`` run
+   * - ``doc/plot_startup.png``
+     - start-up after the enable edge
+     - ``make plots`` (the ``startup`` bench at tt)
+   * - ``doc/plot_ripple.png``
+     - output spectrum with 10 mV of 20 MHz on the supply
+     - ``make plots`` (the ``ripple`` bench at tt)
+   * - ``doc/qvco_core_layout.png``
+     - layout of the drawn core
+     - ``make layout-png``
+   * - ``doc/qvco_core_schematic.png``
+     - schematic of the core, I half left, Q half right, tail below
+     - ``make schematic-png`` (xschem's SVG, converted by ``rsvg-convert``)
+
+10 What was simulated and what was not
+======================================
+
+Every transistor row of the whole circuit was simulated in ngspice at the
+corners that it names, on the extracted core with the bank, bias block and
+buffers as schematics. The following were not simulated, or only in part:
+
+- Periodic noise. ngspice has no periodic noise analysis and its devices are
+  silent in transient, so no run gives phase noise. The transient benches
+  start the oscillation from seeded noise current sources at the tank nodes.
+  The phase noise is the model's Leeson estimate (Section 7).
+- The coils. Each is a lumped model of 3.0 nH with a series resistance for a
+  Q of 10 at 2.44 GHz and 27 C, rising by 0.39 %/K. The coil is not drawn or
+  extracted, so its capacitance and its coupling to the core are in no run.
+- Wire resistance of the core. The core is extracted with its capacitance
+  only, so the resistance of its straps is in no run.
+- The bank, bias block and buffers. They are not drawn and carry estimated
+  wire loads in their schematics.
+- The tuning port's pole, which is a hand estimate (Section 3.1).
+- The supply ripple away from mid-band, which ``make ripple`` did not run.
+- Mismatch scaling of a kit device with m set. The kit's mismatch library
+  divides the spread by the square root of m as for separate units, and this
+  was read, not compared by simulation.
+
+The items still open in ``signoff/pending`` are listed below with their
+reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Reason
+   * - ``qvco:spec:spur``
+     - The model reads -39.54 dBc at tt at its own point (code 14,
+       0.438 V), which its 1.1 % frequency error moves off the transistors'
+       mid-band point; at the ``make ripple`` points it follows the
+       transistors within 1.2 dB (Section 6). Attempts in "Design
+       failures", Sections 17 and 20.
+   * - ``qvco:spec:model_agreement``
+     - 2.79 dB at ss_hot, where the model's phase error is too large
+       (Section 5.3). Attempts in "Design failures", Section 18.
+   * - ``qvco_core:spec:core_lu_b``, ``core_m1_wide_space``,
+       ``core_mx_wide_space``, ``core_m_10um_space`` and
+       ``core_tm2_wide_space``
+     - The sign-off tool refuses their bench, because it reads the drawn GDS
+       and no netlist. ``make rules`` runs the same check on the GDS in CI
+       and fails on any violation.
+   * - ``model_split``
+     - The model reads the shared tail of ``make split`` at tt 2.8 dB
+       below the transistors (Section 5.4), against the 2 dB asked.
+   * - ``ripple_margin``
+     - ``make ripple`` misses the -46 dBc design target (Section 6). The
+       specification's -40 dBc is met on the transistors.
+   * - ``imrr_margin``
+     - The ``iq`` bench reads 35.8 dB at ss_cold in the CI run (extracted
+       core) against the 38 dB design target, and a 20-sample mismatch run
+       at ss_cold (extracted core, outside CI) 31.78 dB at its worst sample
+       against 35 dB. The specification's 30 dB is met.
