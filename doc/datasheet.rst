@@ -181,7 +181,7 @@ estimate, not simulated).
 
 The bank is a 5-bit binary switched MIM bank on each tank, set by the static
 code pins ``b0`` to ``b4``. Code 16 is centred on 2.44 GHz at 0.55 V and tt
-with the drawn core (2438.1 MHz in the CI run, extracted core). The step is
+with the drawn core (2437.8 MHz in the CI run, extracted core). The step is
 34.6 to 38.4 fF on each tank node at tt, and 30.0 to 43.0 fF over the eight
 block corners, with the capacitance rising at every code step (``bank_ac``,
 schematic, in "Corner crossings of the leaf cells", Section 3). The frequency
@@ -204,20 +204,20 @@ corner in the CI run (extracted core, other blocks schematic) are given below.
      - Highest frequency (MHz)
    * - ``tt``
      - 12
-     - 2374.3
-     - 2518.0
+     - 2373.9
+     - 2517.6
    * - ``ss_cold``
      - 7
-     - 2369.7
-     - 2530.8
+     - 2370.9
+     - 2532.2
    * - ``ss_hot``
      - 8
-     - 2363.0
-     - 2519.0
+     - 2362.6
+     - 2518.5
    * - ``ff_cold``
      - 18
-     - 2380.1
-     - 2503.6
+     - 2379.9
+     - 2503.4
 
 The slow corners need fewer bank units and the fast corner more. The covering
 codes lie between 7 and 18, which leaves codes at both ends of the bank as
@@ -358,7 +358,7 @@ switches of Section 4.5 keep the loss-to-frequency term of the pushing low.
 
 The tail is switched at its source by an 840 um device (56 fingers of 15 um)
 on ``en``, so its gate stays on the diode while the VCO is off. At the enable
-edge the diode node dipped by 198 to 261 mV and was within 0.2 % of its final
+edge the diode node dipped by 196 to 259 mV and was within 0.33 % of its final
 value 60 ns later (``startup`` in the CI run, extracted core). The switch and
 its replica under the diode (6 um) were made three times wider than first
 designed, because the replica's drop fell as ``vdd`` rose and took ``vvar``

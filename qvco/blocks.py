@@ -48,7 +48,6 @@ LAG_SWING_V = 0.3
 LAG_PHASES = 8
 NOISE_PHASES = 16
 OFFSET_HZ = 1e6
-CURVE_OFFSETS = tuple(round(0.02 * k, 2) for k in range(-20, 21))
 VARACTOR_STEP_V = 0.01
 CODE_TABLE = ((8, 0.55), (16, 0.55), (24, 0.55), (16, 0.2), (16, 0.4), (16, 0.7), (16, 0.9))
 

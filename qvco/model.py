@@ -381,22 +381,6 @@ class Buffer:
 # Supply spur
 # ------------------------------------------------------------------------------
 
-def large_signal_slope(voltages, capacitances, v0, amplitude, points=64):
-    """dC_eff/dV0 of a capacitance C(V) swung by amplitude about v0.
-
-    A charge q(V) driven by V0 + a cos(theta) gives a fundamental current
-    of C_eff = mean(C(V0 + a cos(theta)) 2 sin(theta)^2), so its slope is
-    the same average of dC/dV.
-    """
-    voltages = np.asarray(voltages, float)
-    capacitances = np.asarray(capacitances, float)
-    if len(voltages) < 3 or np.any(np.diff(voltages) <= 0) or len(capacitances) != len(voltages):
-        raise ModelError("the C(V) curve needs three or more rising points")
-    slope = np.gradient(capacitances, voltages)
-    theta = 2 * np.pi * np.arange(points) / points
-    return float(np.mean(np.interp(v0 + amplitude * np.cos(theta), voltages, slope) * 2 * np.sin(theta) ** 2))
-
-
 def thevenin_transfer(h_short, h_open, h_test, r_test, r_source):
     """Supply transfer to a node for any tuning source resistance.
 

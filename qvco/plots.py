@@ -93,13 +93,7 @@ def spectrum(time, signal, start, ripple_hz, padding=SPECTRUM_PADDING, periods=r
     between the bins, and its height matches the main-lobe sum of the bench.
     """
     t0, t1, _ = ripple.whole_periods(time, start, ripple_hz, periods)
-    mask = (time >= t0) & (time <= t1)
-    step = float(np.median(np.diff(time[mask])))
-    points = int(round((t1 - t0) / step))
-    grid = t0 + np.arange(points) * (t1 - t0) / points
-    values = np.interp(grid, time, signal)
-    values = values - values.mean()
-    power = np.abs(np.fft.rfft(values * np.blackman(points), n=padding * points)) ** 2
+    power = ripple.windowed_power(time, signal, t0, t1, padding)
     carrier = int(np.argmax(power))
     offsets = (np.arange(len(power)) - carrier) / (padding * (t1 - t0))
     return offsets, 10 * np.log10(np.maximum(power, 1e-300) / power[carrier])

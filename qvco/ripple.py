@@ -54,16 +54,21 @@ def whole_periods(time, start, ripple_hz, minimum):
 # Spectrum
 # ------------------------------------------------------------------------------
 
-def spectrum_sidebands(time, signal, start, ripple_hz, periods=MIN_PERIODS):
-    """Lower and upper sideband at the ripple offset, in dBc, from a windowed spectrum."""
-    t0, t1, count = whole_periods(time, start, ripple_hz, periods)
+def windowed_power(time, signal, t0, t1, padding=1):
+    """Power spectrum of signal over [t0, t1] on a uniform grid under a Blackman window."""
     mask = (time >= t0) & (time <= t1)
     step = float(np.median(np.diff(time[mask])))
     points = int(round((t1 - t0) / step))
     grid = t0 + np.arange(points) * (t1 - t0) / points
     values = np.interp(grid, time, signal)
     values = values - values.mean()
-    spectrum = np.abs(np.fft.rfft(values * np.blackman(points))) ** 2
+    return np.abs(np.fft.rfft(values * np.blackman(points), n=padding * points)) ** 2
+
+
+def spectrum_sidebands(time, signal, start, ripple_hz, periods=MIN_PERIODS):
+    """Lower and upper sideband at the ripple offset, in dBc, from a windowed spectrum."""
+    t0, t1, count = whole_periods(time, start, ripple_hz, periods)
+    spectrum = windowed_power(time, signal, t0, t1)
 
     carrier = int(np.argmax(spectrum))
     if carrier - count - LOBE_BINS < 1 or carrier + count + LOBE_BINS >= len(spectrum):

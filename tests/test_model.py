@@ -256,16 +256,6 @@ def test_thevenin_transfer_at_the_measured_points():
     assert model.thevenin_transfer(short, open_, test, 1e3, 1e15) == pytest.approx(open_, abs=1e-9)
 
 
-def test_large_signal_slope_of_known_curves():
-    voltages = np.linspace(-1.0, 2.0, 3001)
-    # linear: the slope stays; quadratic: the swing averages out
-    assert model.large_signal_slope(voltages, 2.0 * voltages, 0.5, 0.3) == pytest.approx(2.0, rel=1e-4)
-    assert model.large_signal_slope(voltages, voltages ** 2, 0.5, 0.3) == pytest.approx(1.0, rel=1e-3)
-    assert model.large_signal_slope(voltages, -voltages ** 2, 0.5, 0.3) == pytest.approx(-1.0, rel=1e-3)
-    # cubic: 3 V0^2 + 3 a^2 / 4
-    assert model.large_signal_slope(voltages, voltages ** 3, 0.5, 0.4) == pytest.approx(0.75 + 0.12, rel=1e-3)
-
-
 def test_leeson_at_a_hand_computed_point():
     # F = 2, Q = 10, 1 V peak into 2 mS at 27 C, 1 MHz from 2.44 GHz: -126.08 dBc/Hz
     value = model.leeson_dbc_hz(2.44e9, 1e6, 10.0, 2.0, 1.0, 2e-3, 27.0)
