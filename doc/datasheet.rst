@@ -969,6 +969,13 @@ reasons.
      - The sign-off tool refuses their bench, because it reads the drawn GDS
        and no netlist. ``make rules`` runs the same check on the GDS in CI
        and fails on any violation.
+   * - ``qvco:faults:varactor_bias_vdd``
+     - The sign-off tool cannot judge the planted varactor-bias fault while
+       ``spur`` fails at tt without it, and the fault's model run at
+       ss_cold does not finish within the bench's 30 minutes.
+   * - ``ci_time``
+     - The clean-clone CI run took 47.1 minutes on 8 cores, 30 of them in
+       that fault run, against the 30 minutes asked.
    * - ``model_split``
      - The model reads the shared tail of ``make split`` at tt 2.8 dB
        below the transistors (Section 5.4), against the 2 dB asked.
