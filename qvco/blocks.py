@@ -63,6 +63,7 @@ def core_lines(text):
     roles = {f"switch_{node}": [] for node in TANK_NODES}
     roles.update({f"coupling_{node}": [] for node in TANK_NODES})
     roles.update({f"gate_resistor_{node}": [] for node in TANK_NODES})
+    roles.update({f"varactor_{node}": [] for node in TANK_NODES})
     roles.update({"tail": [], "enable": [], "gate_wiring_ip": [], "tail_wiring": []})
     opposite = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
     for line in lines[start + 1:end]:
@@ -80,6 +81,8 @@ def core_lines(text):
                 roles["tail"].append(fields)
             elif drain == "tail_source" and gate == "en":
                 roles["enable"].append(fields)
+            elif drain == source == "var_sd" and gate in (f"var_{node}" for node in TANK_NODES):
+                roles[f"varactor_{gate[4:]}"].append(fields)
         elif kind == "x" and len(fields) > 4 and fields[4] == "rppd":
             for node in TANK_NODES:
                 if set(fields[1:3]) == {OTHER_TANK[node], f"cg_{node}"}:
@@ -334,7 +337,7 @@ BUFFER_SWEEP = (-1.0, 1.0, 0.01)
 BUFFER_CASES = ("nominal", "vdd", "bias", "cm")
 
 
-def supply_transfer(corner, code, vtune):
+def supply_transfer(corner, code, vtune, correction=()):
     """Operating point with en high, the 20 MHz transfer from vdd to each node, and a buffer's transfer.
 
     A copy of the buffer on copies of vcmb and vbuf gives the static
@@ -350,7 +353,7 @@ def supply_transfer(corner, code, vtune):
              "Bbuf_gp xbuf_static.gp 0 v = v(buf_cm) + v(buf_diff) / 2",
              "Bbuf_gn xbuf_static.gn 0 v = v(buf_cm) - v(buf_diff) / 2",
              "xbuf_ac div_inp div_inn div_outp div_outn buf_cm buf_bias buf_vdd 0 qvco_buffer",
-             "Vdiv_inp div_inp 0 dc 1.2 ac 0", "Vdiv_inn div_inn 0 dc 1.2 ac 0"]
+             "Vdiv_inp div_inp 0 dc 1.2 ac 0", "Vdiv_inn div_inn 0 dc 1.2 ac 0"] + list(correction)
     control = ["op"]
     for name, node in SUPPLY_NODES.items():
         control.append(echo(f"dc_{name}", f"v({node})"))
@@ -388,6 +391,68 @@ def supply_transfer(corner, code, vtune):
             raise search.RunError(f"buffer transfer has {len(output)} points, not {len(sweep)}")
         buffer["v_out" if name == "nominal" else f"v_out_{name}"] = output.tolist()
     return transfers, operating, buffer
+
+
+VARACTOR_PHASES = 16
+
+
+def varactor_average(corner, roles, gate_v, channel_v, swing_v):
+    """Change of one varactor's 20 MHz capacitance matrix from rest to its oscillating average.
+
+    A bias move far slower than the carrier changes the mean charge by the
+    small-signal capacitance averaged over the carrier's swing, which an .ac
+    at the operating point does not see. The matrix holds the gate and
+    channel rows and columns, C[i][j] = dQ_i / dV_j, body at vss.
+    """
+    lines = instance_lines(roles["varactor_ip"], {"var_sd": "va_s", "var_ip": "va_g", "vss": "0"}, "va")
+    lines += [f"Vva_g va_g 0 dc {gate_v:.6f} ac 0", f"Vva_s va_s 0 dc {channel_v:.6f} ac 0"]
+    omega = 2 * math.pi * search.RIPPLE_HZ
+    control = []
+    biases = [("rest", gate_v)] + [(str(k), gate_v + swing_v * math.cos(2 * math.pi * k / VARACTOR_PHASES))
+                                   for k in range(VARACTOR_PHASES)]
+    for label, bias in biases:
+        control.append(f"alter vva_g dc = {bias:.6f}")
+        for drive, other in (("g", "s"), ("s", "g")):
+            control += [f"alter @vva_{drive}[acmag] = 1", f"alter @vva_{other}[acmag] = 0",
+                        f"ac lin 1 {search.RIPPLE_HZ:g} {search.RIPPLE_HZ:g}",
+                        echo(f"c_g{drive}_{label}", f"imag(-i(vva_g))/{omega:.6e}"),
+                        echo(f"c_s{drive}_{label}", f"imag(-i(vva_s))/{omega:.6e}"), "destroy"]
+    text = "\n".join(["varactor average capacitance", f".include {corner.header}"] + lines
+                     + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    values = read_values(corner.run(text, "model_varactor"))
+
+    def matrix(label):
+        return np.array([[need(values, f"c_{row}{column}_{label}")[0] for column in "gs"] for row in "gs"])
+
+    average = np.mean([matrix(str(k)) for k in range(VARACTOR_PHASES)], axis=0)
+    return (average - matrix("rest")).tolist()
+
+
+def varactor_correction(delta):
+    """Lines that add a capacitance matrix change to each varactor of the top level.
+
+    The symmetric part is three capacitors. The rest, d = (C_gs - C_sg) / 2,
+    is a transcapacitance made of a copy of the controlling node, a
+    capacitor into a sensing source and a current-controlled current source.
+    """
+    (c_gg, c_gs), (c_sg, c_ss) = delta
+    across = -(c_gs + c_sg) / 2
+    odd = (c_gs - c_sg) / 2
+    channel = "xdut.xcore.var_sd"
+    lines = []
+    for node in TANK_NODES:
+        gate = f"xdut.xcore.var_{node}"
+        lines += [f"Cvc_a_{node} {gate} {channel} {across:.6e}",
+                  f"Cvc_g_{node} {gate} 0 {c_gg - across:.6e}",
+                  f"Cvc_s_{node} {channel} 0 {c_ss - across:.6e}"]
+        if odd:
+            sign = 1 if odd > 0 else -1
+            for into, source, tag in ((gate, channel, "g"), (channel, gate, "s")):
+                lines += [f"Evc_{tag}_{node} vc_{tag}_{node} 0 {source} 0 1",
+                          f"Cvc_t{tag}_{node} vc_{tag}_{node} vc_m{tag}_{node} {abs(odd):.6e}",
+                          f"Vvc_m{tag}_{node} vc_m{tag}_{node} 0 dc 0",
+                          f"Fvc_{tag}_{node} {into} 0 Vvc_m{tag}_{node} {sign if tag == 'g' else -sign}"]
+    return lines
 
 
 def device_noise(corner, roles, solution, core, vtail, f_hz):
@@ -453,55 +518,106 @@ def noise_factor(density, phases, solution, tank_g, temp_c):
 
 SENSITIVITY_NS = 30
 SENSITIVITY_SETTLE_NS = 20
-HELD = ("gate0", "gate1", "gate2", "gate3", "voff", "vtail", "vbuf", "vcmb")
 # moved node, the held sources it moves, and the step
 SENSITIVITY_CASES = (
     ("base", (), 0.0),
     ("gate", ("gate0", "gate1", "gate2", "gate3"), VARACTOR_STEP_V),
-    ("channel", (), VARACTOR_STEP_V),
+    ("channel", ("channel",), VARACTOR_STEP_V),
     ("vtail", ("vtail",), STEP_V),
     ("voff", ("voff",), STEP_V),
     ("vdd", (), STEP_V),
 )
+# the nodes whose cycle means the sensitivities are solved on
+SENSITIVITY_NODES = {
+    "gate": [f"xdut.xcore.var_{node}" for node in TANK_NODES],
+    "channel": ["xdut.xcore.var_sd"],
+    "vtail": ["xdut.vtail"],
+    "voff": ["xdut.voff"],
+    "vdd": ["vdd"],
+}
+# series resistance and choke of each hold
+HOLD_GATE = (2.5e3, 3e-6)
+HOLD_CHANNEL = (500.0, 0.5e-6)
+HOLD_BIAS = (1e-3, 1e-3)
+
+
+def cycle_mean(time, carrier, signals):
+    """Mean of the signals over the whole carrier cycles of the window."""
+    edges = measure.rising_crossings(time, carrier)
+    if len(edges) < 3:
+        raise measure.MeasureError("fewer than two whole cycles for a cycle mean")
+    window = (time >= edges[0]) & (time <= edges[-1])
+    span = edges[-1] - edges[0]
+    values = [np.trapezoid(np.interp(np.concatenate([[edges[0]], time[window], [edges[-1]]]), time, signal),
+                           np.concatenate([[edges[0]], time[window], [edges[-1]]])) / span
+              for signal in signals]
+    return float(np.mean(values))
+
+
+def solve_sensitivities(results, means):
+    """Frequency and amplitude sensitivity to each node from the measured moves of every case.
+
+    Each case moves its own node, but the others drift a little with it, so
+    the sensitivities K solve df = M K, with M the cycle-mean moves of all
+    nodes in all cases against the base run.
+    """
+    cases = [case for case in results if case != "base"]
+    names = list(SENSITIVITY_NODES)
+    if sorted(cases) != sorted(names):
+        raise model.ModelError(f"sensitivity cases {cases} do not match the nodes {names}")
+    base = results["base"]
+    moves = np.array([[means[case][name] - means["base"][name] for name in names] for case in cases])
+    frequency = np.array([results[case]["f_hz"] - base["f_hz"] for case in cases])
+    amplitude = np.array([(results[case]["amp_v"] - base["amp_v"]) / base["amp_v"] for case in cases])
+    if np.linalg.cond(moves) > 1e3:
+        raise model.ModelError("the sensitivity cases do not move their nodes apart")
+    hz_per_v = np.linalg.solve(moves, frequency)
+    am_per_v = np.linalg.solve(moves, amplitude)
+    return {name: {"hz_per_v": float(hz_per_v[k]), "am_per_v": float(am_per_v[k]),
+                   "move_v": float(moves[cases.index(name), k])} for k, name in enumerate(names)}
 
 
 def held_nodes():
-    gates = {f"gate{k}": f"xdut.xcore.var_{node}" for k, node in enumerate(TANK_NODES)}
-    return dict(gates, voff="xdut.voff", vtail="xdut.vtail", vbuf="xdut.vbuf", vcmb="xdut.vcmb")
+    """Node, series resistance and choke of every held bias node."""
+    gates = {f"gate{k}": (f"xdut.xcore.var_{node}", *HOLD_GATE) for k, node in enumerate(TANK_NODES)}
+    bias = {name: (f"xdut.{name}", *HOLD_BIAS) for name in ("voff", "vtail", "vbuf", "vcmb")}
+    return dict(gates, channel=("xdut.xcore.var_sd", *HOLD_CHANNEL), **bias)
 
 
 def sensitivity_runs(corner, code, vtune):
     """Frequency and tank amplitude of the transistors with each bias node moved alone.
 
-    Every bias node is held at its operating point by a source behind a 1 mH
-    choke, which leaves the node free at the tank's frequency and rings with
-    the bias capacitors over far longer than a run. A 10 uH choke rang within
-    the run and moved the sensitivities, and a 1 H choke stalled the
-    transient at its first step. The supply case runs last, because its
-    offset is restored by altering the source. One node is
-    moved in each transient (the channel side through vtune, the supply
-    through the source's offset), so each figure is the static sensitivity
-    of the oscillating circuit, varactor swing and all.
+    Every bias node is held at its operating point by a source behind a
+    series resistor and choke, which leave the node free at the tank's
+    frequency. The varactor gates and the channel node are held by damped
+    chokes (2.5 kohm and 3 uH, 500 ohm and 0.5 uH) that settle them within a
+    few ns: when the oscillation starts, the varactors' rectified charge
+    pulls both sides 10 mV off their bias, which their own 35 to 50 ns time
+    constants would leave in place for the whole run. The other nodes keep a
+    1 mH choke; a 10 uH choke without damping rang within the run, and a 1 H
+    choke stalled the transient at its first step. The supply case runs
+    last, because its offset is restored by altering the source. One node
+    is moved in each transient, so each figure is the static sensitivity of
+    the oscillating circuit, varactor swing and all.
     """
     nodes = held_nodes()
     extra = []
-    for name, node in nodes.items():
+    for name, (node, _, choke) in nodes.items():
         extra += [f"Vforce_{name} force_{name} 0 dc 0", f"Rforce_{name} force_{name} choke_{name} 1e12",
-                  f"Lforce_{name} choke_{name} {node} 1m"]
+                  f"Lforce_{name} choke_{name} {node} {choke:g}"]
     control = ["set wr_singlescale", "set wr_vecnames", "op"]
-    for name, node in nodes.items():
+    for name, (node, resistance, _) in nodes.items():
         control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest"]
         for case, moved, step in SENSITIVITY_CASES:
             if name in moved:
                 control += [f"let {name}_moved = v({node}) + {step}", f"set {name}_moved = $&{name}_moved"]
-        control += [f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = 1e-3"]
-    saved = "xdut.ip xdut.in xdut.qp xdut.qn xdut.xcore.var_ip xdut.xcore.var_sd"
+        control += [f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = {resistance:g}"]
+    saved = " ".join(["xdut.ip", "xdut.in", "xdut.qp", "xdut.qn", "vdd"]
+                     + sorted({node for node, _, _ in nodes.values()}))
     offset = corner.vdd
     for case, moved, step in SENSITIVITY_CASES:
         apply, undo = [f"alter vforce_{name} dc = ${name}_moved" for name in moved], \
             [f"alter vforce_{name} dc = ${name}_rest" for name in moved]
-        if case == "channel":
-            apply, undo = [f"alter vtune dc = {vtune + step:.6f}"], [f"alter vtune dc = {vtune:.6f}"]
         if case == "vdd":
             apply = [f"alter @vsupply[sin] = [ {offset + step:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
             undo = [f"alter @vsupply[sin] = [ {offset:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
@@ -510,7 +626,7 @@ def sensitivity_runs(corner, code, vtune):
     text = corner.deck(f"sensitivities at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
     folder = corner.run(text, f"model_sensitivity_code{code}")
 
-    results = {}
+    results, means = {}, {}
     for case, moved, step in SENSITIVITY_CASES:
         waves = measure.read_wrdata(folder / f"{case}.txt")
         time = waves["time"]
@@ -518,16 +634,17 @@ def sensitivity_runs(corner, code, vtune):
         i_signal = measure.differential(waves, "xdut.ip", "xdut.in")[mask]
         q_signal = measure.differential(waves, "xdut.qp", "xdut.qn")[mask]
         result = measure.quadrature(time[mask], i_signal, q_signal)
-        entry = {"f_hz": result.f_hz, "amp_v": 0.5 * (result.amp_i + result.amp_q), "step_v": step}
+        entry = {"f_hz": result.f_hz, "amp_v": 0.5 * (result.amp_i + result.amp_q)}
         if case == "base":
             varactor = measure.differential(waves, "xdut.xcore.var_ip", "xdut.xcore.var_sd")[mask]
             entry["swing_v"] = min(result.amp_i, result.amp_q)
             entry["varactor_v"] = measure.quadrature(time[mask], i_signal, varactor).amp_q
         results[case] = entry
+        means[case] = {name: cycle_mean(time[mask], i_signal, [waves[node][mask] for node in group])
+                       for name, group in SENSITIVITY_NODES.items()}
+    sensitivity = solve_sensitivities(results, means)
     base = results["base"]
-    sensitivity = {case: {"hz_per_v": (entry["f_hz"] - base["f_hz"]) / entry["step_v"],
-                          "am_per_v": (entry["amp_v"] - base["amp_v"]) / base["amp_v"] / entry["step_v"]}
-                   for case, entry in results.items() if case != "base"}
+    base["bias_v"] = means["base"]
     return sensitivity, base
 
 
@@ -576,10 +693,15 @@ def choose_point(table, tanks, limit=4):
     code = max(tried, key=lambda c: search.margin(*sorted(tried[c].values())))
     points = dict(tried[code])
     low, high = sorted(points.values())
-    for _ in range(3):
-        vtune = search.vtune_for(search.BAND_MID_MHZ, points)
+    return code, points, low, high
+
+
+def place(table, tanks, code, points, target, limit=3):
+    """Tuning voltage for target MHz on code from the model's own frequencies, refined limit times."""
+    for _ in range(limit):
+        vtune = search.vtune_for(target, points)
         points[vtune] = frequency_at(table, interpolate_tank(tanks, code, vtune)).f_hz / 1e6
-    return code, vtune, low, high
+    return vtune
 
 
 SPUR_NODES = {"gate": "gate", "channel": "channel", "vdd": "vdd", "vtail": "vtail", "voff": "voff"}
@@ -629,15 +751,21 @@ def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities
     tank, extra_c, vtail = tank_point(corner, code, vtune, side_um)
     if devices is None:
         devices = device_tables(corner, roles, vtail)
-    transfers, operating, buffer = supply_transfer(corner, code, vtune)
+    correction = ()
+    if sensitivities:
+        sensitivity, transistor = sensitivity_runs(corner, code, vtune)
+        bias = transistor["bias_v"]
+        delta = varactor_average(corner, roles, bias["gate"], bias["channel"], transistor["varactor_v"])
+        correction = varactor_correction(delta)
+    transfers, operating, buffer = supply_transfer(corner, code, vtune, correction)
     table = {"corner": corner.name, "temp_c": float(corner.temp), "vdd": corner.vdd, "code": code,
              "vtune_v": vtune, "v_tank_dc": operating["tank"], "v_tail_gate": vtail, "tank": tank,
              "extra_c_f": extra_c, "supply": transfers, "operating": operating, "buffer": buffer}
     if sensitivities:
-        table["sensitivity"], table["transistor"] = sensitivity_runs(corner, code, vtune)
+        table.update(sensitivity=sensitivity, transistor=transistor, varactor_delta_f=delta)
     table.update(devices)
     model.check_parameters(table)
-    (corner.folder / f"parameters_code{code}.json").write_text(json.dumps(table))
+    (corner.folder / f"parameters_code{code}_vt{vtune:.4f}.json").write_text(json.dumps(table))
     return table
 
 
@@ -650,6 +778,27 @@ def solve_pair(table):
     return plain, loaded
 
 
+def spur_report(table, label):
+    """Print the point and its sidebands at both ends of the tuning source range."""
+    transistor = table["transistor"]
+    print(f"vtune_{label}_v = {table['vtune_v']:.4f}")
+    print(f"f_transistor_{label}_mhz = {transistor['f_hz'] / 1e6:.3f}")
+    for name in ("gate", "channel"):
+        print(f"kf_{name}_{label}_mhz_per_v = {table['sensitivity'][name]['hz_per_v'] / 1e6:.3f}")
+    values = []
+    for source in search.SOURCE_RANGE_OHM:
+        value, deviation, depth, output, parts = spur(table, source)
+        tag = f"{label}_source_" + ("0" if source < 1 else f"{source / 1e3:g}k")
+        print(f"spur_{tag}_dbc = {value:.3f}")
+        print(f"deviation_{tag}_khz = {abs(deviation) / 1e3:.2f}")
+        for name, part in parts.items():
+            print(f"deviation_{name}_{tag}_khz = {abs(part) / 1e3:.2f}")
+        print(f"am_tank_{tag}_ppm = {abs(depth) * 1e6:.1f}")
+        print(f"am_output_{tag}_ppm = {abs(output) * 1e6:.1f}")
+        values.append(value)
+    return values
+
+
 def model_bench(corner):
     roles = core_lines(Path(corner.netlist).read_text())
     tanks, bias = tank_codes(corner)
@@ -660,18 +809,30 @@ def model_bench(corner):
     (corner.folder / "parameters_codes.json").write_text(json.dumps({"table": first, "tanks": [
         [code, vtune, tank] for (code, vtune), tank in tanks.items()]}))
     if corner.code is None or corner.vtune is None:
-        code, vtune, low, high = choose_point(first, tanks)
+        code, points, low, high = choose_point(first, tanks)
         print(f"fmin_mhz = {low:.3f}")
         print(f"fmax_mhz = {high:.3f}")
+        # the band edges first, then mid-band between them, as iq places them
+        band = {int(target): place(first, tanks, code, points, target)
+                for target in (search.BAND_LOW_MHZ, search.BAND_HIGH_MHZ, search.BAND_MID_MHZ)}
+        middle = int(search.BAND_MID_MHZ)
     else:
         # a point given with --at code=N,vtune_v=V, for comparisons with the transistor benches
-        code, vtune = corner.code, corner.vtune
+        code, band, middle = corner.code, {"point": corner.vtune}, "point"
     print(f"code = {code}")
-    print(f"vtune_v = {vtune:.4f}")
-    side = search.mim_side_um(search.EXTRA_CAP_SHARE * interpolate_tank(tanks, code, vtune)["c_f"])
-    table = build_table(corner, code, vtune, side, roles, devices, sensitivities=True)
+
+    spurs, tables = [], {}
+    for label, vtune in band.items():
+        side = search.mim_side_um(search.EXTRA_CAP_SHARE * interpolate_tank(tanks, code, vtune)["c_f"])
+        tables[label] = build_table(corner, code, vtune, side, roles, devices, sensitivities=True)
+        spurs += spur_report(tables[label], label)
+    print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
+
+    table = tables[middle]
+    vtune = table["vtune_v"]
     plain, loaded = solve_pair(table)
     transistor = table["transistor"]
+    print(f"vtune_v = {vtune:.4f}")
     print(f"f_mhz = {plain.f_hz / 1e6:.3f}")
     print(f"f_transistor_mhz = {transistor['f_hz'] / 1e6:.3f}")
     print(f"amp_mv = {plain.amp_i * 1e3:.1f}")
@@ -686,19 +847,6 @@ def model_bench(corner):
     for name, entry in table["sensitivity"].items():
         print(f"kf_{name}_mhz_per_v = {entry['hz_per_v'] / 1e6:.3f}")
         print(f"ka_{name}_pct_per_v = {entry['am_per_v'] * 100:.3f}")
-
-    spurs = []
-    for source in search.SOURCE_RANGE_OHM:
-        value, deviation, depth, output, parts = spur(table, source)
-        tag = "0" if source < 1 else f"{source / 1e3:g}k"
-        print(f"spur_source_{tag}_dbc = {value:.3f}")
-        print(f"deviation_source_{tag}_khz = {abs(deviation) / 1e3:.2f}")
-        for name, part in parts.items():
-            print(f"deviation_{name}_source_{tag}_khz = {abs(part) / 1e3:.2f}")
-        print(f"am_tank_source_{tag}_ppm = {abs(depth) * 1e6:.1f}")
-        print(f"am_output_source_{tag}_ppm = {abs(output) * 1e6:.1f}")
-        spurs.append(value)
-    print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
 
     core = model.core_from(table)
     core.currents(plain.waves, 2 * math.pi * plain.f_hz)

@@ -1,0 +1,131 @@
+# ==============================================================================
+# test_sensitivity.py   spur sensitivities and the varactor correction
+# ==============================================================================
+
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from qvco import blocks, measure, model
+
+F0 = 2.44e9
+NAMES = list(blocks.SENSITIVITY_NODES)
+
+
+# ------------------------------------------------------------------------------
+# Cycle mean
+# ------------------------------------------------------------------------------
+
+def carrier(count=20000, span=10e-9):
+    time = np.linspace(0, span, count)
+    return time, np.sin(2 * math.pi * F0 * time + 0.3)
+
+
+def test_cycle_mean_gives_the_offset():
+    time, wave = carrier()
+    ripple = 0.2 * np.sin(2 * math.pi * F0 * time + 1.1)
+    assert blocks.cycle_mean(time, wave, [0.7 + ripple]) == pytest.approx(0.7, abs=2e-4)
+
+
+def test_cycle_mean_averages_the_signals():
+    time, wave = carrier()
+    assert blocks.cycle_mean(time, wave, [np.full_like(time, 0.4), np.full_like(time, 0.8)]) == pytest.approx(0.6)
+
+
+def test_cycle_mean_needs_cycles():
+    time = np.linspace(0, 0.5e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        blocks.cycle_mean(time, np.sin(2 * math.pi * F0 * time), [time])
+
+
+# ------------------------------------------------------------------------------
+# Sensitivities from measured moves
+# ------------------------------------------------------------------------------
+
+def cases(truth, moves, am=None):
+    """Results and cycle means of a base run and one run per node, for known sensitivities."""
+    am = am if am is not None else {name: 0.0 for name in NAMES}
+    results = {"base": {"f_hz": F0, "amp_v": 0.7}}
+    means = {"base": {name: 0.5 for name in NAMES}}
+    for case, move in zip(NAMES, moves):
+        shift = dict(zip(NAMES, move))
+        results[case] = {"f_hz": F0 + sum(truth[n] * shift[n] for n in NAMES),
+                         "amp_v": 0.7 * (1 + sum(am[n] * shift[n] for n in NAMES))}
+        means[case] = {n: 0.5 + shift[n] for n in NAMES}
+    return results, means
+
+
+TRUTH = {"gate": -420e6, "channel": 470e6, "vtail": 300e6, "voff": 10e6, "vdd": 5e6}
+
+
+def test_sensitivities_on_their_own_nodes():
+    moves = np.diag([0.01, 0.01, 0.02, 0.02, 0.02])
+    found = blocks.solve_sensitivities(*cases(TRUTH, moves))
+    for name in NAMES:
+        assert found[name]["hz_per_v"] == pytest.approx(TRUTH[name], rel=1e-9)
+
+
+def test_sensitivities_take_the_drift_of_other_nodes_out():
+    # the channel case moves the channel by 9 mV and the gates by 1 mV
+    moves = np.diag([0.0098, 0.009, 0.02, 0.02, 0.02])
+    moves[1, 0] = 0.001
+    moves[4, 2] = 0.003
+    found = blocks.solve_sensitivities(*cases(TRUTH, moves))
+    assert found["channel"]["hz_per_v"] == pytest.approx(470e6, rel=1e-9)
+    assert found["vdd"]["hz_per_v"] == pytest.approx(5e6, rel=1e-6)
+    # the nominal step alone would read 4.3 MHz / 10 mV
+    assert found["channel"]["move_v"] == pytest.approx(0.009)
+
+
+def test_amplitude_sensitivities_keep_their_signs():
+    am = {"gate": -0.17, "channel": 0.18, "vtail": 3.4, "voff": 0.002, "vdd": 0.19}
+    found = blocks.solve_sensitivities(*cases(TRUTH, np.diag([0.01] * 5), am))
+    for name in NAMES:
+        assert found[name]["am_per_v"] == pytest.approx(am[name], rel=1e-6)
+
+
+def test_sensitivities_refuse_cases_that_do_not_move():
+    moves = np.diag([0.01, 0.01, 0.02, 0.02, 0.0])
+    with pytest.raises(model.ModelError):
+        blocks.solve_sensitivities(*cases(TRUTH, moves))
+
+
+def test_sensitivities_refuse_a_missing_case():
+    results, means = cases(TRUTH, np.diag([0.01] * 5))
+    del results["voff"]
+    with pytest.raises(model.ModelError):
+        blocks.solve_sensitivities(results, means)
+
+
+# ------------------------------------------------------------------------------
+# Varactor correction
+# ------------------------------------------------------------------------------
+
+def admittance(delta, drive):
+    """Currents drawn from the gate and channel nodes by the correction, at 20 MHz with one node driven."""
+    lines = ["varactor correction", "Vgate xdut.xcore.var_ip 0 dc 0 ac {}".format(1 if drive == "g" else 0),
+             "Vchannel xdut.xcore.var_sd 0 dc 0 ac {}".format(1 if drive == "s" else 0)]
+    for node in ("in", "qp", "qn"):
+        lines.append(f"Vgate_{node} xdut.xcore.var_{node} 0 dc 0 ac 0")
+    lines += blocks.varactor_correction(delta)
+    lines += [".control", "ac lin 1 20e6 20e6",
+              "print imag(-i(vgate))/(2*pi*20e6) imag(-i(vchannel))/(2*pi*20e6)", ".endc", ".end"]
+    result = subprocess.run(["ngspice", "-b"], input="\n".join(lines) + "\n", capture_output=True, text=True)
+    values = [float(line.split()[-1]) for line in result.stdout.splitlines()
+              if line.strip().startswith("imag(")]
+    assert len(values) == 2, result.stdout + result.stderr
+    return values
+
+
+def test_correction_adds_the_matrix():
+    # gate row and column: C_gg 300 fF, C_gs -200 fF, C_sg -120 fF, C_ss 250 fF
+    delta = [[300e-15, -200e-15], [-120e-15, 250e-15]]
+    gate, channel = admittance(delta, "g")
+    assert gate == pytest.approx(300e-15, rel=1e-3)
+    # the channel node carries all four varactors
+    assert channel == pytest.approx(4 * -120e-15, rel=1e-3)
+    gate, channel = admittance(delta, "s")
+    assert gate == pytest.approx(-200e-15, rel=1e-3)
+    assert channel == pytest.approx(4 * 250e-15, rel=1e-3)
