@@ -4,7 +4,7 @@
 """Write the electrical characteristics of the datasheet as an RST list-table
 from the values.csv of a sign-off run and the limits that it was judged by.
 
-Usage: python3 -m qvco.datasheet VALUES_CSV OUTPUT_RST --limits TOML... [--pending FILE]
+Usage: python3 -m qvco.datasheet VALUES_CSV OUTPUT_RST --limits TOML... [--pending FILE] [--readme MD]
 """
 
 import argparse
@@ -36,6 +36,7 @@ class Spec:
     corners: list | None = None
     samples: int = 0
     stretch: bool = False
+    figure: str = ""
 
 
 @dataclass
@@ -101,7 +102,7 @@ def parse_spec(entry, path):
     return Spec(name=name, minimum=minimum, maximum=maximum,
                 unit=str(entry.get("unit", "")), about=str(entry.get("about", "")),
                 corners=corners, samples=int(entry.get("samples", 0)),
-                stretch=bool(entry.get("stretch", False)))
+                stretch=bool(entry.get("stretch", False)), figure=str(entry.get("figure", "")))
 
 
 def read_limits(paths):
@@ -350,6 +351,54 @@ def table(values, limits, pending_keys):
     return list_table(header, rows, widths)
 
 
+# ------------------------------------------------------------------------------
+# Summary for the README
+# ------------------------------------------------------------------------------
+
+# benches whose figures come from the model; every other bench simulates the
+# whole circuit on the extracted core
+MODEL_BENCHES = {"model": "model", "agree": "model against extracted core"}
+
+
+def source(spec):
+    return MODEL_BENCHES.get(spec.figure.split(".", 1)[0], "extracted core")
+
+
+def summary(values, limits, pending_keys):
+    """Markdown rows: limit, worst value over the corners and samples, its corner, status and source."""
+    lines = ["| Row | Limit | Worst | At | Status | From |", "|---|---|---|---|---|---|"]
+    for spec in limits.specs:
+        pending = is_pending(pending_keys, limits.name, spec.name)
+        figures = values.get(spec.name, [])
+        _, status = judge(spec, figures, limits, pending)
+        wanted = spec.corners or limits.corners
+        judged = [value for value in figures if value.where.split()[0] in wanted]
+        if judged:
+            chosen = worst(spec, [value.value for value in judged])
+            where = next(value.where for value in judged if value.value == chosen)
+            shown, at = f"{figure(chosen)} {spec.unit}".strip(), where
+        else:
+            shown, at = "", ""
+        lines.append(f"| `{spec.name}` | {limit_text(spec)} {spec.unit} | {shown} | {at} | {status} | "
+                     f"{source(spec)} |".replace("  |", " |"))
+    return lines
+
+
+def replace_section(path, name, lines):
+    """Put lines between the markers '<!-- name begin -->' and '<!-- name end -->' of a file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from error
+    begin, end = f"<!-- {name} begin -->", f"<!-- {name} end -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"{path}: no single '{begin}' ... '{end}' section")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+
+
 def banner(output, command, values_path, limits):
     rule = ".. " + "=" * 76
     return [
@@ -364,7 +413,7 @@ def banner(output, command, values_path, limits):
     ]
 
 
-def generate(values_path, output, limits_paths, pending_path=None):
+def generate(values_path, output, limits_paths, pending_path=None, readme=None):
     limits = read_limits(limits_paths)
     if not Path(values_path).is_file():
         raise DatasheetError(f"values file {values_path} not found")
@@ -384,6 +433,8 @@ def generate(values_path, output, limits_paths, pending_path=None):
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines) + "\n")
+    if readme:
+        replace_section(readme, f"{limits.name} results", summary(values, limits, pending_keys))
     return lines
 
 
@@ -398,9 +449,10 @@ def main(argv=None):
     parser.add_argument("output", help="RST file to write")
     parser.add_argument("--limits", nargs="+", required=True, help="configuration and limits files")
     parser.add_argument("--pending", help="pending list, its first column the keys")
+    parser.add_argument("--readme", help="markdown file whose '<!-- NAME results begin -->' section gets the summary")
     arguments = parser.parse_args(argv)
     try:
-        generate(arguments.values, arguments.output, arguments.limits, arguments.pending)
+        generate(arguments.values, arguments.output, arguments.limits, arguments.pending, arguments.readme)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -210,3 +210,75 @@ def test_command_line_exit_status(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "absent.csv" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# README summary
+# ------------------------------------------------------------------------------
+
+README = "# IP\n\nText above.\n\n<!-- case results begin -->\nold table\n<!-- case results end -->\n\nText below.\n"
+
+
+def summary_rows(path):
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| `"):
+            rows[cells[0].strip("`")] = cells[1:]
+    return rows
+
+
+def run_readme(tmp_path, values=MET, text=README):
+    readme = tmp_path / "README.md"
+    readme.write_text(text)
+    code = datasheet.main([str(values), str(tmp_path / "c.rst"), "--limits", str(CONFIG),
+                           "--pending", str(PENDING), "--readme", str(readme)])
+    return code, readme
+
+
+def test_summary_takes_the_worst_corner(tmp_path):
+    code, readme = run_readme(tmp_path)
+    assert code == 0
+    rows = summary_rows(readme)
+    # lowest for a min limit, highest for a max limit, whatever the order in the file
+    assert rows["rejection"][:3] == ["at least 30 dB", "39.303 dB", "tt"]
+    assert rows["pushing"][:3] == ["at most 30 MHz/V", "17.288 MHz/V", "ss_hot"]
+    assert rows["rejection_mismatch"][1:3] == ["33 dB", "tt sample 2"]
+    assert rows["drift_mismatch"][1:3] == ["12.5 MHz", "tt sample 2"]
+    assert rows["centre"][1:4] == ["2438.1 MHz", "tt", "met"]
+
+
+def test_summary_worst_in_either_order(tmp_path):
+    reversed_values = variant(tmp_path, MET, lambda lines: [lines[0]] + lines[:0:-1])
+    _, readme = run_readme(tmp_path, reversed_values)
+    rows = summary_rows(readme)
+    assert rows["pushing"][1:3] == ["17.288 MHz/V", "ss_hot"]
+    assert rows["rejection"][1:3] == ["39.303 dB", "tt"]
+
+
+def test_summary_names_the_source(tmp_path):
+    _, readme = run_readme(tmp_path)
+    rows = summary_rows(readme)
+    assert rows["spur"][3:] == ["pending", "model"]
+    assert rows["pushing"][-1] == "extracted core"
+
+
+def test_summary_keeps_the_text_around_it(tmp_path):
+    _, readme = run_readme(tmp_path)
+    text = readme.read_text()
+    assert text.startswith("# IP\n\nText above.\n\n<!-- case results begin -->\n| Row |")
+    assert text.endswith("<!-- case results end -->\n\nText below.\n")
+    assert "old table" not in text
+
+
+def test_summary_not_met_is_shown(tmp_path):
+    _, readme = run_readme(tmp_path, NOT_MET)
+    statuses = [cells[3] for cells in summary_rows(readme).values()]
+    assert "not met" in statuses
+
+
+def test_summary_needs_its_markers(tmp_path):
+    code, _ = run_readme(tmp_path, text="# IP\n\nno markers\n")
+    assert code == 1
+    code, _ = run_readme(tmp_path, text=README + "<!-- case results begin -->\n")
+    assert code == 1
