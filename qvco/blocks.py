@@ -27,6 +27,7 @@ SUPPLY_NODES = {
     "vvar": "xdut.vvar",
     "vtail": "xdut.vtail",
     "voff": "xdut.voff",
+    **{f"bank{bit}": f"xdut.xbank_i.na{bit}" for bit in range(5)},
     "tail": "xdut.xcore.tail",
     "tank": "xdut.ip",
     "pin": "vtune",
@@ -519,10 +520,19 @@ def noise_factor(density, phases, solution, tank_g, temp_c):
 SENSITIVITY_NS = 30
 SENSITIVITY_SETTLE_NS = 20
 # moved node, the held sources it moves, and the step
+# A supply ripple moves both varactor terminals by nearly the same amount, so
+# the varactor is moved across itself (gates alone) and as a whole (gates
+# and channel together), each both ways. Its C(V) bends within a few mV: one-
+# sided 10 mV steps of the gates and of the channel alone read sensitivities
+# 10 to 20 % apart with the step's sign at tt, and their difference is what
+# the ripple sees.
+GATES = ("gate0", "gate1", "gate2", "gate3")
 SENSITIVITY_CASES = (
     ("base", (), 0.0),
-    ("gate", ("gate0", "gate1", "gate2", "gate3"), VARACTOR_STEP_V),
-    ("channel", ("channel",), VARACTOR_STEP_V),
+    ("gate", GATES, VARACTOR_STEP_V),
+    ("gate_down", GATES, -VARACTOR_STEP_V),
+    ("common", GATES + ("channel",), VARACTOR_STEP_V),
+    ("common_down", GATES + ("channel",), -VARACTOR_STEP_V),
     ("vtail", ("vtail",), STEP_V),
     ("voff", ("voff",), STEP_V),
     ("vdd", (), STEP_V),
@@ -557,24 +567,26 @@ def cycle_mean(time, carrier, signals):
 def solve_sensitivities(results, means):
     """Frequency and amplitude sensitivity to each node from the measured moves of every case.
 
-    Each case moves its own node, but the others drift a little with it, so
-    the sensitivities K solve df = M K, with M the cycle-mean moves of all
-    nodes in all cases against the base run.
+    Each case moves its own nodes, and the others drift a little with them,
+    so the sensitivities K are the least-squares solution of df = M K, with
+    M the cycle-mean moves of all nodes in all cases against the base run.
+    Moves of both signs cancel the curvature of f(V) at the bias point.
     """
     cases = [case for case in results if case != "base"]
     names = list(SENSITIVITY_NODES)
-    if sorted(cases) != sorted(names):
-        raise model.ModelError(f"sensitivity cases {cases} do not match the nodes {names}")
+    if len(cases) < len(names) or any(case not in means for case in ["base"] + cases):
+        raise model.ModelError(f"sensitivity cases {cases} cannot give the nodes {names}")
     base = results["base"]
     moves = np.array([[means[case][name] - means["base"][name] for name in names] for case in cases])
     frequency = np.array([results[case]["f_hz"] - base["f_hz"] for case in cases])
     amplitude = np.array([(results[case]["amp_v"] - base["amp_v"]) / base["amp_v"] for case in cases])
-    if np.linalg.cond(moves) > 1e3:
+    singular = np.linalg.svd(moves, compute_uv=False)
+    if singular[-1] < 1e-3 * singular[0]:
         raise model.ModelError("the sensitivity cases do not move their nodes apart")
-    hz_per_v = np.linalg.solve(moves, frequency)
-    am_per_v = np.linalg.solve(moves, amplitude)
+    hz_per_v = np.linalg.lstsq(moves, frequency, rcond=None)[0]
+    am_per_v = np.linalg.lstsq(moves, amplitude, rcond=None)[0]
     return {name: {"hz_per_v": float(hz_per_v[k]), "am_per_v": float(am_per_v[k]),
-                   "move_v": float(moves[cases.index(name), k])} for k, name in enumerate(names)}
+                   "move_v": float(np.max(np.abs(moves[:, k])))} for k, name in enumerate(names)}
 
 
 def held_nodes():
@@ -704,7 +716,21 @@ def place(table, tanks, code, points, target, limit=3):
     return vtune
 
 
-SPUR_NODES = {"gate": "gate", "channel": "channel", "vdd": "vdd", "vtail": "vtail", "voff": "voff"}
+SPUR_NODES = {"gate": "gate", "channel": "channel", "vdd": "vdd", "vtail": "vtail", "voff": "bank"}
+
+
+def bank_transfer(code, transfer):
+    """Supply transfer to the switch drains of the bank's open bits, weighted by their size.
+
+    voff holds those drains only through the hold resistors, so at 20 MHz
+    they follow the tank through their MIMs rather than voff, while the
+    voff sensitivity moves them all at once. A bank with every bit closed
+    leaves voff itself.
+    """
+    bits = [bit for bit in range(5) if not (int(code) >> bit) & 1]
+    if not bits:
+        return transfer("voff")
+    return sum(2 ** bit * transfer(f"bank{bit}") for bit in bits) / sum(2 ** bit for bit in bits)
 
 
 def spur(table, source_ohm):
@@ -727,7 +753,7 @@ def spur(table, source_ohm):
     deviation, depth, parts = 0j, 0j, {}
     for name, node in SPUR_NODES.items():
         entry = table["sensitivity"][name]
-        h = transfer(node)
+        h = bank_transfer(table["code"], transfer) if node == "bank" else transfer(node)
         parts[name] = entry["hz_per_v"] * h * search.RIPPLE_V
         deviation += parts[name]
         depth += entry["am_per_v"] * h * search.RIPPLE_V

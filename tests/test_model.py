@@ -211,7 +211,7 @@ def spur_table(gate_hz_per_v=100e6, channel_hz_per_v=0.0, am=0.0):
     sensitivity = {name: {"hz_per_v": 0.0, "am_per_v": 0.0} for name in ("gate", "channel", "vdd", "vtail", "voff")}
     sensitivity["gate"] = {"hz_per_v": gate_hz_per_v, "am_per_v": am}
     sensitivity["channel"] = {"hz_per_v": channel_hz_per_v, "am_per_v": 0.0}
-    return {"supply": supply, "sensitivity": sensitivity,
+    return {"supply": supply, "sensitivity": sensitivity, "code": 31,
             "transistor": {"swing_v": 0.6, "f_hz": 2.44e9},
             "buffer": {"v_in": v_in.tolist(), "v_out": (2 * v_in).tolist(), "divider": 0.5, "step_v": 0.02,
                        "v_out_vdd": (2 * v_in).tolist(), "v_out_bias": (2 * v_in).tolist(),

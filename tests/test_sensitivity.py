@@ -97,6 +97,19 @@ def test_sensitivities_refuse_a_missing_case():
     del results["voff"]
     with pytest.raises(model.ModelError):
         blocks.solve_sensitivities(results, means)
+    results, means = cases(TRUTH, np.diag([0.01] * 5))
+    del means["vdd"]
+    with pytest.raises(model.ModelError):
+        blocks.solve_sensitivities(results, means)
+
+
+def test_sensitivities_from_a_common_move():
+    # the channel is moved only together with the gates, as a ripple moves it
+    moves = np.diag([0.01, 0.01, 0.02, 0.02, 0.02])
+    moves[1, 0] = 0.01
+    found = blocks.solve_sensitivities(*cases(TRUTH, moves))
+    assert found["channel"]["hz_per_v"] == pytest.approx(TRUTH["channel"], rel=1e-9)
+    assert found["gate"]["hz_per_v"] == pytest.approx(TRUTH["gate"], rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -129,3 +142,62 @@ def test_correction_adds_the_matrix():
     gate, channel = admittance(delta, "s")
     assert gate == pytest.approx(-200e-15, rel=1e-3)
     assert channel == pytest.approx(4 * 250e-15, rel=1e-3)
+
+
+def test_moves_both_ways_cancel_the_curvature():
+    # f = K v + c v^2 on the gate: a one-sided 10 mV step reads K + c 10 mV
+    curvature = 3e9
+    results = {"base": {"f_hz": F0, "amp_v": 0.7}}
+    means = {"base": {name: 0.5 for name in NAMES}}
+    moves = {"gate": 0.01, "gate_down": -0.01, "channel": 0.01, "vtail": 0.02, "voff": 0.02, "vdd": 0.02}
+    for case, step in moves.items():
+        node = case.split("_")[0]
+        gain = TRUTH[node] * step + (curvature * step ** 2 if node == "gate" else 0.0)
+        results[case] = {"f_hz": F0 + gain, "amp_v": 0.7}
+        means[case] = {name: 0.5 + (step if name == node else 0.0) for name in NAMES}
+    found = blocks.solve_sensitivities(results, means)
+    assert found["gate"]["hz_per_v"] == pytest.approx(TRUTH["gate"], rel=1e-6)
+    assert found["gate"]["move_v"] == pytest.approx(0.01)
+    del results["gate_down"]
+    one_sided = blocks.solve_sensitivities(results, means)
+    assert one_sided["gate"]["hz_per_v"] == pytest.approx(TRUTH["gate"] + curvature * 0.01, rel=1e-6)
+
+
+def test_sensitivities_refuse_too_few_cases():
+    results, means = cases(TRUTH, np.diag([0.01] * 5))
+    for case in ("voff", "vdd"):
+        del results[case]
+    with pytest.raises(model.ModelError):
+        blocks.solve_sensitivities(results, means)
+
+
+# ------------------------------------------------------------------------------
+# Bank drains
+# ------------------------------------------------------------------------------
+
+DRAINS = {"bank0": 0.4, "bank1": 0.6, "bank2": 0.9, "bank3": 0.8, "bank4": 0.7, "voff": 0.3}
+
+
+def test_bank_transfer_weights_the_open_bits():
+    # code 12 leaves bits 0, 1 and 4 open, of 1, 2 and 16 units
+    assert blocks.bank_transfer(12, DRAINS.get) == pytest.approx((0.4 + 2 * 0.6 + 16 * 0.7) / 19)
+    # code 19 leaves bits 2 and 3 open
+    assert blocks.bank_transfer(19, DRAINS.get) == pytest.approx((4 * 0.9 + 8 * 0.8) / 12)
+
+
+def test_bank_transfer_of_a_closed_bank_is_voff():
+    assert blocks.bank_transfer(31, DRAINS.get) == pytest.approx(0.3)
+
+
+def test_spur_takes_the_bank_drains(monkeypatch):
+    table = {"code": 30, "transistor": {"swing_v": 0.6, "f_hz": 2.44e9},
+             "sensitivity": {name: {"hz_per_v": 0.0, "am_per_v": 0.0} for name in blocks.SPUR_NODES},
+             "supply": {name: {"short": [value, 0.0], "test": [value, 0.0], "open": [value, 0.0]}
+                        for name, value in dict(DRAINS, gate=0.0, channel=0.0, vdd=1.0, vtail=0.0, vbuf=0.0,
+                                                      vcmb=0.0).items()}}
+    table["sensitivity"]["voff"]["hz_per_v"] = 10e6
+    monkeypatch.setattr(blocks.model, "buffer_from", lambda _: type("B", (), {
+        "compression": lambda self, a: 0.0, "modulation": lambda self, name, a: 0.0})())
+    # code 30 leaves bit 0 open, whose drain follows 0.4 of the ripple: 10 MHz/V x 0.4 x 10 mV
+    _, deviation, _, _, parts = blocks.spur(table, 1e-3)
+    assert abs(parts["voff"]) == pytest.approx(40e3, rel=1e-9)
