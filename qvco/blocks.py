@@ -41,8 +41,11 @@ STEP_V = 0.02                   # perturbation of each bias node
 AC_BAND = (2.0e9, 3.0e9, 21)
 TABLE_VG = (0.3, 1.9, 0.025)
 TABLE_VD = (0.3, 1.9, 0.05)
-TABLE_VS = (0.0, 1.2, 0.05)
+TABLE_VS = (0.0, 1.4, 0.05)
 TAIL_VT = (0.0, 1.2, 0.01)
+VARACTOR_VG = (0.0, 1.9, 0.025)
+VARACTOR_VSD = (0.0, 1.4, 0.05)
+CM_MISFIT = 0.05
 TAIL_OFFSETS = (-STEP_V, 0.0, STEP_V)
 LAG_SWING_V = 0.3
 LAG_PHASES = 8
@@ -63,7 +66,8 @@ def core_lines(text):
     roles = {f"switch_{node}": [] for node in TANK_NODES}
     roles.update({f"coupling_{node}": [] for node in TANK_NODES})
     roles.update({f"gate_resistor_{node}": [] for node in TANK_NODES})
-    roles.update({"tail": [], "enable": [], "gate_wiring_ip": [], "tail_wiring": []})
+    roles.update({"tail": [], "enable": [], "gate_wiring_ip": [], "tail_wiring": [], "varactor_ip": [],
+                  "varactor_cap_ip": []})
     opposite = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
     for line in lines[start + 1:end]:
         fields = line.split()
@@ -80,6 +84,10 @@ def core_lines(text):
                 roles["tail"].append(fields)
             elif drain == "tail_source" and gate == "en":
                 roles["enable"].append(fields)
+            elif drain == source == "var_sd" and gate == "var_ip":
+                roles["varactor_ip"].append(fields)
+        elif kind == "x" and len(fields) > 3 and fields[3] == "cap_cmim" and set(fields[1:3]) == {"ip", "var_ip"}:
+            roles["varactor_cap_ip"].append(fields)
         elif kind == "x" and len(fields) > 4 and fields[4] == "rppd":
             for node in TANK_NODES:
                 if set(fields[1:3]) == {OTHER_TANK[node], f"cg_{node}"}:
@@ -220,13 +228,189 @@ def tank_point(corner, code, vtune, side_um):
     return nominal, loaded["c_f"] - nominal["c_f"], vtail
 
 
+CM_BAND = (3.5e9, 6.5e9, 31)
+CM_REFERENCE_HZ = 4.88e9
+AC_COMMON = """ac lin {points} {start:g} {stop:g}
+let ycommon = 1/v(xdut.ip)
+let yreal = real(ycommon)
+let yimag = imag(ycommon)
+wrdata common.txt yreal yimag"""
+
+
+def fit_common_mode(path):
+    """G, C and L of one I tank node driven together with its partner, about twice the carrier."""
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise search.RunError(f"{path}: {error}") from error
+    if rows.shape[0] < 5 or rows.shape[1] != 3:
+        raise search.RunError(f"{path}: expected frequency, real and imaginary columns")
+    w_ref = 2 * math.pi * CM_REFERENCE_HZ
+    x = 2 * math.pi * rows[:, 0] / w_ref
+    (a, b), *_ = np.linalg.lstsq(np.column_stack([x, -1 / x]), rows[:, 2], rcond=None)
+    slope, intercept = np.polyfit(x - 1.0, rows[:, 1], 1)
+    if not a > 0 or not b > 0:
+        raise search.RunError(f"{path}: the common-mode fit gives no positive L and C")
+    misfit = np.max(np.abs(a * x - b / x - rows[:, 2])) / np.max(np.abs(rows[:, 2]))
+    if misfit > CM_MISFIT:
+        raise search.RunError(f"{path}: the common-mode admittance departs from G + j(wC - 1/(wL)) by {misfit:.3f}")
+    return {"c_f": float(a / w_ref), "l_h": float(1 / (b * w_ref)), "g_s": float(intercept),
+            "g_slope": float(slope), "w_ref": w_ref}
+
+
+def tank_common_mode(corner, code, vtune):
+    """Admittance of one I tank node near twice the carrier, en low, with both nodes driven alike.
+
+    The Q tank is driven in opposition, as the second harmonic of the
+    oscillation drives it, so that the tail and the varactors' channel node
+    stay quiet.
+    """
+    control = ["set wr_singlescale", "set wr_vecnames",
+               AC_COMMON.format(points=CM_BAND[2], start=CM_BAND[0], stop=CM_BAND[1])]
+    sources = [f"Icommon_{node} 0 xdut.{node} dc 0 ac 1 {0 if node[0] == 'i' else 180}" for node in TANK_NODES]
+    text = corner.deck(f"tank common mode at code {code}", code, vtune, "\n".join(control), en_low=1,
+                       extra_lines=sources)
+    folder = corner.run(text, f"model_common_code{code}")
+    return fit_common_mode(folder / "common.txt")
+
+
 def grid(spec):
     start, stop, step = spec
     return np.round(np.arange(start, stop + step / 2, step), 6)
 
 
+# Terminal capacitances dQx/dVy of one device from the kit model's operating
+# point values, as sums of (value, sign). The intrinsic off-diagonal values
+# are given as -dQx/dVy, and the overlap and junction parts come apart.
+CAPACITANCE_TERMS = {
+    "gg": (("cgg", 1), ("cgsol", 1), ("cgdol", 1)),
+    "gd": (("cgd", -1), ("cgdol", -1)),
+    "gs": (("cgs", -1), ("cgsol", -1)),
+    "dg": (("cdg", -1), ("cgdol", -1)),
+    "dd": (("cdd", 1), ("cgdol", 1), ("cjd", 1)),
+    "ds": (("cds", -1),),
+    "sg": (("csg", -1), ("cgsol", -1)),
+    "sd": (("csd", -1),),
+    "ss": (("css", 1), ("cgsol", 1), ("cjs", 1)),
+}
+TERMINALS = {"g": "gate", "d": "drain", "s": "source"}
+CHARGE_MISMATCH = 0.05
+CHARGE_CHECK_V = 0.1
+AC_CHECK_TOLERANCE = 0.03
+AC_CHECK_SOURCES = {"g": "vg_dev", "d": "vd_sw", "s": "vs_dev"}
+CHECK_POINTS = {"on": lambda vdd: vdd, "off": lambda vdd: 0.3}
+
+
+def device_path(fields, prefix):
+    """The kit model's device inside one renamed instance, for its operating point values."""
+    return f"@n.{fields[0].lower()}_{prefix}.nsg13_lv_nmos"
+
+
+def capacitance_lines(role_lines, prefix, role):
+    """Lines that sum the terminal capacitances of a role's instances into c_ROLE_XY vectors."""
+    paths = [device_path(fields, f"{prefix}{k}") for k, fields in enumerate(role_lines)]
+    saved = [f"{path}[{name}]" for path in paths for name in sorted({n for terms in CAPACITANCE_TERMS.values()
+                                                                       for n, _ in terms})]
+    lines = []
+    for pair, terms in CAPACITANCE_TERMS.items():
+        parts = [f"{'+' if sign > 0 else '-'} {path}[{name}]" for path in paths for name, sign in terms]
+        lines.append(f"let c_{role}_{pair} = 0 {' '.join(parts)}")
+    return saved, lines
+
+
+def cumulative(values, axis, along):
+    """Trapezoidal integral of values along one axis of the grid, zero at its first point."""
+    steps = np.diff(axis)
+    moved = np.moveaxis(values, along, -1)
+    areas = 0.5 * (moved[..., 1:] + moved[..., :-1]) * steps
+    total = np.concatenate([np.zeros(moved.shape[:-1] + (1,)), np.cumsum(areas, axis=-1)], axis=-1)
+    return np.moveaxis(total, -1, along)
+
+
+def capacitance_check(vdd, sums):
+    """Control lines that echo the capacitances from the kit's values and from .ac at two bias points.
+
+    The .ac rows are the drain of each device and the two gates together,
+    driven from each terminal in turn at 2.44 GHz, with the devices on and
+    with them off.
+    """
+    control = []
+    for point, gate in CHECK_POINTS.items():
+        control += [f"alter vg_dev dc = {gate(vdd):.6f}", f"alter vd_sw dc = {vdd:.6f}", "alter vs_dev dc = 0.3",
+                    "op"] + sums
+        for y in AC_CHECK_SOURCES:
+            control += [echo(f"op_{point}_switch_d{y}", f"c_switch_d{y}"),
+                        echo(f"op_{point}_coupling_d{y}", f"c_coupling_d{y}"),
+                        echo(f"op_{point}_gate_g{y}", f"c_switch_g{y} + c_coupling_g{y}")]
+        control.append("destroy")
+        for y, source in AC_CHECK_SOURCES.items():
+            w = "(2*pi*2.44e9)"
+            control += [f"alter {source} ac = 1", "ac lin 1 2.44e9 2.44e9",
+                        echo(f"ac_{point}_switch_d{y}", f"imag(i(vm_sw))/{w}"),
+                        echo(f"ac_{point}_coupling_d{y}", f"imag(i(vm_cpl))/{w}"),
+                        echo(f"ac_{point}_gate_g{y}", f"-imag(i(vg_dev))/{w}"), "destroy", f"alter {source} ac = 0"]
+    return control
+
+
+def check_capacitances(values):
+    """The kit's capacitances must match .ac at the check points.
+
+    The gate resistance delays the drain current of a conducting device,
+    which .ac shows as a capacitance of up to a fifth of the drain's own
+    from each terminal. That part sums to zero over the terminals, so with
+    the devices on only the gate row and the drain row's sum are compared,
+    and the drain row entry by entry with the devices off.
+    """
+    def row(point, name):
+        return ({y: need(values, f"ac_{point}_{name}{y}")[0] for y in AC_CHECK_SOURCES},
+                {y: need(values, f"op_{point}_{name}{y}")[0] for y in AC_CHECK_SOURCES})
+
+    def compare(label, composed, measured, scale):
+        if not abs(composed - measured) <= AC_CHECK_TOLERANCE * scale:
+            raise search.RunError(f"capacitance {label}: {composed * 1e15:.2f} fF from the model's values, "
+                                  f"{measured * 1e15:.2f} fF from .ac")
+
+    for point in CHECK_POINTS:
+        for name in ("switch_d", "coupling_d", "gate_g"):
+            measured, composed = row(point, name)
+            scale = max(abs(value) for value in measured.values())
+            if name == "gate_g" or point == "off":
+                for y in AC_CHECK_SOURCES:
+                    compare(f"{point} {name}{y}", composed[y], measured[y], scale)
+            else:
+                compare(f"{point} {name} sum", sum(composed.values()), sum(measured.values()), scale)
+
+
+def charge_tables(vg, vd, vs, caps):
+    """Gate, drain and source charge on the (vs, vg, vd) grid from the terminal capacitances.
+
+    Each charge is integrated from the corner of lowest vs and vg and highest
+    vd, along vs, then vg, then down vd. The path keeps the drain above the
+    source, because the kit model gives the values of a reversed device for
+    its swapped terminals. The charge's slope along vg and vs must then match
+    the capacitances everywhere with the drain above the source, or the
+    capacitances are not those of one charge and the tables are refused.
+    """
+    charges, worst = {}, 0.0
+    region = (vd[None, None, :] >= vs[:, None, None] + CHARGE_CHECK_V) & np.ones((1, len(vg), 1), bool)
+    for x, name in TERMINALS.items():
+        down = cumulative(caps[f"{x}d"], vd, 2)
+        charge = (cumulative(caps[f"{x}s"][:, 0, -1], vs, 0)[:, None, None]
+                  + cumulative(caps[f"{x}g"][:, :, -1], vg, 1)[:, :, None]
+                  + down - down[:, :, -1:])
+        for y, axis, along in (("g", vg, 1), ("s", vs, 0)):
+            slope = np.gradient(charge, axis, axis=along, edge_order=2)
+            wanted = caps[f"{x}{y}"]
+            scale = np.sqrt(np.mean(wanted[region] ** 2)) + 1e-18
+            worst = max(worst, float(np.sqrt(np.mean((slope - wanted)[region] ** 2)) / scale))
+        charges[f"{name}_charge"] = charge
+    if worst > CHARGE_MISMATCH:
+        raise search.RunError(f"the device capacitances are not those of one charge (mismatch {worst:.3f})")
+    return charges, worst
+
+
 def device_tables(corner, roles, vtail):
-    """Drain current tables of one switching and one coupling device, the tail current and the gate lag."""
+    """Current and charge tables of one switching and one coupling device, the tail current and the gate lag."""
     vdd = corner.vdd
     lines = []
     # switching and coupling devices of node ip, drains on one swept source
@@ -241,16 +425,18 @@ def device_tables(corner, roles, vtail):
                                             "vss": "0"}, "tail")
     lines += instance_lines(roles["enable"], {"tail_source": "t_source", "en": "t_enable", "vss": "0"}, "en")
     lines += [f"Vt_gate t_gate 0 dc {vtail:.6f}", f"Vt_enable t_enable 0 dc {vdd:.6f}",
-              "Vt_drain t_drain 0 dc 0.3"]
-    # balanced core for the tail node at rest
-    balanced = {"ip": "b_tank", "in": "b_tank", "qp": "b_tank", "qn": "b_tank", "cg_ip": "b_tank",
-                "tail": "b_tail", "vtail": "t_gate", "tail_source": "b_source", "en": "t_enable", "vss": "0"}
-    for copy, node in enumerate(TANK_NODES):
-        lines += instance_lines(roles["switch_ip"], balanced, f"bsw{copy}")
-        lines += instance_lines(roles["coupling_ip"], balanced, f"bcpl{copy}")
-    lines += instance_lines(roles["tail"], balanced, "btail")
-    lines += instance_lines(roles["enable"], balanced, "ben")
-    lines += [f"Vb_tank b_tank 0 dc {vdd:.6f}", "Ib_tail 0 b_tail dc 0 ac 1"]
+              "Vt_drain t_drain 0 dc 0.3 ac 1"]
+    # balanced core for the tail node at rest, with en high and with en low
+    for tag, enable in (("b", "t_enable"), ("r", "r_enable")):
+        balanced = {"ip": "b_tank", "in": "b_tank", "qp": "b_tank", "qn": "b_tank", "cg_ip": "b_tank",
+                    "tail": f"{tag}_tail", "vtail": "t_gate", "tail_source": f"{tag}_source", "en": enable,
+                    "vss": "0"}
+        for copy, node in enumerate(TANK_NODES):
+            lines += instance_lines(roles["switch_ip"], balanced, f"{tag}sw{copy}")
+            lines += instance_lines(roles["coupling_ip"], balanced, f"{tag}cpl{copy}")
+        lines += instance_lines(roles["tail"], balanced, f"{tag}tail")
+        lines += instance_lines(roles["enable"], balanced, f"{tag}en")
+    lines += [f"Vb_tank b_tank 0 dc {vdd:.6f}", "Ib_tail 0 b_tail dc 0 ac 1", "Vr_enable r_enable 0 dc 0"]
     # gate lag: the coupling gate resistor and device of node ip, with the gate's wiring
     lag = {"qp": "l_drive", "cg_ip": "l_gate", "ip": "l_drain", "tail": "l_source", "vss": "0"}
     lines += instance_lines(roles["gate_resistor_ip"], lag, "lr")
@@ -259,18 +445,41 @@ def device_tables(corner, roles, vtail):
     # the drain is the other tank, 90 degrees ahead of the drive in the I-leading mode
     lines += [f"Vl_drive l_drive 0 dc {vdd:.6f} ac 1", f"Vl_drain l_drain 0 dc {vdd:.6f} ac 1 90",
               "Vl_source l_source 0 dc 0.3"]
+    # varactor of node ip on swept sources, and its coupling capacitor alone
+    lines += instance_lines(roles["varactor_ip"], {"var_sd": "v_channel", "var_ip": "v_gate", "vss": "0"}, "var")
+    lines += instance_lines(roles["varactor_cap_ip"], {"ip": "m_drive", "var_ip": "0"}, "mim")
+    lines += ["Vv_gate v_gate 0 dc 0.7", "Vv_channel v_channel 0 dc 0.5", "Vm_drive m_drive 0 dc 0 ac 1"]
+    # coupling gate resistor alone
+    lines += instance_lines(roles["gate_resistor_ip"], {"qp": "r_drive", "cg_ip": "r_end", "vss": "0"}, "res")
+    lines += [f"Vr_drive r_drive 0 dc {vdd:.6f} ac 1", f"Vr_end r_end 0 dc {vdd:.6f}"]
+    varactor_paths = [device_path(fields, f"var{k}") for k, fields in enumerate(roles["varactor_ip"])]
+    saved_var = [f"{path}[{name}]" for path in varactor_paths for name in ("cgg", "cgsol", "cgdol")]
+    varactor_sum = "let c_varactor = 0 " + " ".join(f"+ {path}[{name}]" for path in varactor_paths
+                                                   for name in ("cgg", "cgsol", "cgdol"))
 
+    saved_sw, caps_sw = capacitance_lines(roles["switch_ip"], "sw", "switch")
+    saved_cpl, caps_cpl = capacitance_lines(roles["coupling_ip"], "cpl", "coupling")
+    columns = [f"c_{role}_{pair}" for role in ("switch", "coupling") for pair in CAPACITANCE_TERMS]
     vs_values = grid(TABLE_VS)
-    control = ["set wr_singlescale", "set wr_vecnames", "op", echo("tail_rest", "v(b_tail)"),
-               "let rest = v(b_tail)", "alter vl_source dc = $&rest",
+    control = ["set wr_singlescale", "set wr_vecnames", "save all " + " ".join(saved_sw + saved_cpl + saved_var), "op",
+               echo("tail_rest", "v(b_tail)"), echo("rest_tail", "v(r_tail)"),
+               "let rest = v(b_tail)", "alter vl_source dc = $&rest", "alter vt_drain dc = $&rest",
                # the tail node's capacitance at twice the carrier, where it swings
-               "ac lin 1 4.88e9 4.88e9", echo("tail_c", "imag(1/v(b_tail))/(2*pi*4.88e9)"), "destroy"]
+               "ac lin 1 4.88e9 4.88e9", echo("tail_c", "imag(1/v(b_tail))/(2*pi*4.88e9)"),
+               echo("tail_own_c", "-imag(i(vt_drain))/(2*pi*4.88e9)"), "destroy"]
+    control += capacitance_check(vdd, caps_sw + caps_cpl)
+    control += ["ac lin 1 2.44e9 2.44e9", echo("varactor_cap", "-imag(i(vm_drive))/(2*pi*2.44e9)"),
+                echo("gate_r", "1/real(i(vr_end))"), "destroy",
+                f"dc vv_gate {VARACTOR_VG[0]} {VARACTOR_VG[1]} {VARACTOR_VG[2]} "
+                f"vv_channel {VARACTOR_VSD[0]} {VARACTOR_VSD[1]} {VARACTOR_VSD[2]}",
+                "let gate = v(v_gate)", "let channel = v(v_channel)", varactor_sum,
+                "wrdata varactor.txt gate channel c_varactor", "destroy"]
     for k, vs in enumerate(vs_values):
         control += [f"alter vs_dev dc = {vs:g}",
                     f"dc vg_dev {TABLE_VG[0]} {TABLE_VG[1]} {TABLE_VG[2]} vd_sw {TABLE_VD[0]} {TABLE_VD[1]} {TABLE_VD[2]}",
                     "let i_switch = i(vm_sw)", "let i_coupling = i(vm_cpl)",
-                    "let gate = v(g_dev)", "let drain = v(d_sw)",
-                    f"wrdata devices_{k}.txt gate drain i_switch i_coupling", "destroy"]
+                    "let gate = v(g_dev)", "let drain = v(d_sw)"] + caps_sw + caps_cpl + [
+                    f"wrdata devices_{k}.txt gate drain i_switch i_coupling {' '.join(columns)}", "destroy"]
     for k, offset in enumerate(TAIL_OFFSETS):
         control += [f"alter vt_gate dc = {vtail + offset:.6f}",
                     f"dc vt_drain {TAIL_VT[0]} {TAIL_VT[1]} {TAIL_VT[2]}",
@@ -283,12 +492,15 @@ def device_tables(corner, roles, vtail):
                      + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
     folder = corner.run(text, "model_devices")
     values = read_values(folder)
+    check_capacitances(values)
 
     vg, vd = grid(TABLE_VG), grid(TABLE_VD)
-    switch = np.empty((len(vs_values), len(vg), len(vd)))
+    shape3 = (len(vs_values), len(vg), len(vd))
+    switch = np.empty(shape3)
     coupling = np.empty_like(switch)
+    caps = {column: np.empty(shape3) for column in columns}
     for k in range(len(vs_values)):
-        data = measure_table(folder / f"devices_{k}.txt", ("gate", "drain", "i_switch", "i_coupling"))
+        data = measure_table(folder / f"devices_{k}.txt", ("gate", "drain", "i_switch", "i_coupling") + tuple(columns))
         if len(data["gate"]) != len(vg) * len(vd):
             raise search.RunError(f"device table {k} has {len(data['gate'])} points, not {len(vg) * len(vd)}")
         # the first source (gate) sweeps fastest
@@ -297,6 +509,14 @@ def device_tables(corner, roles, vtail):
             raise search.RunError("device table gate axis out of order")
         switch[k] = data["i_switch"].reshape(shape).T
         coupling[k] = data["i_coupling"].reshape(shape).T
+        for column in columns:
+            caps[column][k] = data[column].reshape(shape).T
+    entries = {}
+    for role, current in (("switch", switch), ("coupling", coupling)):
+        role_caps = {pair: caps[f"c_{role}_{pair}"] for pair in CAPACITANCE_TERMS}
+        charges, _ = charge_tables(vg, vd, vs_values, role_caps)
+        entries[role] = {"vg": vg.tolist(), "vd": vd.tolist(), "vs": vs_values.tolist(), "current": current.tolist()}
+        entries[role].update({name: charge.tolist() for name, charge in charges.items()})
     vt = grid(TAIL_VT)
     tail = np.array([measure_table(folder / f"tail_{k}.txt", ("i_tail",))["i_tail"]
                      for k in range(len(TAIL_OFFSETS))])
@@ -305,15 +525,38 @@ def device_tables(corner, roles, vtail):
     gains = [complex(*need(values, f"lag_re_{k}", f"lag_im_{k}")) for k in range(LAG_PHASES)]
     inverse = 1 / complex(np.mean(gains))
     tau = inverse.imag / (2 * math.pi * 2.44e9)
-    return {
-        "switch": {"vg": vg.tolist(), "vd": vd.tolist(), "vs": vs_values.tolist(), "current": switch.tolist()},
-        "coupling": {"vg": vg.tolist(), "vd": vd.tolist(), "vs": vs_values.tolist(), "current": coupling.tolist()},
+    wiring = sum(capacitance(fields[3]) for fields in roles["tail_wiring"])
+    varactor = varactor_table(folder / "varactor.txt", need(values, "varactor_cap")[0])
+    return dict(entries, **{
         "tail": {"vt": vt.tolist(), "offsets": list(TAIL_OFFSETS), "current": tail.tolist()},
         "tau_s": tau,
         "lag_a": inverse.real,
         "tail_rest_v": need(values, "tail_rest")[0],
-        "tail_c_f": need(values, "tail_c")[0] + sum(capacitance(fields[3]) for fields in roles["tail_wiring"]),
-    }
+        # the eight core devices' share of the tail node is in their charge tables
+        "tail_c_f": need(values, "tail_own_c")[0] + wiring,
+        "tail_node_c_f": need(values, "tail_c")[0] + wiring,
+        "gate_c_f": sum(capacitance(fields[3]) for fields in roles["gate_wiring_ip"]),
+        "gate_r_ohm": need(values, "gate_r")[0],
+        "rest_tank_v": vdd,
+        "rest_tail_v": need(values, "rest_tail")[0],
+        "varactor": varactor,
+    })
+
+
+def varactor_table(path, coupling_c):
+    """Gate charge of one varactor against gate and channel voltage, with its coupling capacitor."""
+    data = measure_table(path, ("gate", "channel", "c_varactor"))
+    gate, channel = grid(VARACTOR_VG), grid(VARACTOR_VSD)
+    if len(data["gate"]) != len(gate) * len(channel):
+        raise search.RunError(f"varactor table has {len(data['gate'])} points, not {len(gate) * len(channel)}")
+    shape = (len(channel), len(gate))
+    if not np.allclose(data["gate"].reshape(shape)[0], gate, atol=1e-6):
+        raise search.RunError("varactor table gate axis out of order")
+    capacitance_table = data["c_varactor"].reshape(shape)
+    if not np.all(capacitance_table > 0) or not coupling_c > 0:
+        raise search.RunError("the varactor or its coupling capacitor has no positive capacitance")
+    charge = cumulative(capacitance_table, gate, 1)
+    return {"vg": gate.tolist(), "vsd": channel.tolist(), "gate_charge": charge.tolist(), "coupling_c_f": coupling_c}
 
 
 def measure_table(path, names):
@@ -546,11 +789,17 @@ def interpolate_tank(tanks, code, vtune):
     return base
 
 
-def frequency_at(table, tank, guess=None):
-    # the tail capacitance moves the frequency by under 0.1 %, so the code search leaves it out
-    table = dict(table, tank=tank, tail_c_f=0.0)
-    solution = model.solve(model.tank_from(table), model.tank_from(table), model.core_from(table), guess)
-    return solution
+def frequency_at(table, tank, guess=None, vtune=None):
+    # the tail node's dynamics move the frequency by under 0.1 %, so the code search leaves them out
+    table = dict(table, tank=tank)
+    if vtune is not None:
+        table["vtune_v"] = vtune
+    core = model.core_from(table, dynamics=False)
+    return model.solve(model.tank_from(table), model.tank_from(table), core, guess, common=model.common_from(table))
+
+
+def difference_pct(f_model, f_transistor):
+    return 100.0 * (f_model - f_transistor) / f_transistor
 
 
 def choose_point(table, tanks, limit=4):
@@ -562,8 +811,9 @@ def choose_point(table, tanks, limit=4):
     tried = {}
     code = 16
     for _ in range(limit):
-        low = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_LOW)).f_hz / 1e6
-        high = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_HIGH)).f_hz / 1e6
+        low = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_LOW), vtune=search.VTUNE_LOW).f_hz / 1e6
+        high = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_HIGH),
+                            vtune=search.VTUNE_HIGH).f_hz / 1e6
         tried[code] = {search.VTUNE_LOW: low, search.VTUNE_HIGH: high}
         if search.margin(*sorted((low, high))) >= 0:
             break
@@ -578,7 +828,7 @@ def choose_point(table, tanks, limit=4):
     low, high = sorted(points.values())
     for _ in range(3):
         vtune = search.vtune_for(search.BAND_MID_MHZ, points)
-        points[vtune] = frequency_at(table, interpolate_tank(tanks, code, vtune)).f_hz / 1e6
+        points[vtune] = frequency_at(table, interpolate_tank(tanks, code, vtune), vtune=vtune).f_hz / 1e6
     return code, vtune, low, high
 
 
@@ -641,20 +891,33 @@ def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities
     return table
 
 
+def guess_from(solution):
+    return (2 * math.pi * solution.f_hz, solution.amp_i, solution.amp_q, math.radians(solution.phase_deg),
+            solution.common_i.real, solution.common_i.imag, solution.common_q.real, solution.common_q.imag)
+
+
 def solve_pair(table):
     """The model without and with the IQ capacitor across the I tank."""
     tank = model.tank_from(table)
-    plain = model.solve(tank, tank, model.core_from(table))
-    guess = (2 * math.pi * plain.f_hz, plain.amp_i, plain.amp_q, math.radians(plain.phase_deg))
-    loaded = model.solve(model.tank_from(table, table["extra_c_f"]), tank, model.core_from(table), guess)
+    common = model.common_from(table)
+    plain = model.solve(tank, tank, model.core_from(table), common=common)
+    loaded = model.solve(model.tank_from(table, table["extra_c_f"]), tank, model.core_from(table), guess_from(plain),
+                         common=common)
     return plain, loaded
+
+
+def with_common_mode(corner, table):
+    """The parameter table with the tank's common-mode admittance at its point, written again."""
+    table = dict(table, tank_common=tank_common_mode(corner, table["code"], table["vtune_v"]))
+    (corner.folder / f"parameters_code{table['code']}.json").write_text(json.dumps(table))
+    return table
 
 
 def model_bench(corner):
     roles = core_lines(Path(corner.netlist).read_text())
     tanks, bias = tank_codes(corner)
     first = {"corner": corner.name, "temp_c": float(corner.temp), "v_tank_dc": corner.vdd, "tank": tanks[(16, 0.55)],
-             "extra_c_f": 0.0}
+             "extra_c_f": 0.0, "vvar_v": bias["vvar"]}
     devices = device_tables(corner, roles, bias["vtail"])
     first.update(devices)
     (corner.folder / "parameters_codes.json").write_text(json.dumps({"table": first, "tanks": [
@@ -669,11 +932,12 @@ def model_bench(corner):
     print(f"code = {code}")
     print(f"vtune_v = {vtune:.4f}")
     side = search.mim_side_um(search.EXTRA_CAP_SHARE * interpolate_tank(tanks, code, vtune)["c_f"])
-    table = build_table(corner, code, vtune, side, roles, devices, sensitivities=True)
+    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles, devices, sensitivities=True))
     plain, loaded = solve_pair(table)
     transistor = table["transistor"]
     print(f"f_mhz = {plain.f_hz / 1e6:.3f}")
     print(f"f_transistor_mhz = {transistor['f_hz'] / 1e6:.3f}")
+    print(f"f_difference_pct = {difference_pct(plain.f_hz, transistor['f_hz']):.3f}")
     print(f"amp_mv = {plain.amp_i * 1e3:.1f}")
     print(f"tank_swing_mv = {transistor['swing_v'] * 1e3:.1f}")
     print(f"varactor_swing_mv = {transistor['varactor_v'] * 1e3:.1f}")
@@ -730,11 +994,14 @@ def agree_bench(corner):
     print(f"ratio_tank_transistor = {result.tank.ratio:.5f}")
 
     roles = core_lines(Path(corner.netlist).read_text())
-    table = build_table(corner, code, vtune, side, roles)
+    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles))
     _, loaded = solve_pair(table)
     buffer = model.buffer_from(table)
     imrr = buffer.imrr_db(loaded)
     print(f"f_model_mhz = {loaded.f_hz / 1e6:.3f}")
+    print(f"f_difference_pct = {difference_pct(loaded.f_hz, result.f_hz):.3f}")
+    print(f"core_rest_c_ff = {model.core_from(table).rest_c * 1e15:.2f}")
+    print(f"common_model_mv = {abs(loaded.common_i) * 1e3:.2f}")
     print(f"imrr_model_db = {imrr:.3f}")
     print(f"imrr_tank_model_db = {loaded.imrr_db:.3f}")
     print(f"phase_error_model_deg = {loaded.phase_deg - 90:.4f}")
@@ -753,9 +1020,10 @@ def split_bench(corner):
     capacitance = search.tank_capacitance(corner, code)
     side = search.mim_side_um(search.EXTRA_CAP_SHARE * capacitance)
     roles = core_lines(Path(corner.netlist).read_text())
-    table = build_table(corner, code, vtune, side, roles)
+    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles))
     buffer = model.buffer_from(table)
     tank = model.tank_from(table)
+    common = model.common_from(table)
     # the drawn MIM against its nominal value, for the letter's larger capacitor
     scale = table["extra_c_f"] / (search.EXTRA_CAP_SHARE * capacitance)
     letter = scale * 0.05 * 2 * capacitance / 4
@@ -767,7 +1035,7 @@ def split_bench(corner):
         for tail in ("shared", "split"):
             if case == "across_q" and tail == "split":
                 continue
-            solution = model.solve(tank_i, tank_q, model.core_from(table, split=tail == "split"))
+            solution = model.solve(tank_i, tank_q, model.core_from(table, split=tail == "split"), common=common)
             print(f"imrr_{case}_{tail}_db = {buffer.imrr_db(solution):.3f}")
             print(f"imrr_tank_{case}_{tail}_db = {solution.imrr_db:.3f}")
             print(f"phase_error_{case}_{tail}_deg = {solution.phase_deg - 90:.4f}")

@@ -10,15 +10,20 @@ Symbols follow the datasheet (Section 5):
     Y(w)   = G + j (w C - 1 / (w L))  differential tank admittance
     Y(w) V + I_1 = 0                  balance of each tank at the fundamental
 
-I_1 is the fundamental of (i_p - i_n) / 2, where i_p and i_n are the drain
-currents that the core draws from the two tank nodes. The core's currents
-come from tables of drain current against gate, drain and source voltage
-(body at vss). In the shared tail, the tail node voltage v_T over the period
-is the one at which the eight devices together draw the tail current plus
-the current C_T dv_T/dt of the tail node's capacitance, so the current
-divides by gate and drain voltage. The coupling gates follow the other tank
-through a first-order lag 1 / (a + j w tau), in which a > 1 is the divider
-that the gate-drain charge adds.
+I_1 is the fundamental of (i_p - i_n) / 2, where i_p and i_n are the
+currents that the core draws from the two tank nodes. The core's conduction
+currents come from tables of drain current against gate, drain and source
+voltage (body at vss), and its displacement currents dQ/dt from tables of
+gate, drain and source charge on the same axes. Each tank node carries the
+drains of its switching and coupling devices, the gate of the opposite
+switching device and, through the gate resistor, the gate of one coupling
+device of the other core. The tank's C comes from .ac with en low, so the
+core's capacitance at that bias is taken out of the charge term. In the
+shared tail, the tail node voltage v_T over the period is the one at which
+the eight devices together draw the tail current, the current C_T dv_T/dt
+of the rest of the node and their own source charge current. The coupling
+gates follow the other tank through a first-order lag 1 / (a + j w tau), in
+which a > 1 is the divider that the gate-drain charge adds.
 IMRR follows equation (1) of the letter on the IQ accuracy of a
 quadrature-coupled LC-VCO whose I and Q cores share the current-source
 transistor (Section 4.1).
@@ -76,22 +81,33 @@ def resonance_hz(l_h, c_f):
 # Device tables
 # ------------------------------------------------------------------------------
 
-class DeviceTable:
-    """Drain current against absolute gate, drain and source voltage, body at vss."""
+def _axis_array(values, name, what):
+    try:
+        return np.asarray(values, float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{what} {name} is not a list of numbers") from error
 
-    def __init__(self, vg, vd, vs, current):
-        self.vg = np.asarray(vg, float)
-        self.vd = np.asarray(vd, float)
-        self.vs = np.asarray(vs, float)
-        self.current = np.asarray(current, float)
-        shape = (len(self.vs), len(self.vg), len(self.vd))
-        if self.current.shape != shape:
-            raise ModelError(f"device table is {self.current.shape}, axes give {shape}")
+
+class DeviceTable:
+    """Drain current against absolute gate, drain and source voltage, body at vss.
+
+    The values may carry a last axis of several quantities on the same grid,
+    which are then interpolated together.
+    """
+
+    def __init__(self, vg, vd, vs, current, what="device table"):
+        self.vg = _axis_array(vg, "vg", what)
+        self.vd = _axis_array(vd, "vd", what)
+        self.vs = _axis_array(vs, "vs", what)
+        self.current = _axis_array(current, "values", what)
         for name, axis in (("vg", self.vg), ("vd", self.vd), ("vs", self.vs)):
-            if len(axis) < 2 or np.any(np.diff(axis) <= 0):
-                raise ModelError(f"device table axis {name} is not rising")
+            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
+                raise ModelError(f"{what} axis {name} is not rising")
+        shape = (len(self.vs), len(self.vg), len(self.vd))
+        if self.current.shape[:3] != shape or self.current.ndim > 4:
+            raise ModelError(f"{what} is {self.current.shape}, axes give {shape}")
         if not np.all(np.isfinite(self.current)):
-            raise ModelError("device table holds values that are not finite")
+            raise ModelError(f"{what} holds values that are not finite")
 
     @staticmethod
     def _locate(axis, values):
@@ -106,6 +122,8 @@ class DeviceTable:
         idr, wd = self._locate(self.vd, vd)
         isr, ws = self._locate(self.vs, vs)
         table = self.current
+        if table.ndim == 4:
+            wg, wd, ws = wg[..., None], wd[..., None], ws[..., None]
         result = 0.0
         for ds, fs in ((0, 1 - ws), (1, ws)):
             for dg, fg in ((0, 1 - wg), (1, wg)):
@@ -114,13 +132,29 @@ class DeviceTable:
         return result
 
 
+class ChargeTable:
+    """Gate, drain and source charge against absolute gate, drain and source voltage, body at vss."""
+
+    def __init__(self, vg, vd, vs, gate, drain, source):
+        parts = [_axis_array(values, name, "charge table")
+                 for name, values in (("gate", gate), ("drain", drain), ("source", source))]
+        if len({part.shape for part in parts}) != 1:
+            raise ModelError("the gate, drain and source charge tables differ in shape")
+        self.table = DeviceTable(vg, vd, vs, np.stack(parts, axis=-1), "charge table")
+
+    def __call__(self, vg, vd, vs):
+        """Gate, drain and source charge, each shaped as the broadcast voltages."""
+        values = self.table(vg, vd, vs)
+        return values[..., 0], values[..., 1], values[..., 2]
+
+
 class TailTable:
     """Tail current against the tail node voltage, for a few tail gate offsets."""
 
     def __init__(self, vt, offsets, current):
-        self.vt = np.asarray(vt, float)
-        self.offsets = np.asarray(offsets, float)
-        self.current = np.asarray(current, float)
+        self.vt = _axis_array(vt, "vt", "tail table")
+        self.offsets = _axis_array(offsets, "offsets", "tail table")
+        self.current = _axis_array(current, "current", "tail table")
         if self.current.shape != (len(self.offsets), len(self.vt)):
             raise ModelError("tail table does not match its axes")
         if np.any(np.diff(self.vt) <= 0) or np.any(np.diff(self.offsets) <= 0) or len(self.vt) < 2:
@@ -151,19 +185,160 @@ class Waves:
     qn: np.ndarray
 
 
-def lagged(wave, mean, h):
-    """A sinusoid about mean, scaled and delayed by the complex gain h."""
+def lagged(wave, mean, h, h2=0.0):
+    """The fundamental about mean scaled and delayed by h, and the second harmonic by h2."""
     samples = len(wave)
     spectrum = np.fft.rfft(wave - mean)
     spectrum[1] *= h
-    spectrum[2:] = 0.0
+    spectrum[2] *= h2
+    spectrum[3:] = 0.0
     return mean + np.fft.irfft(spectrum, samples)
 
 
-class SharedTailCore:
-    """Eight devices on one tail node (split=False) or two tails of half size each."""
+def derivative(samples, w):
+    """d/dt of a periodic waveform sampled evenly over one period of angular frequency w."""
+    count = np.shape(samples)[-1]
+    harmonics = np.arange(count // 2 + 1)
+    return np.fft.irfft(1j * w * harmonics * np.fft.rfft(samples), count)
 
-    def __init__(self, switch, coupling, tail, tau_s, v_dc, split=False, lag_a=1.0, tail_c=0.0):
+
+OPPOSITE = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+# the tank node that drives each coupling gate through its resistor
+DRIVER = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
+REST_SWING_V = 0.02
+REST_W = 2 * math.pi * 2.44e9
+VARACTOR_ITERATIONS = 50
+
+
+class VaractorBranch:
+    """A varactor behind its coupling capacitor on each tank node, gate held at v_bias on average.
+
+    The charge through the capacitor, C_m (v_node - v_g), is the varactor's
+    gate charge Q(v_g) at the channel voltage plus a constant, which the
+    gate's bias resistor sets so that v_g averages v_bias.
+    """
+
+    def __init__(self, vg, vsd, gate_charge, coupling_c, v_bias, v_channel):
+        self.vg = _axis_array(vg, "vg", "varactor table")
+        vsd = _axis_array(vsd, "vsd", "varactor table")
+        charge = _axis_array(gate_charge, "gate_charge", "varactor table")
+        for name, axis in (("vg", self.vg), ("vsd", vsd)):
+            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
+                raise ModelError(f"varactor table axis {name} is not rising")
+        if charge.shape != (len(vsd), len(self.vg)) or not np.all(np.isfinite(charge)):
+            raise ModelError(f"varactor table is {charge.shape} or not finite, axes give {(len(vsd), len(self.vg))}")
+        if not coupling_c > 0:
+            raise ModelError("the varactor's coupling capacitor is not positive")
+        if not self.vg[0] < v_bias < self.vg[-1] or not vsd[0] <= v_channel <= vsd[-1]:
+            raise ModelError(f"varactor bias {v_bias:.3f} V or channel {v_channel:.3f} V outside its table")
+        row = np.clip(np.searchsorted(vsd, v_channel) - 1, 0, len(vsd) - 2)
+        weight = (v_channel - vsd[row]) / (vsd[row + 1] - vsd[row])
+        self.charge_curve = (1 - weight) * charge[row] + weight * charge[row + 1]
+        if np.any(np.diff(self.charge_curve) <= 0):
+            raise ModelError("the varactor's gate charge does not rise with its gate voltage")
+        self.coupling_c = coupling_c
+        self.v_bias = v_bias
+        self.v_channel = v_channel
+        self.held = coupling_c * self.vg + self.charge_curve
+
+    def gate(self, v_node):
+        """Gate voltage over the period for one tank node's waveform."""
+        drive = self.coupling_c * np.asarray(v_node, float)
+        low, high = np.min(drive) - self.held[-1], np.max(drive) - self.held[0]
+        for _ in range(VARACTOR_ITERATIONS):
+            middle = 0.5 * (low + high)
+            gate = np.interp(drive - middle, self.held, self.vg)
+            if np.mean(gate) > self.v_bias:
+                low = middle
+            else:
+                high = middle
+        return np.interp(drive - 0.5 * (low + high), self.held, self.vg)
+
+    def charge(self, v_node):
+        """Charge drawn through the coupling capacitor, up to a constant."""
+        return self.coupling_c * (np.asarray(v_node, float) - self.gate(v_node))
+
+
+@dataclass
+class CoreCharge:
+    """Charge tables of the switching and coupling devices and the bias at which the tank was fitted.
+
+    gate_c is the wiring capacitance of one coupling gate. rest_tank_v and
+    rest_tail_v are the tank and tail node voltages with en low, where the
+    tank's C was fitted.
+    """
+    switch: ChargeTable
+    coupling: ChargeTable
+    gate_c: float
+    rest_tank_v: float
+    rest_tail_v: float
+    varactor: VaractorBranch = None
+    gate_r: float = 0.0
+
+    def node_charges(self, nodes, gates, tail_node):
+        """Charge on each tank node over the period, coupling gate included."""
+        charge = {node: 0.0 for node in nodes}
+        for node in nodes:
+            vt = tail_node[node]
+            gate_sw, drain_sw, _ = self.switch(nodes[OPPOSITE[node]], nodes[node], vt)
+            gate_cpl, drain_cpl, _ = self.coupling(gates[node], nodes[node], vt)
+            charge[node] = charge[node] + drain_sw + drain_cpl
+            charge[OPPOSITE[node]] = charge[OPPOSITE[node]] + gate_sw
+            # the gate resistor carries the gate's charging current from its driver
+            charge[DRIVER[node]] = charge[DRIVER[node]] + gate_cpl + self.gate_c * gates[node]
+        if self.varactor is not None:
+            for node in nodes:
+                charge[node] = charge[node] + self.varactor.charge(nodes[node])
+        return charge
+
+    def rest_gate_lag(self, w):
+        """Coupling gate over its drive at rest, through the gate resistor into the gate's own capacitance."""
+        step = 1e-3
+        high, _, _ = self.coupling(self.rest_tank_v + step, self.rest_tank_v, self.rest_tail_v)
+        low, _, _ = self.coupling(self.rest_tank_v - step, self.rest_tank_v, self.rest_tail_v)
+        capacitance = float(high - low) / (2 * step) + self.gate_c
+        return 1.0 / (1.0 + 1j * w * self.gate_r * capacitance)
+
+    def rest_capacitance(self, common=False, w=REST_W):
+        """Capacitance of the core at the bias of the tank fit, which the tank's fit already holds.
+
+        The I tank is driven alone across its nodes, as in the fit, or
+        (common=True, per node) both nodes of the I tank alike and those of
+        the Q tank in opposition, as the second harmonic of the oscillation
+        does. The coupling gates follow their drivers through the gate
+        resistor. The tail node stays at its rest voltage, as it does by
+        symmetry in the fits. The result is complex, C' + j C'' for a
+        charge C' v + C'' v_90 with v_90 the voltage 90 degrees ahead, and
+        C'' holds the gate resistors' loss.
+        """
+        theta = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
+        swing = REST_SWING_V * np.cos(theta)
+        rest = np.full(SAMPLES, self.rest_tank_v)
+        if common:
+            nodes = {"ip": rest + swing / 2, "in": rest + swing / 2, "qp": rest - swing / 2, "qn": rest - swing / 2}
+        else:
+            nodes = {"ip": rest + swing / 2, "in": rest - swing / 2, "qp": rest, "qn": rest}
+        lag = self.rest_gate_lag(2 * w if common else w)
+        gates = {node: lagged(nodes[DRIVER[node]], self.rest_tank_v, lag, lag) for node in nodes}
+        tail_node = {node: np.full(SAMPLES, self.rest_tail_v) for node in nodes}
+        charge = self.node_charges(nodes, gates, tail_node)
+        if common:
+            return complex(fundamental((charge["ip"] + charge["in"]) / 2) / (REST_SWING_V / 2))
+        return complex(fundamental((charge["ip"] - charge["in"]) / 2) / REST_SWING_V)
+
+
+class SharedTailCore:
+    """Eight devices on one tail node (split=False) or two tails of half size each.
+
+    With charge (a CoreCharge), the tank nodes draw the displacement current
+    of the devices' charge less that of the core's capacitance at rest, and
+    the tail node carries the devices' source charge. tail_c is then the
+    rest of the tail node's capacitance. dynamics=False solves the tail node
+    without any capacitance or charge.
+    """
+
+    def __init__(self, switch, coupling, tail, tau_s, v_dc, split=False, lag_a=1.0, tail_c=0.0,
+                 charge=None, dynamics=True):
         self.switch = switch
         self.coupling = coupling
         self.tail = tail
@@ -172,16 +347,22 @@ class SharedTailCore:
         self.split = split
         self.lag_a = lag_a
         self.tail_c = tail_c
+        self.charge = charge
+        self.dynamics = dynamics
+        rest = charge.rest_capacitance() if charge is not None else 0j
+        self.rest_c, self.rest_loss_c = rest.real, rest.imag
+        self.rest_common_c = charge.rest_capacitance(common=True).real if charge is not None else 0.0
         self.tail_node = None
+        self.gates = None
 
     def _balance(self, branches, share, extra):
         """v_T at each phase where the branches draw the tail current plus extra."""
-        shape = np.shape(branches[0][1])
+        shape = np.shape(branches[0][2])
         low = np.full(shape, float(self.tail.vt[0]))
         high = np.full(shape, float(self.tail.vt[-1]))
         for _ in range(40):
             middle = 0.5 * (low + high)
-            drawn = sum(table(gate, drain, middle) for table, gate, drain in branches)
+            drawn = sum(table(gate, drain, middle) for table, _, gate, drain in branches)
             supplied = share * self.tail(middle) + extra
             excess = drawn > supplied
             low = np.where(excess, middle, low)
@@ -189,31 +370,33 @@ class SharedTailCore:
         return 0.5 * (low + high)
 
     def _solve_tail(self, branches, share, w=None):
-        """v_T at each phase; with a tail capacitance, C_T dv_T/dt is drawn as well.
+        """v_T at each phase, with the tail node's capacitance and the devices' source charge.
 
-        The periodic balance drawn(v_T) = I_T(v_T) + C_T D v_T, with D the
-        spectral derivative over one period, is solved by Newton's method
-        from the balance without the capacitor.
+        The periodic balance drawn(v_T) = I_T(v_T) + C_T D v_T + D Q_s(v_T),
+        with D the spectral derivative over one period, is solved by
+        Newton's method from the balance without capacitance.
         """
         vt = self._balance(branches, share, 0.0)
-        if not self.tail_c or w is None:
+        with_charge = self.charge is not None
+        if w is None or not self.dynamics or not (self.tail_c or with_charge):
             return vt
         count = len(vt)
-        harmonics = np.fft.fftfreq(count, 1.0 / count)
-        derivative = np.real(np.fft.ifft(1j * w * harmonics[:, None] * np.fft.fft(np.eye(count), axis=0), axis=0))
+        derivative_matrix = np.array([derivative(row, w) for row in np.eye(count)]).T
         capacitance = share * self.tail_c
 
-        def mismatch(v):
-            drawn = sum(table(gate, drain, v) for table, gate, drain in branches)
-            return drawn - share * self.tail(v) - capacitance * derivative @ v
+        def parts(v):
+            drawn = sum(table(gate, drain, v) for table, _, gate, drain in branches) - share * self.tail(v)
+            source = sum(charge(gate, drain, v)[2] for _, charge, gate, drain in branches) if with_charge else 0.0
+            return drawn, source + capacitance * v
 
+        step = 1e-5
         for _ in range(TAIL_ITERATIONS):
-            error = mismatch(vt)
+            drawn, held = parts(vt)
+            error = drawn - derivative_matrix @ held
             if np.max(np.abs(error)) < 1e-9:
                 return vt
-            step = 1e-5
-            slope = (mismatch(vt + step) - error + capacitance * derivative @ np.full(count, step)) / step
-            jacobian = np.diag(slope) - capacitance * derivative
+            drawn_up, held_up = parts(vt + step)
+            jacobian = np.diag((drawn_up - drawn) / step) - derivative_matrix * ((held_up - held) / step)
             vt = vt - np.linalg.solve(jacobian, error)
         raise ModelError("the tail node does not settle with its capacitance")
 
@@ -222,14 +405,15 @@ class SharedTailCore:
         return 1.0 / (self.lag_a + 1j * w * self.tau_s)
 
     def currents(self, waves, w):
-        h = self.lag(w)
+        """Conduction current that the devices draw from each tank node."""
+        h, h2 = self.lag(w), self.lag(2 * w)
         v = self.v_dc
-        gates = {"ip": lagged(waves.qp, v, h), "in": lagged(waves.qn, v, h),
-                 "qp": lagged(waves.in_, v, h), "qn": lagged(waves.ip, v, h)}
         nodes = {"ip": waves.ip, "in": waves.in_, "qp": waves.qp, "qn": waves.qn}
-        opposite = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
-        branches = {node: [(self.switch, nodes[opposite[node]], nodes[node]),
-                           (self.coupling, gates[node], nodes[node])] for node in nodes}
+        gates = {node: lagged(nodes[DRIVER[node]], v, h, h2) for node in nodes}
+        charge = self.charge
+        branches = {node: [(self.switch, charge and charge.switch, nodes[OPPOSITE[node]], nodes[node]),
+                           (self.coupling, charge and charge.coupling, gates[node], nodes[node])]
+                    for node in nodes}
         if self.split:
             groups = [("ip", "in"), ("qp", "qn")]
             share = 0.5
@@ -238,13 +422,31 @@ class SharedTailCore:
             share = 1.0
         drawn = {}
         self.tail_node = {}
+        self.gates = gates
         for group in groups:
             members = [branch for node in group for branch in branches[node]]
             vt = self._solve_tail(members, share, w)
             for node in group:
-                drawn[node] = sum(table(gate, drain, vt) for table, gate, drain in branches[node])
+                drawn[node] = sum(table(gate, drain, vt) for table, _, gate, drain in branches[node])
                 self.tail_node[node] = vt
         return drawn
+
+    def node_currents(self, waves, w):
+        """Conduction and displacement current drawn from each tank node."""
+        drawn = self.currents(waves, w)
+        if self.charge is None:
+            return drawn
+        nodes = {"ip": waves.ip, "in": waves.in_, "qp": waves.qp, "qn": waves.qn}
+        charge = self.charge.node_charges(nodes, self.gates, self.tail_node)
+        # the rest capacitance is a floating capacitor across each tank and one from each node to ground
+        for node, other in (("ip", "in"), ("qp", "qn")):
+            across = nodes[node] - nodes[other]
+            # the loss part of the rest charge is in quadrature with the voltage
+            held = self.rest_c * across + self.rest_loss_c * lagged(across, 0.0, 1j)
+            common = self.rest_common_c * ((nodes[node] + nodes[other]) / 2 - self.v_dc)
+            charge[node] = charge[node] - held - common
+            charge[other] = charge[other] + held - common
+        return {node: drawn[node] + derivative(charge[node], w) for node in drawn}
 
 
 # ------------------------------------------------------------------------------
@@ -259,6 +461,8 @@ class Solution:
     phase_deg: float            # I leads Q
     waves: Waves
     drawn: dict
+    common_i: complex = 0j      # second harmonic on both nodes of each tank
+    common_q: complex = 0j
 
     @property
     def ratio(self):
@@ -275,57 +479,81 @@ def fundamental(samples):
     return 2.0 * np.fft.fft(samples)[1] / count
 
 
-def node_waves(amp_i, amp_q, phi, v_dc):
+def harmonic(samples, order):
+    """Complex amplitude of the harmonic of the given order over one period."""
+    count = len(samples)
+    return 2.0 * np.fft.fft(samples)[order] / count
+
+
+def node_waves(amp_i, amp_q, phi, v_dc, common_i=0j, common_q=0j):
+    """Tank node voltages, with Re(common exp(2 j w t)) on both nodes of a tank."""
     theta = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
     v_i = amp_i * np.cos(theta)
     v_q = amp_q * np.cos(theta - phi)
-    return Waves(v_dc + v_i / 2, v_dc - v_i / 2, v_dc + v_q / 2, v_dc - v_q / 2)
+    c_i = np.real(common_i * np.exp(2j * theta))
+    c_q = np.real(common_q * np.exp(2j * theta))
+    return Waves(v_dc + c_i + v_i / 2, v_dc + c_i - v_i / 2, v_dc + c_q + v_q / 2, v_dc + c_q - v_q / 2)
 
 
-def residual(x, tank_i, tank_q, core):
-    """Tank balance Y V + I_1 at the fundamental, scaled by G A."""
-    w, amp_i, amp_q, phi = x
-    waves = node_waves(amp_i, amp_q, phi, core.v_dc)
-    drawn = core.currents(waves, w)
+def residual(x, tank_i, tank_q, core, common=None):
+    """Tank balance Y V + I_1 at the fundamental, scaled by G A.
+
+    With common (the admittance of one tank node driven together with its
+    partner), x also holds the second harmonic on both nodes of each tank,
+    and the balance Y_c(2 w) V_c + I_c = 0 of each tank is added, where I_c
+    is the second harmonic of (i_p + i_n) / 2.
+    """
+    w, amp_i, amp_q, phi = x[:4]
+    common_i, common_q = (complex(x[4], x[5]), complex(x[6], x[7])) if common is not None else (0j, 0j)
+    waves = node_waves(amp_i, amp_q, phi, core.v_dc, common_i, common_q)
+    drawn = core.node_currents(waves, w) if hasattr(core, "node_currents") else core.currents(waves, w)
     current_i = fundamental((drawn["ip"] - drawn["in"]) / 2)
     current_q = fundamental((drawn["qp"] - drawn["qn"]) / 2)
     balance_i = tank_i.admittance(w) * amp_i + current_i
     balance_q = tank_q.admittance(w) * amp_q * cmath.exp(-1j * phi) + current_q
     scale = tank_i.g_s * 0.5 * (amp_i + amp_q)
-    return np.array([balance_i.real, balance_i.imag, balance_q.real, balance_q.imag]) / scale
+    parts = [balance_i.real, balance_i.imag, balance_q.real, balance_q.imag]
+    if common is not None:
+        y = common.admittance(2 * w)
+        for value, plus, minus in ((common_i, "ip", "in"), (common_q, "qp", "qn")):
+            balance = y * value + harmonic((drawn[plus] + drawn[minus]) / 2, 2)
+            parts += [balance.real, balance.imag]
+    return np.array(parts) / scale
 
 
-def solve(tank_i, tank_q, core, guess=None, iterations=60):
-    """Frequency, amplitudes and phase of the I-leading mode."""
+def solve(tank_i, tank_q, core, guess=None, iterations=60, common=None):
+    """Frequency, amplitudes and phase of the I-leading mode, and with common the second harmonics."""
     if guess is None:
         w = tank_i.w0
         guess = (w, 0.6, 0.6, math.pi / 2)
-    x = np.array(guess, float)
-    steps = np.array([1e-5 * x[0], 1e-4, 1e-4, 1e-5])
+    unknowns = 8 if common is not None else 4
+    x = np.zeros(unknowns)
+    x[:min(len(guess), unknowns)] = np.array(guess, float)[:unknowns]
+    steps = np.array([1e-5 * x[0], 1e-4, 1e-4, 1e-5, 1e-5, 1e-5, 1e-5, 1e-5])[:unknowns]
+    # keep each step within 2 % of frequency, 0.1 V, 0.2 rad and 0.05 V
+    bounds = np.array([0.02 * x[0], 0.1, 0.1, 0.2, 0.05, 0.05, 0.05, 0.05])[:unknowns]
     for _ in range(iterations):
-        f0 = residual(x, tank_i, tank_q, core)
+        f0 = residual(x, tank_i, tank_q, core, common)
         if np.max(np.abs(f0)) < 1e-9:
             break
-        jacobian = np.empty((4, 4))
-        for k in range(4):
+        jacobian = np.empty((unknowns, unknowns))
+        for k in range(unknowns):
             probe = x.copy()
             probe[k] += steps[k]
-            jacobian[:, k] = (residual(probe, tank_i, tank_q, core) - f0) / steps[k]
+            jacobian[:, k] = (residual(probe, tank_i, tank_q, core, common) - f0) / steps[k]
         try:
             delta = np.linalg.solve(jacobian, -f0)
         except np.linalg.LinAlgError as error:
             raise ModelError("singular tank balance") from error
-        # keep each step within 2 % of frequency, 0.1 V and 0.2 rad
-        limit = max(abs(delta[0]) / (0.02 * x[0]), abs(delta[1]) / 0.1, abs(delta[2]) / 0.1,
-                    abs(delta[3]) / 0.2, 1.0)
-        x = x + delta / limit
+        x = x + delta / max(float(np.max(np.abs(delta) / bounds)), 1.0)
         if x[1] <= 0 or x[2] <= 0:
             raise ModelError("the amplitude went negative: no oscillation")
     else:
         raise ModelError(f"no solution after {iterations} steps (residual {np.max(np.abs(f0)):.2e})")
-    waves = node_waves(x[1], x[2], x[3], core.v_dc)
+    common_i, common_q = (complex(x[4], x[5]), complex(x[6], x[7])) if common is not None else (0j, 0j)
+    waves = node_waves(x[1], x[2], x[3], core.v_dc, common_i, common_q)
     drawn = core.currents(waves, x[0])
-    return Solution(x[0] / (2 * math.pi), x[1], x[2], math.degrees(x[3]), waves, drawn)
+    return Solution(x[0] / (2 * math.pi), x[1], x[2], math.degrees(x[3]), waves, drawn, common_i, common_q)
 
 
 # ------------------------------------------------------------------------------
@@ -475,18 +703,71 @@ def buffer_from(table):
         raise ModelError(f"buffer transfer incomplete: {error}") from error
 
 
-def core_from(table, split=False):
+def number(table, key, what="the parameter table"):
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{what} has no number {key}")
+    return float(value)
+
+
+def common_from(table):
+    """Admittance of one I tank node driven together with its partner, or None without it."""
+    entry = table.get("tank_common")
+    if entry is None:
+        return None
+    if not isinstance(entry, dict):
+        raise ModelError("the common-mode tank is not a table")
+    values = {key: number(entry, key, "the common-mode tank") for key in ("l_h", "c_f", "g_s", "g_slope", "w_ref")}
+    if not values["l_h"] > 0 or not values["c_f"] > 0:
+        raise ModelError("the common-mode tank has no positive L and C")
+    return Tank(values["l_h"], values["c_f"], values["g_s"], values["g_slope"], values["w_ref"])
+
+
+def varactor_bias(table):
+    """The varactor gates' DC level, given alone or in the operating point."""
+    if "vvar_v" in table:
+        return number(table, "vvar_v")
+    return number(table.get("operating"), "vvar", "the operating point")
+
+
+def core_from(table, split=False, dynamics=True):
+    """The core from the parameter table; the charge tables are required."""
+    def entry_of(name):
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise ModelError(f"the parameter table has no {name} table")
+        return entry
+
     def device(name):
-        entry = table[name]
+        entry = entry_of(name)
         try:
             return DeviceTable(entry["vg"], entry["vd"], entry["vs"], entry["current"])
         except KeyError as error:
             raise ModelError(f"{name} table has no {error}") from error
 
-    tail = table["tail"]
+    def charge(name):
+        entry = entry_of(name)
+        try:
+            return ChargeTable(entry["vg"], entry["vd"], entry["vs"], entry["gate_charge"],
+                               entry["drain_charge"], entry["source_charge"])
+        except KeyError as error:
+            raise ModelError(f"{name} table has no {error}") from error
+
+    tail = entry_of("tail")
     try:
         tail_table = TailTable(tail["vt"], tail["offsets"], tail["current"])
     except KeyError as error:
         raise ModelError(f"tail table has no {error}") from error
-    return SharedTailCore(device("switch"), device("coupling"), tail_table, table["tau_s"],
-                          table["v_tank_dc"], split, table.get("lag_a", 1.0), table.get("tail_c_f", 0.0))
+    varactor = entry_of("varactor")
+    try:
+        branch = VaractorBranch(varactor["vg"], varactor["vsd"], varactor["gate_charge"],
+                                number(varactor, "coupling_c_f", "the varactor table"), varactor_bias(table),
+                                number(table, "vtune_v"))
+    except KeyError as error:
+        raise ModelError(f"varactor table has no {error}") from error
+    core_charge = CoreCharge(charge("switch"), charge("coupling"), number(table, "gate_c_f"),
+                             number(table, "rest_tank_v"), number(table, "rest_tail_v"), branch,
+                             number(table, "gate_r_ohm"))
+    return SharedTailCore(device("switch"), device("coupling"), tail_table, number(table, "tau_s"),
+                          number(table, "v_tank_dc"), split, table.get("lag_a", 1.0),
+                          number(table, "tail_c_f"), core_charge, dynamics)
