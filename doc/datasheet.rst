@@ -480,31 +480,53 @@ admittance and the fundamental of the current that the core draws from it:
     Y(w)   = G + j (w C - 1 / (w L))      differential tank admittance
     Y(w) V + I_1 = 0                      balance of each tank
     I_1    = fundamental of (i_p - i_n) / 2
+    i_p    = i_D + dQ_p/dt                conduction and displacement current of a tank node
     h(w)   = 1 / (a + j w tau)            coupling gate over its drive
-    sum_k i_k(v_g, v_d, v_T) = I_T(v_T) + C_T dv_T/dt     shared tail node
+    Y_c(2w) V_c + I_c = 0                 second harmonic on both nodes of a tank
+    sum_k i_k(v_g, v_d, v_T) = I_T(v_T) + C_T dv_T/dt + d(sum_k Q_s,k)/dt     shared tail node
 
-The four unknowns w, A_I, A_Q and phi are solved by Newton's method from
-the two complex balances. At 128 phases of the period, the drain current of
-each of the eight devices comes from a table of drain current against gate,
-drain and source voltage (body at ``vss``), so the shared tail divides its
-current among the devices by their gate and drain voltages (the letter on
-the IQ accuracy of a quadrature-coupled LC-VCO whose I and Q cores share the
-current-source transistor (in Japanese), Section 3.2). The tail node's
-voltage over the period is solved with its capacitance C_T. The split-tail
-copy has two tail nodes of half the current and capacitance. The coupling
-gates follow the other tank through the first-order lag h(w), in which tau
-comes from the gate resistor and the coupling device's gate charge and a > 1
-from the charge it shares with the drain. IMRR follows equation (1) of the
-letter (Section 4.1) from the amplitude ratio A = A_Q / A_I and the phase
-error phi - 90 degrees. The output buffers pass the phase unchanged and
-compress the amplitude ratio through their static transfer.
+The unknowns w, A_I, A_Q, phi and the second-harmonic phasors V_c of both
+tanks are solved by Newton's method from the four complex balances. At 128
+phases of the period, the drain current of each of the eight devices comes
+from a table of drain current against gate, drain and source voltage (body
+at ``vss``), so the shared tail divides its current among the devices by
+their gate and drain voltages (the letter on the IQ accuracy of a
+quadrature-coupled LC-VCO whose I and Q cores share the current-source
+transistor (in Japanese), Section 3.2).
+
+The charge Q_p of a tank node is that of the drains of its switching and
+coupling devices, the gate of the opposite switching device and, through
+the gate resistor, the gate and wiring of the coupling device of the other
+core that the node drives, each from a table of gate, drain and source
+charge on the axes of the current tables. Each node also carries a varactor
+behind its coupling capacitor, whose gate charge comes from a table against
+gate and channel voltage. The gate's bias resistor holds its mean at
+``vvar``, and the gate swings as the two capacitances divide the tank's
+swing. The tank's C, L and G are fitted with ``en`` low, where the same
+devices sit at another bias, so the core's capacitance and gate-resistor
+loss at that bias, computed from the same tables, are taken out of the
+charge term. The tail node carries the source charge of the eight devices
+and the capacitance C_T of the tail device and the wiring.
+
+The second harmonic V_c on both nodes of a tank comes from the current that
+the core draws alike from them at twice the carrier, I_c (the second
+harmonic of (i_p + i_n) / 2), through the admittance Y_c of one node with
+both driven together. It moves the devices' gate and drain voltages and so
+the fundamental of their current. The split-tail copy has two tail nodes of
+half the current and capacitance. The coupling gates follow the other tank
+through the first-order lag h(w), in which tau comes from the gate resistor
+and the coupling device's gate charge and a > 1 from the charge it shares
+with the drain. IMRR follows equation (1) of the letter (Section 4.1) from
+the amplitude ratio A = A_Q / A_I and the phase error phi - 90 degrees. The
+output buffers pass the phase unchanged and compress the amplitude ratio
+through their static transfer.
 
 5.2 Parameters from block simulations
 -------------------------------------
 
 Every parameter comes from simulations at the corner in use, through the
 corner's models and the cell netlists that the sign-off run uses, with the
-extracted core. The ``model`` bench makes six ngspice runs a corner:
+extracted core. The ``model`` bench makes seven ngspice runs a corner:
 
 .. list-table::
    :header-rows: 1
@@ -518,10 +540,16 @@ extracted core. The ``model`` bench makes six ngspice runs a corner:
        code and of the tuning voltage for 2.44 GHz
    * - devices
      - ``.dc`` tables of one switching and one coupling device (the core's
-       own device lines), of the tail with its enable switch, ``.ac`` of the
-       coupling gate resistor and device with the drain driven 90 degrees
-       ahead (a, tau), and ``.ac`` of the balanced core's tail node at
-       4.88 GHz plus its extracted wiring (C_T)
+       own device lines), with the terminal capacitances from the kit
+       model's operating-point values integrated into charge tables, of a
+       varactor's gate capacitance against gate and channel voltage, and
+       of the tail with its enable switch. ``.ac`` of the coupling gate
+       resistor and device with the drain driven 90 degrees ahead (a,
+       tau), of the gate resistor alone, of a varactor's coupling
+       capacitor, and of the balanced core's tail node and the tail device
+       alone at 4.88 GHz plus the extracted wiring (C_T). The operating
+       point of a balanced core with ``en`` low gives the tail node's
+       voltage at the bias of the tank fit
    * - tank
      - ``.ac`` of the I tank at the chosen point without and with the IQ
        capacitor (L, C, G and the capacitor's value)
@@ -531,6 +559,9 @@ extracted core. The ``model`` bench makes six ngspice runs a corner:
        ``vtail``, ``voff``, ``vbuf``, ``vcmb`` and the tank for a tuning
        source of 0, 1 kohm and open, and the static transfer of a buffer
        with its input divider
+   * - common mode
+     - ``.ac`` from 3.5 to 6.5 GHz with ``en`` low of the I tank's nodes
+       driven alike and the Q tank's in opposition (Y_c)
    * - sensitivities
      - six transients of the oscillating circuit, each with one bias node
        moved and the others held behind chokes: the frequency and tank
@@ -539,6 +570,18 @@ extracted core. The ``model`` bench makes six ngspice runs a corner:
    * - noise
      - ``.noise`` of a switching device, a coupling device and the tail at
        16 phases of the model's waveforms
+
+The kit model gives its intrinsic, overlap and junction capacitances apart,
+and those of a reversed device for its swapped terminals, so the charge is
+integrated along a path with the drain above the source. The devices run
+refuses its tables when the integrated charge's slopes depart from the
+capacitances by more than 5 %, or when the capacitances depart from
+``.ac`` at 2.44 GHz by more than 3 % of their row, with the devices on and
+off. With the devices on, the gate resistance delays the drain current by
+up to a fifth of the drain's own capacitance from each terminal, so there
+only the gate row and the drain row's sum are compared. The code search of
+the ``model`` bench solves without the second harmonic, which is measured
+at the chosen point only, and without the tail node's dynamics.
 
 The varactor body sits at ``vss`` and is not tied to its channel side, so
 its transfer from ``vdd`` is zero and its term drops out.
@@ -549,9 +592,9 @@ its transfer from ``vdd`` is zero and its term drops out.
 The ``agree`` bench searches the covering code and the tuning voltage for
 2.44 GHz on the transistors, as ``iq`` does, with 0.5 % of the tank
 capacitance across the I tank, and runs the model at the same code and
-voltage with the same capacitor. The figures below come from the CI run of
-``signoff run signoff/qvco.toml`` (extracted core), from the bench's
-printed figures.
+voltage with the same capacitor. The figures below come from one run of
+``signoff sim signoff/qvco.toml agree`` at each corner (extracted core), from
+the bench's printed figures. They were not yet repeated in a CI run.
 
 The agreement at each corner is listed below.
 
@@ -565,58 +608,68 @@ The agreement at each corner is listed below.
      - ss_hot
      - ff_cold
    * - code, tuning voltage
-     - 12, 0.413 V
+     - 12, 0.414 V
      - 7, 0.378 V
      - 8, 0.494 V
      - 18, 0.385 V
    * - frequency, transistors / model (MHz)
-     - 2442.4 / 2459.4
-     - 2436.0 / 2445.4
-     - 2441.9 / 2448.2
-     - 2445.5 / 2508.1
+     - 2442.4 / 2440.2
+     - 2436.0 / 2425.9
+     - 2441.9 / 2446.9
+     - 2445.5 / 2460.4
+   * - frequency difference, model (%)
+     - -0.09
+     - -0.42
+     - +0.20
+     - +0.61
    * - IMRR at the outputs, transistors (dB)
      - 39.30
      - 35.82
      - 43.24
      - 39.38
    * - IMRR at the outputs, model (dB)
-     - 37.62
-     - 36.01
-     - 40.45
-     - 40.11
+     - 38.30
+     - 35.26
+     - 41.51
+     - 38.57
    * - ``agree.imrr_delta_db`` (dB)
-     - 1.68
-     - 0.18
-     - 2.79
-     - 0.73
+     - 1.00
+     - 0.56
+     - 1.73
+     - 0.81
    * - IMRR at the tanks, transistors / model (dB)
-     - 38.43 / 37.34
-     - 35.58 / 35.90
-     - 37.22 / 36.59
-     - 38.93 / 39.90
+     - 38.43 / 37.82
+     - 35.58 / 35.18
+     - 37.22 / 36.10
+     - 38.93 / 38.46
    * - amplitude ratio at the tanks, transistors / model
-     - 1.0089 / 1.0072
-     - 1.0048 / 1.0050
-     - 1.0265 / 1.0263
-     - 1.0035 / 1.0046
+     - 1.0089 / 1.0090
+     - 1.0048 / 1.0049
+     - 1.0265 / 1.0315
+     - 1.0035 / 1.0039
    * - phase error, transistors at the outputs / model (deg)
-     - -1.24 / -1.50
-     - -1.85 / -1.81
-     - -0.47 / -0.82
-     - -1.23 / -1.13
+     - -1.24 / -1.38
+     - -1.85 / -1.98
+     - -0.47 / -0.25
+     - -1.23 / -1.35
+   * - second harmonic on both tank nodes, model (mV)
+     - 17.9
+     - 22.9
+     - 14.6
+     - 23.2
 
-The model follows the transistors within 2 dB at tt, ss_cold and ff_cold
-and misses by 2.79 dB at ss_hot, where it finds the amplitude ratio
-at the tanks but a phase error of -0.82 against -0.47 degrees. The three forms of the
-model that were tried are listed in "Design failures", Section 18, and the
-row stays in ``signoff/pending``.
+The model follows the transistors within 2 dB at every corner, and its
+frequency within 0.5 % except at ff_cold, where it reads 0.61 % high. The
+forms of the model that were tried are listed in "Design failures",
+Sections 18 and 21.
 
 5.4 Shared tail and split tails
 -------------------------------
 
 The table below sets the model beside ``make split`` at tt (code 16 at
-0.55 V, schematic netlists, one run of ``signoff sim signoff/qvco.toml split
-model_split --corner tt --schematic``). IMRR is taken at the buffer outputs.
+0.55 V, schematic netlists). The model's figures are the tt ones of one run
+of ``signoff sim signoff/qvco.toml model_split --schematic`` at the four
+corners. IMRR is taken at the buffer outputs.
 
 .. list-table::
    :header-rows: 1
@@ -628,44 +681,37 @@ model_split --corner tt --schematic``). IMRR is taken at the buffer outputs.
      - Model phase error (deg)
    * - 0.5 % across the I tank, shared tail
      - 42.09
-     - 39.27
-     - -1.24
+     - 39.84
+     - -1.16
    * - 0.5 % across the I tank, split tails
      - 51.43
-     - 45.33
-     - -0.49
+     - 47.12
+     - -0.39
    * - 0.5 % across the Q tank, shared tail
      - 42.07
-     - 39.26
-     - +1.24
+     - 39.81
+     - +1.16
    * - 5 % of the tank on one node, shared tail
      - 28.12
-     - 25.24
-     - -6.24
+     - 25.89
+     - -5.77
    * - 5 % of the tank on one node, split tails
      - 37.99
-     - 31.55
-     - -2.34
+     - 33.16
+     - -1.92
 
-The model reads the shared tail 2.8 dB below the transistors, outside the
+The model reads the shared tail 2.25 dB below the transistors, outside the
 2 dB asked (listed in ``signoff/pending``), but it reproduces the ranking:
-split tails are better by 6.1 dB in the model and 9.3 dB on the
+split tails are better by 7.3 dB in the model and 9.3 dB on the
 transistors, and a capacitor on the Q tank gives the same IMRR with the
-phase error of opposite sign. In the model the difference comes from the
-shared tail node, which swings at twice the carrier. Without its
-capacitance the model gives the shared tail at the ``agree`` point at tt a
-phase error of -1.12 degrees; with the 1.5 pF of the block simulation it
-gives -1.50 degrees, against -1.24 degrees on the transistors (``agree``
-runs with the second and third forms of "Design failures", Section 18).
-With split tails each tail node carries only one core's switching, so the
-phase error falls (-0.49 degrees here) while the amplitude error grows
-(1.024 at the tanks against 1.0067), and the limiting buffers remove most of
-the amplitude error. The letter's steering of the tail current by drain
-voltage (Section 3.2) is present in the model's device tables: without the
-tail capacitance and with the first form of the lag, the model ranks the
-shared tail first, 40.5 against 38.8 dB at the tanks, as the letter does
-(the model evaluated on the parameters of the first ``agree`` run at tt).
-In this core the tail node's charge outweighs the steering.
+phase error of opposite sign. With split tails each tail node carries only
+one core's switching, so the phase error falls while the amplitude error
+grows (1.018 at the tanks against 1.0070 with the shared tail), and the
+limiting buffers remove most of the amplitude error. The letter's steering
+of the tail current by drain voltage (Section 3.2) is present in the
+model's device tables, but in this core the tail node's dynamics outweigh
+it. The model's forms against ``make split`` are listed in "Design
+failures", Section 21.
 
 6 Supply spur
 =============
@@ -941,6 +987,10 @@ buffers as schematics. The following were not simulated, or only in part:
   wire loads in their schematics.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
 - The supply ripple away from mid-band, which ``make ripple`` did not run.
+- The model with device charge in a CI run. Its ``agree`` and
+  ``model_split`` figures (Sections 5.3 and 5.4) come from single runs
+  outside CI, and the table of characteristics still holds the earlier
+  model's figures.
 - Mismatch scaling of a kit device with m set. The kit's mismatch library
   divides the spread by the square root of m as for separate units, and this
   was read, not compared by simulation.
@@ -960,9 +1010,6 @@ reasons.
        mid-band point; at the ``make ripple`` points it follows the
        transistors within 1.2 dB (Section 6). Attempts in "Design
        failures", Sections 17 and 20.
-   * - ``qvco:spec:model_agreement``
-     - 2.79 dB at ss_hot, where the model's phase error is too large
-       (Section 5.3). Attempts in "Design failures", Section 18.
    * - ``qvco_core:spec:core_lu_b``, ``core_m1_wide_space``,
        ``core_mx_wide_space``, ``core_m_10um_space`` and
        ``core_tm2_wide_space``
@@ -977,8 +1024,9 @@ reasons.
      - The clean-clone CI run took 47.1 minutes on 8 cores, 30 of them in
        that fault run, against the 30 minutes asked.
    * - ``model_split``
-     - The model reads the shared tail of ``make split`` at tt 2.8 dB
+     - The model reads the shared tail of ``make split`` at tt 2.25 dB
        below the transistors (Section 5.4), against the 2 dB asked.
+       Attempts in "Design failures", Section 21.
    * - ``ripple_margin``
      - ``make ripple`` misses the -46 dBc design target (Section 6). The
        specification's -40 dBc is met on the transistors.

@@ -447,3 +447,121 @@ before. The channel node lost part of its RF ground with the smaller MIM,
 which raised its sensitivity to the channel side from 425 to 458 MHz/V at
 tt, so the transfer alone did not predict the change. The 36 um MIM was
 restored.
+
+21 Frequency and split-tail IMRR of the model with device charge
+================================================================
+
+The model of note 18 held drain-current tables of the core devices but no
+charge, and its frequency at the ``agree`` point lay 0.3 to 2.6 % above the
+transistors'. Four forms of the model with device charge were tried. Each
+row below is one run of ``signoff sim signoff/qvco.toml agree`` per corner
+(extracted core), except the third, which is the model evaluated in Python
+on recorded parameter tables: the tank, buffer and operating point of the
+first row's runs with the device and varactor tables of ``model_split`` runs
+at the same corner. The transistors read 2442.4, 2436.0, 2441.9 and
+2445.5 MHz and 39.30, 35.82, 43.24 and 39.38 dB (tt, ss_cold, ss_hot,
+ff_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - no device charge (note 18, third row): frequency difference,
+       ``agree.imrr_delta_db``
+     - +0.70 %, 1.68 dB
+     - +0.39 %, 0.18 dB
+     - +0.26 %, 2.79 dB
+     - +2.56 %, 0.73 dB
+   * - charge of the switching and coupling devices on the tank nodes and
+       the tail node, less the core's capacitance with ``en`` low
+     - +0.30 %, 2.16 dB
+     - not run
+     - not run
+     - +1.90 %, 0.24 dB
+   * - the same with the varactors' large-signal charge behind their
+       coupling capacitors (evaluated on recorded tables)
+     - +0.01 %, 2.03 dB
+     - -0.17 %, 0.72 dB
+     - +0.12 %, 2.40 dB
+     - +1.39 %, 0.40 dB
+   * - the same with the second harmonic on both nodes of each tank
+     - +0.05 %, 0.52 dB
+     - -0.33 %, 0.85 dB
+     - +0.45 %, 2.97 dB
+     - +0.73 %, 0.68 dB
+   * - the same with the gate resistors' loss with ``en`` low taken out
+       of the tank's loss (kept)
+     - -0.09 %, 1.00 dB
+     - -0.42 %, 0.56 dB
+     - +0.20 %, 1.73 dB
+     - +0.61 %, 0.81 dB
+
+The core's capacitance with ``en`` low, which the tank's fit already holds,
+is 550 to 620 fF across the tank with the varactors, 264 to 274 fF without
+them, and in the oscillation the switching and coupling devices add only 10
+to 15 fF to it. The varactors moved the
+frequency most, because their gates swing by 330 to 360 mV peak to peak
+across the steep part of their C(V) curve. The second harmonic came out of
+one-off transients of the whole circuit at the ``agree`` point at tt and
+ff_cold (extracted core, decks not kept), which saved the tail node, the
+coupling gates, a varactor gate and the drain currents of the switching and
+coupling devices. There, the tail node's mean (0.768 and 0.900 V) was
+within 6 mV of the model's, the coupling gate's lag within 0.6 degrees and
+the varactor gate's swing within 4 mV, and the current tables gave the
+devices' drain current within 2.5 % when fed the transistors' node voltages.
+Fed the same voltages with the tank nodes made pure sinusoids, the tables
+gave the coupling pair 0.33 mS more reactive current at ff_cold, which the
+16 to 18 mV of second harmonic common to both tank nodes accounts for. The
+same harmonic set the phase error at tt (-1.30 degrees in the model, -1.24
+degrees on the transistors), but it raised the amplitude error at ss_hot,
+where the model's tank amplitude lay 9 % below the transistors'. Taking the
+gate resistors' loss at rest out of the tank's loss closed most of that.
+
+Two causes of the remaining frequency error were seen and left out. With
+``en`` high, a buffer's input reads 48 fF at the tank's swing against 31 fF
+with ``en`` low (one-off transient of a copy of the buffer at tt and
+ff_cold), which would lower the model by about 0.3 % at every corner and
+put ss_cold outside 0.5 %. In the 45 ns transients of ``agree``, the
+varactor gates sit 8 to 10 mV below ``vvar``, because their bias resistor
+and capacitance settle in about 40 ns. ff_cold stays 0.61 % above the
+transistors, outside the 0.5 % asked, and its cause was not found.
+
+``model_split`` at tt (code 16 at 0.55 V, schematic netlists, the tt
+figures of one run of ``signoff sim signoff/qvco.toml model_split
+--schematic`` at the four corners) is set beside ``make split`` (42.09 dB
+with the shared tail, 51.43 dB with split tails) below. The first four rows are the earlier forms evaluated on the
+parameter table of that run, and the first row reproduces the model's
+earlier figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Model
+     - Shared tail (dB)
+     - Split tails (dB)
+   * - no device charge
+     - 39.27
+     - 45.33
+   * - charge of the switching and coupling devices
+     - 39.39
+     - 45.32
+   * - with the varactors' charge
+     - 39.84
+     - 46.59
+   * - with the second harmonic
+     - 39.91
+     - 46.98
+   * - with the gate resistors' loss at rest (kept, the run's own figures)
+     - 39.84
+     - 47.12
+
+The model reads the shared tail 2.25 dB below the transistors, still
+outside the 2 dB asked, and the row stays in ``signoff/pending``. At
+ss_cold the same run stopped in its supply run, which had not finished
+after 6 minutes.

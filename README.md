@@ -79,13 +79,19 @@ core is the extracted layout with its capacitance in every row, and the
 bank, bias block and buffers are schematics with estimated wire loads, so
 the sign-off tool marks the rows "met on the schematic".
 
-Every transistor row is met at every corner. Two rows of the model are not:
-`spur` reads -38.94 dBc at tt at the model's own point (code 14, 0.438 V),
-against -40 dBc, and `model_agreement` reads 2.79 dB at ss_hot, against
-2 dB. Both are listed in `signoff/pending` with the attempts behind them, as
-is the planted varactor-bias fault, which the sign-off tool cannot judge
-while `spur` fails without it. The stretch row `phase_noise`, a Leeson
-estimate, reads -116.7 to -121.2 dBc/Hz at 1 MHz.
+Every transistor row is met at every corner. Two rows of the model were
+not in that run: `spur` reads -38.94 dBc at tt at the model's own point
+(code 14, 0.438 V), against -40 dBc, and `model_agreement` read 2.79 dB at
+ss_hot, against 2 dB. The model now holds the charge of the core's devices
+and varactors and the second harmonic common to the tank nodes, and one run
+of `signoff sim signoff/qvco.toml agree` per corner (extracted core, outside
+CI) gave `model_agreement` 1.00, 0.56, 1.73 and 0.81 dB at tt, ss_cold,
+ss_hot and ff_cold (datasheet, Section 5.3). The model figures of the table
+of characteristics still come from the earlier model. `spur` is listed in
+`signoff/pending` with the attempts behind it, as is the planted
+varactor-bias fault, which the sign-off tool cannot judge while `spur`
+fails without it. The stretch row `phase_noise`, a Leeson estimate, reads
+-116.7 to -121.2 dBc/Hz at 1 MHz.
 
 The planted fault `tests/faults/swap_q_coupling.patch` swaps the Q core's
 coupling polarity in the schematic and the layout alike, and the core is
