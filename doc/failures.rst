@@ -565,3 +565,74 @@ The model reads the shared tail 2.25 dB below the transistors, still
 outside the 2 dB asked, and the row stays in ``signoff/pending``. At
 ss_cold the same run stopped in its supply run, which had not finished
 after 6 minutes.
+
+22 Supply spur of the model away from its point
+===============================================
+
+The third form of note 17 agreed with ``make ripple`` within 1.1 dB at the
+mid-band point where it was compared (tt, code 12, 0.384 V), but at its own
+point at tt (code 14, 0.438 V) it read -38.94 dBc, where a diagnostic
+ripple transient (extracted core, 0 ohm tuning source, 260 ns, scratch deck
+through ``signoff sim``) gave -46.5 dBc with 54 to 79 kHz of frequency
+deviation against the model's 330 kHz. Two causes were found in that
+transient and in the model's own runs.
+
+1. The 20 MHz transfers were right. Fitted on the same transient, the
+   varactor gates carried 0.705 of the ripple and the channel node 0.589,
+   against 0.714 and 0.581 from ``.ac`` at the operating point. Once the
+   varactors' capacitance was averaged over their swing (below), ``.ac``
+   gave 0.708 and 0.586, and at the 2.40 GHz points of tt and ss_hot every
+   bias node's transfer, the bank's switch drains among them, lay within
+   0.3 % and 1 degree of the transient's.
+2. The sensitivities were wrong by up to 15 %. When the oscillation starts,
+   the varactors' rectified charge pulls the gates 10 mV down and the
+   channel node 9 mV up, and their 35 to 50 ns time constants leave that in
+   place for the whole 30 ns run, so each step was taken at the wrong bias
+   and reached its node only in part. The varactor's C(V) also bends so
+   sharply that a 10 mV step of the gates alone or of the channel alone
+   reads 10 to 20 % apart with the step's sign, while the ripple moves both
+   terminals almost alike.
+3. The bank's open bits were missing. Their switch drains are held by
+   ``voff`` only through the hold resistors, so at 20 MHz they follow the
+   tank through their MIMs (0.42 to 0.87 of the ripple against 0.31 on
+   ``voff`` at tt).
+
+The forms tried are listed below, each compared with the ``ripple`` bench
+at the 2.40 GHz point (tt, code 12, 0.3144 V: -41.39 dBc with 198 kHz of
+deviation; ss_hot, code 8, 0.4063 V: -43.93 dBc with 80 kHz), both with the
+0 ohm tuning source. Each model figure is one run of ``signoff sim
+signoff/qvco.toml model --at code=N --at vtune_v=V`` (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Sensitivities and transfers
+     - tt (dBc, kHz)
+     - ss_hot (dBc, kHz)
+   * - varactor gates and channel node held by damped chokes (2.5 kohm and
+       3 uH, 500 ohm and 0.5 uH), sensitivities solved on the measured
+       cycle-mean moves of every node, transfers with the varactors'
+       capacitance averaged over their swing; one-sided 10 mV steps
+     - -37.92, 379
+     - -39.24, 266
+   * - the channel node stepped down instead of up
+     - -42.84, 162
+     - -45.42, 51
+   * - gates alone and channel alone, each moved both ways
+     - -46.17, 71
+     - -40.93, 191
+   * - gates alone, and gates with the channel, each moved both ways
+     - -43.42, 143
+     - -46.40, 31
+   * - the same with the bank's open switch drains at their own transfer
+       (kept)
+     - -41.66, 204
+     - -43.85, 88
+
+The forms were chosen on the 2.40 GHz points above. The kept form was then
+run at the other two band points of the ``ripple`` bench, which no form had
+been compared at: tt reads -46.65 dBc at 2.44 GHz and -47.25 dBc at
+2.48 GHz against the transistors' -45.67 and -46.84 dBc, and ss_hot -44.40
+and -44.50 dBc against -43.93 and -43.10 dBc (0 ohm source). The model lies
+within 1.4 dB of the transistors at all six points.
