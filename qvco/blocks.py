@@ -53,7 +53,9 @@ LAG_PHASES = 8
 NOISE_PHASES = 16
 OFFSET_HZ = 1e6
 VARACTOR_STEP_V = 0.01
-CODE_TABLE = ((8, 0.55), (16, 0.55), (24, 0.55), (16, 0.2), (16, 0.4), (16, 0.7), (16, 0.9))
+# codes at 0.55 V, and tuning voltages of code 16 close enough that the
+# varactor's S-shaped C(V) is followed between them
+CODE_TABLE = ((8, 0.55), (24, 0.55)) + tuple((16, round(0.2 + 0.05 * k, 2)) for k in range(15))
 
 
 # ------------------------------------------------------------------------------
@@ -757,8 +759,8 @@ def noise_factor(density, phases, solution, tank_g, temp_c):
     return 1.0 + (devices + tail) / thermal
 
 
-SENSITIVITY_NS = 30
-SENSITIVITY_SETTLE_NS = 20
+SENSITIVITY_NS = 24
+SENSITIVITY_SETTLE_NS = 16
 # moved node, the held sources it moves, and the step
 # A supply ripple moves both varactor terminals by nearly the same amount, so
 # the varactor is moved across itself (gates alone) and as a whole (gates
@@ -785,6 +787,10 @@ SENSITIVITY_NODES = {
     "voff": ["xdut.voff"],
     "vdd": ["vdd"],
 }
+# A decaying burst in the I-leading sequence starts every case alike and near
+# its full swing, where the tanks' own noise took 10 to 15 ns to build it.
+KICK = tuple(f"Ikick_{node} 0 xdut.{node} SIN(0 {sign * 4e-3:g} 2.44e9 0 1e9 {phase})"
+             for node, sign, phase in (("ip", 1, 0), ("in", -1, 0), ("qp", 1, -90), ("qn", -1, -90)))
 # series resistance and choke of each hold
 HOLD_GATE = (2.5e3, 3e-6)
 HOLD_CHANNEL = (500.0, 0.5e-6)
@@ -836,6 +842,30 @@ def held_nodes():
     return dict(gates, channel=("xdut.xcore.var_sd", *HOLD_CHANNEL), **bias)
 
 
+def sensitivity_control(nodes, vdd, saved):
+    """Control lines: the operating point, the holds, and one transient per case.
+
+    Each case's moved level gets a variable of its own, taken from the
+    operating point before any hold is applied.
+    """
+    control = ["set wr_singlescale", "set wr_vecnames", "op"]
+    for name, (node, resistance, _) in nodes.items():
+        control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest"]
+        for case, moved, step in SENSITIVITY_CASES:
+            if name in moved:
+                control += [f"let {name}_{case} = v({node}) + {step}", f"set {name}_{case} = $&{name}_{case}"]
+        control += [f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = {resistance:g}"]
+    for case, moved, step in SENSITIVITY_CASES:
+        apply, undo = [f"alter vforce_{name} dc = ${name}_{case}" for name in moved], \
+            [f"alter vforce_{name} dc = ${name}_rest" for name in moved]
+        if case == "vdd":
+            apply = [f"alter @vsupply[sin] = [ {vdd + step:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
+            undo = [f"alter @vsupply[sin] = [ {vdd:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
+        control += apply + [f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata {case}.txt {saved}",
+                            "destroy"] + undo
+    return control
+
+
 def sensitivity_runs(corner, code, vtune):
     """Frequency and tank amplitude of the transistors with each bias node moved alone.
 
@@ -848,33 +878,18 @@ def sensitivity_runs(corner, code, vtune):
     constants would leave in place for the whole run. The other nodes keep a
     1 mH choke; a 10 uH choke without damping rang within the run, and a 1 H
     choke stalled the transient at its first step. The supply case runs
-    last, because its offset is restored by altering the source. One node
-    is moved in each transient, so each figure is the static sensitivity of
-    the oscillating circuit, varactor swing and all.
+    last, because its offset is restored by altering the source. Each
+    transient moves one node or one group of nodes, so each figure is a
+    static sensitivity of the oscillating circuit, varactor swing and all.
     """
     nodes = held_nodes()
-    extra = []
+    extra = list(KICK)
     for name, (node, _, choke) in nodes.items():
         extra += [f"Vforce_{name} force_{name} 0 dc 0", f"Rforce_{name} force_{name} choke_{name} 1e12",
                   f"Lforce_{name} choke_{name} {node} {choke:g}"]
-    control = ["set wr_singlescale", "set wr_vecnames", "op"]
-    for name, (node, resistance, _) in nodes.items():
-        control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest"]
-        for case, moved, step in SENSITIVITY_CASES:
-            if name in moved:
-                control += [f"let {name}_moved = v({node}) + {step}", f"set {name}_moved = $&{name}_moved"]
-        control += [f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = {resistance:g}"]
     saved = " ".join(["xdut.ip", "xdut.in", "xdut.qp", "xdut.qn", "vdd"]
                      + sorted({node for node, _, _ in nodes.values()}))
-    offset = corner.vdd
-    for case, moved, step in SENSITIVITY_CASES:
-        apply, undo = [f"alter vforce_{name} dc = ${name}_moved" for name in moved], \
-            [f"alter vforce_{name} dc = ${name}_rest" for name in moved]
-        if case == "vdd":
-            apply = [f"alter @vsupply[sin] = [ {offset + step:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
-            undo = [f"alter @vsupply[sin] = [ {offset:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
-        control += apply + [f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata {case}.txt {saved}",
-                            "destroy"] + undo
+    control = sensitivity_control(nodes, corner.vdd, saved)
     text = corner.deck(f"sensitivities at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
     folder = corner.run(text, f"model_sensitivity_code{code}")
 

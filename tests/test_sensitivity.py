@@ -201,3 +201,25 @@ def test_spur_takes_the_bank_drains(monkeypatch):
     # code 30 leaves bit 0 open, whose drain follows 0.4 of the ripple: 10 MHz/V x 0.4 x 10 mV
     _, deviation, _, _, parts = blocks.spur(table, 1e-3)
     assert abs(parts["voff"]) == pytest.approx(40e3, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Sensitivity deck
+# ------------------------------------------------------------------------------
+
+def test_every_case_forces_its_own_level():
+    nodes = blocks.held_nodes()
+    control = blocks.sensitivity_control(nodes, 1.2, "vdd")
+    levels = {}
+    for line in control:
+        if line.startswith("let ") and "+" in line:
+            variable, expression = line[4:].split(" = ")
+            levels[variable] = float(expression.split("+")[1])
+    blocks_of = "\n".join(control).split("destroy")
+    for (case, moved, step), block in zip(blocks.SENSITIVITY_CASES, blocks_of):
+        forced = [line.split("$")[1] for line in block.splitlines()
+                  if line.startswith("alter vforce_") and not line.endswith("_rest")]
+        assert len(forced) == len(moved)
+        # a case that moves its nodes down reads a level below rest, never the other case's
+        assert all(levels[variable] == pytest.approx(step) for variable in forced)
+    assert levels["gate0_gate"] == pytest.approx(-levels["gate0_gate_down"])
