@@ -759,7 +759,7 @@ def noise_factor(density, phases, solution, tank_g, temp_c):
     return 1.0 + (devices + tail) / thermal
 
 
-SENSITIVITY_NS = 24
+SENSITIVITY_NS = 26
 SENSITIVITY_SETTLE_NS = 16
 # moved node, the held sources it moves, and the step
 # A supply ripple moves both varactor terminals by nearly the same amount, so
