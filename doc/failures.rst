@@ -613,26 +613,40 @@ signoff/qvco.toml model --at code=N --at vtune_v=V`` (extracted core).
    * - varactor gates and channel node held by damped chokes (2.5 kohm and
        3 uH, 500 ohm and 0.5 uH), sensitivities solved on the measured
        cycle-mean moves of every node, transfers with the varactors'
-       capacitance averaged over their swing; one-sided 10 mV steps
+       capacitance averaged over their swing; gates and channel each
+       stepped 10 mV up
      - -37.92, 379
      - -39.24, 266
    * - the channel node stepped down instead of up
      - -42.84, 162
      - -45.42, 51
-   * - gates alone and channel alone, each moved both ways
+   * - gates and channel each stepped down (meant as both ways, but the
+       deck gave both cases of a node one variable, so the down step
+       overwrote the up step)
      - -46.17, 71
      - -40.93, 191
-   * - gates alone, and gates with the channel, each moved both ways
+   * - gates alone, and gates with the channel, each stepped down (the
+       same deck error)
      - -43.42, 143
      - -46.40, 31
    * - the same with the bank's open switch drains at their own transfer
-       (kept)
      - -41.66, 204
      - -43.85, 88
+   * - gates alone, and gates with the channel, each moved 10 mV both ways
+       (deck error mended), the bank's drains, every case started by the
+       same burst in the I-leading sequence and 26 ns long (kept)
+     - -41.27, 219
+     - -43.35, 104
+
+The deck error of the third to fifth rows was found in the per-case
+frequencies of a later run and is now covered by a test of the deck's
+control lines. Each sign of step moves the result by 2 to 5 dB, which is how
+sharply the varactor's C(V) bends at these points.
 
 The forms were chosen on the 2.40 GHz points above. The kept form was then
 run at the other two band points of the ``ripple`` bench, which no form had
-been compared at: tt reads -46.65 dBc at 2.44 GHz and -47.25 dBc at
-2.48 GHz against the transistors' -45.67 and -46.84 dBc, and ss_hot -44.40
-and -44.50 dBc against -43.93 and -43.10 dBc (0 ohm source). The model lies
-within 1.4 dB of the transistors at all six points.
+been compared at: tt reads -46.55 dBc at 2.44 GHz and -47.19 dBc at
+2.48 GHz against the transistors' -45.67 and -46.84 dBc, and ss_hot -45.41
+and -44.55 dBc against -43.93 and -43.10 dBc (0 ohm source). The model lies
+within 1.5 dB of the transistors at all six points, and at four of them it
+reads the lower sideband.
