@@ -648,5 +648,6 @@ run at the other two band points of the ``ripple`` bench, which no form had
 been compared at: tt reads -46.55 dBc at 2.44 GHz and -47.19 dBc at
 2.48 GHz against the transistors' -45.67 and -46.84 dBc, and ss_hot -45.41
 and -44.55 dBc against -43.93 and -43.10 dBc (0 ohm source). The model lies
-within 1.5 dB of the transistors at all six points. At five of them the
-model's sideband is the smaller one, by up to 1.5 dB at ss_hot.
+within 1.5 dB of the transistors at all six points. At the four of them
+away from 2.40 GHz the model's sideband is the smaller one, by up to 1.5 dB
+at ss_hot.
