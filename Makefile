@@ -45,26 +45,27 @@ test: netlist
 split: netlist
 	signoff sim signoff/qvco.toml split model_split --corner tt,ss_cold,ss_hot,ff_cold --schematic --out build/signoff/split
 
-# 10 mV of 20 MHz on the supply at mid-band, with a tuning source of 0 and
-# 1 kohm. No row uses it; the spur row comes from the model.
+# 10 mV peak of 20 MHz on the supply at the band points of iq (2.40, 2.44 and
+# 2.48 GHz on the covering code), with a tuning source of 0 and 1 kohm. No row
+# uses it; the spur row comes from the model.
 ripple: netlist extracted
-	signoff sim signoff/qvco.toml ripple --corner tt,ss_hot --out build/signoff/ripple
+	signoff sim signoff/qvco.toml ripple --corner tt,ss_hot -j 2 --out build/signoff/ripple
 
 # Coupling-gate lag and coupling ratio against IMRR, shared and split tails.
 # The extracted core has no device names to edit, so it runs on the schematic.
 sweep: netlist
 	signoff sim signoff/qvco.toml sweep --corner tt,ss_cold --schematic --out build/signoff/sweep
 
-# The model at the points of make ripple, for the comparison of the spur
-# (give them as RIPPLE_TT=code,vtune and RIPPLE_SS_HOT=code,vtune).
-RIPPLE_TT     ?= 12,0.3839
-RIPPLE_SS_HOT ?= 8,0.4441
-
+# The model at the band points of make ripple, for the comparison of the spur.
+# The points are read from the ripple run, so make ripple comes first.
 spur-check: netlist extracted
-	signoff sim signoff/qvco.toml model --corner tt --at code=$(word 1,$(subst $(comma), ,$(RIPPLE_TT))) --at vtune_v=$(word 2,$(subst $(comma), ,$(RIPPLE_TT))) --out build/signoff/spur_check_tt
-	signoff sim signoff/qvco.toml model --corner ss_hot --at code=$(word 1,$(subst $(comma), ,$(RIPPLE_SS_HOT))) --at vtune_v=$(word 2,$(subst $(comma), ,$(RIPPLE_SS_HOT))) --out build/signoff/spur_check_ss_hot
-
-comma := ,
+	for corner in tt ss_hot; do \
+	  points=$$($(PYTHON) -m qvco.plots build/signoff --corner $$corner --points yes) || exit 1; \
+	  echo "$$points" | while read code vtune; do \
+	    signoff sim signoff/qvco.toml model --corner $$corner --at code=$$code --at vtune_v=$$vtune \
+	      --out build/signoff/model/$${corner}_code$${code}_vt$$vtune || exit 1; \
+	  done || exit 1; \
+	done
 
 # Datasheet plots at the typical corner. The folder is emptied first so that
 # no older run mixes into a plot.
@@ -73,6 +74,11 @@ plots: netlist extracted
 	signoff sim signoff/qvco.toml curves --corner tt --out build/plots/curves
 	signoff sim signoff/qvco.toml startup --corner tt --out build/plots/startup
 	signoff sim signoff/qvco.toml ripple --corner tt --out build/plots/ripple
+	points=$$($(PYTHON) -m qvco.plots build/plots --points yes) || exit 1; \
+	echo "$$points" | while read code vtune; do \
+	  signoff sim signoff/qvco.toml model --corner tt --at code=$$code --at vtune_v=$$vtune \
+	    --out build/plots/model/tt_code$${code}_vt$$vtune || exit 1; \
+	done
 	$(PYTHON) -m qvco.plots build/plots
 
 schematic-png: xschem/qvco_core.sch

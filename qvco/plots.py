@@ -4,9 +4,11 @@
 """Datasheet plots from the runs that signoff sim leaves in FOLDER/BENCH.
 
 The runs are those of the curves, startup and ripple benches at one corner,
-each made with --out FOLDER/BENCH.
+each made with --out FOLDER/BENCH, and the model bench at the ripple bench's
+points, each made with --out FOLDER/model/NAME.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -26,12 +28,17 @@ STARTUP_ZOOM_NS = 2.0
 RIPPLE_SPAN_MHZ = 60.0
 SPECTRUM_PADDING = 8
 IMRR_LIMIT_DB = 30.0
+SPUR_LIMIT_DBC = -40.0
+SPUR_TARGET_DBC = -46.0
+SPECTRUM_POINT = 2440        # band point of the ripple spectrum plot
+VTUNE_MATCH_V = 1e-4         # the benches print vtune to 0.1 mV
 
 OUTPUTS = {
     "tuning": "plot_tuning.png",
     "imrr_band": "plot_imrr_band.png",
     "startup": "plot_startup.png",
     "ripple": "plot_ripple.png",
+    "spur_band": "plot_spur_band.png",
 }
 
 
@@ -59,11 +66,11 @@ def run_file(folder, name):
     return path
 
 
-def ripple_runs(folder):
-    """Output files of the ripple runs, as (source resistance in ohm, path), lowest first."""
+def ripple_runs(folder, point=SPECTRUM_POINT):
+    """Output files of the ripple runs at one band point, as (source resistance in ohm, path), lowest first."""
     runs = []
-    for path in sorted(Path(folder).glob("*_ripple_source*/out.txt")):
-        tag = path.parent.name.split("_ripple_source", 1)[1]
+    for path in sorted(Path(folder).glob(f"*_ripple_{point}_source*/out.txt")):
+        tag = path.parent.name.split("_source", 1)[1]
         try:
             runs.append((float(tag), path))
         except ValueError as error:
@@ -79,6 +86,92 @@ def ripple_runs(folder):
 
 def source_label(ohm):
     return "0 ohm source" if ohm < 1 else f"{ohm / 1e3:g} kohm source"
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path):
+    """The 'name = number' lines of a command bench's log; any such line that is not a number fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from error
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise PlotError(f"{path}:{number}: {match.group(1)} is not a number") from None
+    return figures
+
+
+def band_cases(figures):
+    """Points of a ripple bench's figures, as {point: {source: (vtune, MHz, dBc)}} with code.
+
+    Each point needs both tuning sources, and both sources the same code and
+    tuning voltage.
+    """
+    if "code" not in figures:
+        raise PlotError("the ripple run printed no code")
+    cases = {}
+    for name in figures:
+        match = re.fullmatch(r"spur_(\d+)_source_(0|1k)_dbc", name)
+        if not match:
+            continue
+        point, source = int(match.group(1)), match.group(2)
+        tag = f"{point}_source_{source}"
+        needed = [f"vtune_{tag}_v", f"f_{tag}_mhz"]
+        missing = [key for key in needed if key not in figures]
+        if missing:
+            raise PlotError(f"the ripple run printed no {', '.join(missing)}")
+        cases.setdefault(point, {})[source] = (figures[needed[0]], figures[needed[1]], figures[name])
+    if not cases:
+        raise PlotError("the ripple run printed no sideband of a band point")
+    for point, sources in cases.items():
+        if set(sources) != {"0", "1k"}:
+            raise PlotError(f"band point {point} lacks a tuning source")
+        if abs(sources["0"][0] - sources["1k"][0]) > VTUNE_MATCH_V:
+            raise PlotError(f"band point {point} ran at two tuning voltages")
+    return int(figures["code"]), dict(sorted(cases.items()))
+
+
+def band_points(root, corner):
+    """Code and tuning voltage of each band point of the ripple run at corner."""
+    code, cases = band_cases(read_printed(run_file(run_folder(root, "ripple", corner), "command.log")))
+    return [(code, sources["0"][0]) for sources in cases.values()]
+
+
+def model_spurs(root, corner):
+    """spur_dbc of each model run at corner under ROOT/model, keyed by (code, vtune)."""
+    spurs = {}
+    for path in sorted((Path(root) / "model").glob("**/spec/model/*/command.log")):
+        where = path.parent.name
+        if where != corner and not where.startswith(f"{corner}_"):
+            continue
+        figures = read_printed(path)
+        missing = [key for key in ("code", "vtune_v", "spur_dbc") if key not in figures]
+        if missing:
+            raise PlotError(f"{path} holds no {', '.join(missing)}")
+        spurs[(int(figures["code"]), figures["vtune_v"])] = figures["spur_dbc"]
+    return spurs
+
+
+def model_spur(spurs, code, vtune, root, corner):
+    for (model_code, model_vtune), value in spurs.items():
+        if model_code == code and abs(model_vtune - vtune) <= VTUNE_MATCH_V:
+            return value
+    raise PlotError(f"no model run at {corner}, code {code}, {vtune:.4f} V: run signoff sim signoff/qvco.toml "
+                    f"model --corner {corner} --at code={code} --at vtune_v={vtune:.4f} "
+                    f"--out {Path(root) / 'model' / f'{corner}_code{code}_vt{vtune:.4f}'}")
 
 
 # ------------------------------------------------------------------------------
@@ -243,11 +336,42 @@ def draw_ripple(root, corner, path):
          command("ripple", corner))
 
 
+def draw_spur_band(root, corner, path):
+    code, cases = band_cases(read_printed(run_file(run_folder(root, "ripple", corner), "command.log")))
+    spurs = model_spurs(root, corner)
+    model_points = [model_spur(spurs, code, sources["0"][0], root, corner) for sources in cases.values()]
+    frequencies = [sources["0"][1] for sources in cases.values()]
+    plt, fig, (axis,) = figure()
+    for source, marker in (("0", "o-"), ("1k", "s-")):
+        label = source_label(0 if source == "0" else 1e3)
+        axis.plot(frequencies, [sources[source][2] for sources in cases.values()], marker, ms=5,
+                  label=f"transistors, {label}")
+    axis.plot(frequencies, model_points, "D--", ms=5, label="model, larger of both sources")
+    for frequency, sources in zip(frequencies, cases.values()):
+        axis.annotate(f"{sources['0'][0]:.3f} V", (frequency, max(sources["0"][2], sources["1k"][2])),
+                      textcoords="offset points", xytext=(0, 8), ha="center", fontsize=7)
+    axis.axhline(SPUR_LIMIT_DBC, color="C3", ls="--", lw=0.8, label=f"limit {SPUR_LIMIT_DBC:g} dBc")
+    axis.axhline(SPUR_TARGET_DBC, color="C2", ls=":", lw=0.8, label=f"design target {SPUR_TARGET_DBC:g} dBc")
+    for edge in (search.BAND_LOW_MHZ, search.BAND_HIGH_MHZ):
+        axis.axvline(edge, color="0.6", lw=0.8)
+    values = [value for sources in cases.values() for _, _, value in sources.values()] + model_points
+    axis.set_ylim(min(min(values), SPUR_TARGET_DBC) - 4, max(max(values), SPUR_LIMIT_DBC) + 4)
+    axis.set_xlabel("carrier frequency (MHz)")
+    axis.set_ylabel("larger sideband at 20 MHz offset (dBc)")
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(alpha=0.3)
+    save(plt, fig, path,
+         f"Supply spur across the band at {corner}, code {code}, {search.RIPPLE_V * 1e3:g} mV of "
+         f"{search.RIPPLE_HZ / 1e6:g} MHz, extracted core",
+         f"{command('ripple', corner)}; {command('model', corner)} --at code=N --at vtune_v=V")
+
+
 DRAW = {
     "tuning": draw_tuning,
     "imrr_band": draw_imrr_band,
     "startup": draw_startup,
     "ripple": draw_ripple,
+    "spur_band": draw_spur_band,
 }
 
 
@@ -258,19 +382,30 @@ DRAW = {
 USAGE = """usage: python3 -m qvco.plots FOLDER [options]
   --corner NAME   corner of the runs (default tt)
   --doc FOLDER    where the PNGs go (default doc)
+  --points yes    print the code and tuning voltage of each band point of
+                  the ripple run, one point a line, and draw nothing
 """
 
 
 def main(argv=None):
     parsed = measure.parse_arguments(sys.argv[1:] if argv is None else argv,
-                                     {"--corner": "tt", "--doc": str(ROOT / "doc")})
-    if parsed is None:
+                                     {"--corner": "tt", "--doc": str(ROOT / "doc"), "--points": "no"})
+    if parsed is None or options_bad(parsed[1]):
         print(USAGE, file=sys.stderr)
         return 2
     root, options = parsed
     if not Path(root).is_dir():
         print(f"plots: no folder {root}", file=sys.stderr)
         return 1
+    if options["--points"] == "yes":
+        try:
+            points = band_points(root, options["--corner"])
+        except PlotError as error:
+            print(f"plots: {error}", file=sys.stderr)
+            return 1
+        for code, vtune in points:
+            print(f"{code} {vtune:.4f}")
+        return 0
     failed = 0
     # each plot on its own, so that one missing run hides no other
     for name, draw in DRAW.items():
@@ -283,6 +418,10 @@ def main(argv=None):
             continue
         print(f"wrote {path}")
     return 1 if failed else 0
+
+
+def options_bad(options):
+    return options["--points"] not in ("yes", "no")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,8 @@ class Modulation:
     deviation_hz: float       # peak frequency deviation at the ripple frequency
     depth: float              # peak amplitude modulation, a share of the amplitude
     phase_difference: float   # radians, frequency against amplitude modulation
+    fm_phase: float = 0.0     # radians, frequency deviation against the supply ripple
+    am_phase: float = 0.0     # radians, amplitude modulation against the supply ripple
 
     def sidebands_dbc(self, ripple_hz):
         """Lower and upper sideband against the carrier, in dBc."""
@@ -40,6 +42,14 @@ class Modulation:
         upper = abs(pm + am)
         lower = abs(pm - am)
         return tuple(20 * math.log10(max(value, 1e-15)) for value in (lower, upper))
+
+    def pm_dbc(self, ripple_hz):
+        """Each sideband of the phase modulation alone, in dBc."""
+        return 20 * math.log10(max(0.5 * self.deviation_hz / ripple_hz, 1e-15))
+
+    def am_dbc(self):
+        """Each sideband of the amplitude modulation alone, in dBc."""
+        return 20 * math.log10(max(0.5 * self.depth, 1e-15))
 
 
 def whole_periods(time, start, ripple_hz, minimum):
@@ -97,6 +107,16 @@ def _fit_sinusoid(times, values, ripple_hz):
     return mean, complex(a, -b)
 
 
+def ripple_amplitude(time, signal, start, ripple_hz, periods=MIN_PERIODS_CROSSINGS):
+    """Peak of the component of signal at the ripple frequency over whole periods after start."""
+    t0, t1, _ = whole_periods(time, start, ripple_hz, periods)
+    mask = (time >= t0) & (time <= t1)
+    if mask.sum() < 16:
+        raise measure.MeasureError("too few samples for the ripple fit")
+    _, amplitude = _fit_sinusoid(time[mask], signal[mask], ripple_hz)
+    return abs(amplitude)
+
+
 def crossing_modulation(time, signal, start, ripple_hz, periods=MIN_PERIODS_CROSSINGS):
     """Frequency and amplitude modulation at the ripple frequency from the cycles of signal."""
     t0, t1, _ = whole_periods(time, start, ripple_hz, periods)
@@ -122,8 +142,10 @@ def crossing_modulation(time, signal, start, ripple_hz, periods=MIN_PERIODS_CROS
         times.append(0.5 * (left + right))
     amplitude, swing = _fit_sinusoid(np.array(times), np.array(peaks), ripple_hz)
 
+    # the supply ripple is sin(wt) from t = 0, whose complex amplitude is -j
     return Modulation(carrier, abs(deviation), abs(swing) / amplitude,
-                      float(np.angle(deviation) - np.angle(swing)) if abs(swing) > 0 else 0.0)
+                      float(np.angle(deviation) - np.angle(swing)) if abs(swing) > 0 else 0.0,
+                      float(np.angle(deviation * 1j)), float(np.angle(swing * 1j)))
 
 
 # ------------------------------------------------------------------------------
@@ -140,19 +162,32 @@ USAGE = """usage: python3 -m qvco.ripple FILE [options]
 
 
 def report(waves, settle, ripple_hz, ripple_v, pairs):
-    """Figures of the larger sideband over the I and Q outputs."""
+    """Figures of the larger sideband over the I and Q outputs.
+
+    The deviation and depth are the larger of I and Q each, so that the
+    phase and amplitude parts of the sideband can be told apart.
+    """
     time = waves["time"]
-    spectral, crossing, pushing = [], [], []
+    spectral, crossing, fits = [], [], []
     for plus, minus in pairs:
         signal = measure.differential(waves, plus, minus)
         spectral.append(max(spectrum_sidebands(time, signal, settle, ripple_hz)))
         modulation = crossing_modulation(time, signal, settle, ripple_hz)
         crossing.append(max(modulation.sidebands_dbc(ripple_hz)))
-        pushing.append(modulation.deviation_hz / ripple_v)
+        fits.append(modulation)
+    frequency = max(fits, key=lambda fit: fit.deviation_hz)
+    amplitude = max(fits, key=lambda fit: fit.depth)
     return {
+        "f_mhz": fits[0].carrier_hz / 1e6,
         "spur_dbc": measure.worst(spectral, lowest=False),
         "spur_crossings_dbc": measure.worst(crossing, lowest=False),
-        "kpush_20mhz_mhz_per_v": measure.worst(pushing, lowest=False) / 1e6,
+        "kpush_20mhz_mhz_per_v": frequency.deviation_hz / ripple_v / 1e6,
+        "deviation_khz": frequency.deviation_hz / 1e3,
+        "fm_phase_deg": math.degrees(frequency.fm_phase),
+        "am_pct": amplitude.depth * 100,
+        "am_phase_deg": math.degrees(amplitude.am_phase),
+        "pm_dbc": frequency.pm_dbc(ripple_hz),
+        "am_dbc": amplitude.am_dbc(),
     }
 
 

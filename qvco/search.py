@@ -32,8 +32,24 @@ PUSH_STEP_V = 0.05
 RIPPLE_V = 0.010
 RIPPLE_HZ = 20e6
 RIPPLE_PERIODS = 8
-RIPPLE_SETTLE_NS = 250      # five of the varactor network's 50 ns time constants
+RIPPLE_SETTLE_NS = 150      # three of the varactor network's 50 ns time constants
 SOURCE_RANGE_OHM = (1e-3, 1e3)   # the tuning source's resistance, 0 to 1 kohm
+
+# printed names of the ripple figures of one case
+RIPPLE_FIGURES = {
+    "f_mhz":              "f_{}_mhz",
+    "spur_dbc":           "spur_{}_dbc",
+    "spur_crossings_dbc": "spur_crossings_{}_dbc",
+    "deviation_khz":      "deviation_{}_khz",
+    "fm_phase_deg":       "fm_phase_{}_deg",
+    "am_pct":             "am_{}_pct",
+    "am_phase_deg":       "am_phase_{}_deg",
+    "am_tank_pct":        "am_tank_{}_pct",
+    "vbuf_mv":            "vbuf_ripple_{}_mv",
+    "vtail_mv":           "vtail_ripple_{}_mv",
+    "pm_dbc":             "pm_sideband_{}_dbc",
+    "am_dbc":             "am_sideband_{}_dbc",
+}
 COIL_NH = 3.0
 
 # typical kit MIM: 1.5 fF/um2 and 0.04 fF/um of perimeter
@@ -302,39 +318,66 @@ def iq(corner):
     print(f"imrr_db = {measure.worst(results):.3f}")
 
 
-def ripple(corner):
-    """Supply-ripple sidebands at mid-band, at both ends of the tuning source range.
+TRAN_RIPPLE = """save ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn xdut.vbuf xdut.vtail
+tran 5p {stop}n
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn xdut.vbuf xdut.vtail"""
 
-    --at vtune_v=V runs at that tuning voltage of the covering code instead,
-    to check the body-effect cancel away from mid-band.
+
+def ripple_case(corner, code, vtune, source, point):
+    """Figures of one supply-ripple run at code and vtune with the given tuning source.
+
+    The tank's amplitude modulation and the ripple on vbuf and vtail are
+    given beside the outputs' figures, to tell the buffers' own modulation
+    from the tank's.
+    """
+    label = f"{point}_source{source:g}"
+    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
+    text = corner.deck(f"ripple run {label}", code, vtune, TRAN_RIPPLE.format(stop=stop),
+                       ripple_v=RIPPLE_V, source_ohm=source)
+    folder = corner.run(text, f"ripple_{label}")
+    waves = measure.read_wrdata(folder / "out.txt")
+    settle = RIPPLE_SETTLE_NS * 1e-9
+    figures = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("ioutp", "ioutn"), ("qoutp", "qoutn")])
+    tank = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("xdut.ip", "xdut.in"), ("xdut.qp", "xdut.qn")])
+    figures["am_tank_pct"] = tank["am_pct"]
+    for node in ("vbuf", "vtail"):
+        figures[f"{node}_mv"] = 1e3 * sidebands.ripple_amplitude(waves["time"], waves[f"xdut.{node}"],
+                                                                  settle, RIPPLE_HZ)
+    return figures
+
+
+def ripple(corner):
+    """Supply-ripple sidebands at the band points of iq, with a tuning source of 0 and 1 kohm.
+
+    --at vtune_v=V runs at that tuning voltage of the covering code instead.
     """
     code, _, _, points = find_code(corner, limit=2)
-    if corner.vtune is None:
-        vtune, result = tune_to(corner, code, BAND_MID_MHZ, points)
-    else:
-        vtune = corner.vtune
-        result = oscillate(corner, code, vtune)
     print(f"code = {code}")
-    print(f"vtune_v = {vtune:.4f}")
-    print(f"f_mhz = {result.f_hz / 1e6:.3f}")
-    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
-    runs = []
-    for source in SOURCE_RANGE_OHM:
-        label = f"source{source:g}"
-        text = corner.deck(f"ripple run {label}", code, vtune, TRAN.format(stop=stop),
-                           ripple_v=RIPPLE_V, source_ohm=source)
-        folder = corner.run(text, f"ripple_{label}")
-        waves = measure.read_wrdata(folder / "out.txt")
-        figures = sidebands.report(waves, RIPPLE_SETTLE_NS * 1e-9, RIPPLE_HZ, RIPPLE_V,
-                                   [("ioutp", "ioutn"), ("qoutp", "qoutn")])
-        tag = "0" if source < 1 else f"{source / 1e3:g}k"
-        for name, value in figures.items():
-            print(f"{name}_source_{tag} = {value:.3f}")
-        runs.append(figures)
-    spur = measure.worst([run["spur_dbc"] for run in runs], lowest=False)
-    check = measure.worst([abs(run["spur_dbc"] - run["spur_crossings_dbc"]) for run in runs], lowest=False)
-    print(f"spur_dbc = {spur:.3f}")
-    print(f"spur_check_db = {check:.3f}")
+    if corner.vtune is None:
+        middle = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
+        points[middle] = oscillate(corner, code, middle).f_hz / 1e6
+        placed = {}
+        # the band edges first, so that mid-band is placed between four measured points
+        for target in (BAND_LOW_MHZ, BAND_HIGH_MHZ, BAND_MID_MHZ):
+            placed[int(target)], _ = tune_to(corner, code, target, points, limit=3)
+        placed = {name: placed[name] for name in sorted(placed)}
+    else:
+        placed = {"at": corner.vtune}
+
+    spurs, checks = [], []
+    for point, vtune in placed.items():
+        for source in SOURCE_RANGE_OHM:
+            figures = ripple_case(corner, code, vtune, source, point)
+            tag = f"{point}_source_{'0' if source < 1 else f'{source / 1e3:g}k'}"
+            print(f"vtune_{tag}_v = {vtune:.4f}")
+            for name, form in RIPPLE_FIGURES.items():
+                print(f"{form.format(tag)} = {figures[name]:.3f}")
+            spurs.append(figures["spur_dbc"])
+            checks.append(abs(figures["spur_dbc"] - figures["spur_crossings_dbc"]))
+    print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
+    print(f"spur_check_db = {measure.worst(checks, lowest=False):.3f}")
 
 
 def split_tail(text):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -106,26 +107,112 @@ def test_missing_run_folder_names_the_command(tmp_path):
 
 
 def test_ripple_runs_in_source_order(tmp_path):
-    for name in ("04_ripple_source1000", "03_ripple_source0.001", "02_code12_vt0.383"):
+    for name in ("04_ripple_2440_source1000", "03_ripple_2440_source0.001", "05_ripple_2480_source0.001",
+                 "02_code12_vt0.383"):
         (tmp_path / name).mkdir()
         (tmp_path / name / "out.txt").write_text("time\n")
     runs = plots.ripple_runs(tmp_path)
     assert [ohm for ohm, _ in runs] == [0.001, 1000.0]
     assert [plots.source_label(ohm) for ohm, _ in runs] == ["0 ohm source", "1 kohm source"]
+    assert [ohm for ohm, _ in plots.ripple_runs(tmp_path, 2480)] == [0.001]
 
 
 def test_ripple_runs_missing_fail(tmp_path):
-    (tmp_path / "03_ripple_source0.001").mkdir()
+    (tmp_path / "03_ripple_2440_source0.001").mkdir()
     with pytest.raises(plots.PlotError):
         plots.ripple_runs(tmp_path)
 
 
 def test_ripple_runs_of_two_runs_fail(tmp_path):
-    for name in ("07_ripple_source0.001", "05_ripple_source0.001"):
+    for name in ("07_ripple_2440_source0.001", "05_ripple_2440_source0.001"):
         (tmp_path / name).mkdir()
         (tmp_path / name / "out.txt").write_text("time\n")
     with pytest.raises(plots.PlotError, match="more than one run"):
         plots.ripple_runs(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Spur across the band
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases" / "plots"
+
+
+def band_root(tmp_path, ripple_log="ripple_tt.log", models=("0.3200", "0.3840", "0.5110")):
+    """A plot folder with the ripple run and the model runs at tt."""
+    folder = tmp_path / "ripple" / "spec" / "ripple" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text((CASES / ripple_log).read_text())
+    for vtune in models:
+        model = tmp_path / "model" / f"tt_code12_vt{vtune}" / "spec" / "model" / f"tt_code_12_vtune_v_{vtune}"
+        model.mkdir(parents=True)
+        (model / "command.log").write_text((CASES / f"model_tt_{vtune}.log").read_text())
+    return tmp_path
+
+
+def test_band_cases_from_the_ripple_log():
+    code, cases = plots.band_cases(plots.read_printed(CASES / "ripple_tt.log"))
+    assert code == 12
+    assert list(cases) == [2400, 2440, 2480]
+    assert cases[2400]["0"] == (0.32, 2395.1, -41.5)
+    assert cases[2400]["1k"] == (0.32, 2395.11, -42.0)
+    assert cases[2480]["1k"][2] == -47.1
+
+
+def test_band_points_for_the_model_runs(tmp_path):
+    root = band_root(tmp_path)
+    assert plots.band_points(root, "tt") == [(12, 0.32), (12, 0.384), (12, 0.511)]
+    assert plots.main([str(root), "--points", "yes"]) == 0
+
+
+def test_model_spur_matched_by_code_and_vtune(tmp_path):
+    root = band_root(tmp_path)
+    spurs = plots.model_spurs(root, "tt")
+    assert plots.model_spur(spurs, 12, 0.384, root, "tt") == -43.21
+    assert plots.model_spur(spurs, 12, 0.32, root, "tt") == -40.10
+    assert plots.model_spurs(root, "ss_hot") == {}
+    with pytest.raises(plots.PlotError, match="code 13"):
+        plots.model_spur(spurs, 13, 0.384, root, "tt")
+
+
+def test_missing_model_run_names_the_command(tmp_path):
+    root = band_root(tmp_path, models=("0.3200", "0.5110"))
+    with pytest.raises(plots.PlotError, match="model --corner tt --at code=12 --at vtune_v=0.3840"):
+        plots.draw_spur_band(root, "tt", tmp_path / "band.png")
+    assert not (tmp_path / "band.png").exists()
+
+
+def test_missing_ripple_run_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="signoff sim signoff/qvco.toml ripple"):
+        plots.band_points(tmp_path, "tt")
+    assert plots.main([str(tmp_path), "--points", "yes"]) == 1
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("spur_2440_source_0_dbc = -43.600", "spur_2440_source_0_dbc = x"), "not a number"),
+    (lambda text: text.replace("code = 12\n", ""), "no code"),
+    (lambda text: text.replace("spur_2480_source_1k_dbc = -47.100\n", ""), "lacks a tuning source"),
+    (lambda text: text.replace("f_2400_source_0_mhz = 2395.100\n", ""), "f_2400_source_0_mhz"),
+    (lambda text: text.replace("vtune_2440_source_1k_v = 0.3840", "vtune_2440_source_1k_v = 0.4000"),
+     "two tuning voltages"),
+])
+def test_garbled_ripple_log_fails(tmp_path, edit, message):
+    path = tmp_path / "command.log"
+    path.write_text(edit((CASES / "ripple_tt.log").read_text()))
+    with pytest.raises(plots.PlotError, match=message):
+        plots.band_cases(plots.read_printed(path))
+
+
+def test_model_log_without_spur_fails(tmp_path):
+    root = band_root(tmp_path)
+    log = next((root / "model").glob("**/command.log"))
+    log.write_text(log.read_text().replace("spur_dbc", "spur_total"))
+    with pytest.raises(plots.PlotError, match="spur_dbc"):
+        plots.model_spurs(root, "tt")
+
+
+def test_points_option_must_be_yes_or_no(tmp_path):
+    assert plots.main([str(band_root(tmp_path)), "--points", "maybe"]) == 2
 
 
 @pytest.mark.parametrize("carrier", [2.4371e9, 2.43835e9])

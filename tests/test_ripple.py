@@ -113,6 +113,60 @@ def test_worst_of_i_and_q_in_both_orders():
         assert figures["kpush_20mhz_mhz_per_v"] == pytest.approx(sideband_depth(-40.0) / 0.01 / 1e6, rel=0.03)
 
 
+@pytest.mark.parametrize("shift, phase", [(-math.pi / 2, 0.0), (math.pi / 2, 180.0), (0.0, 90.0)])
+def test_fm_phase_against_the_supply(shift, phase):
+    # the deviation is deviation cos(wt + shift) and the supply ripple sin(wt)
+    time, signal = modulated(deviation=sideband_depth(-40.0), shift=shift)
+    modulation = ripple.crossing_modulation(time, signal, SETTLE, RIPPLE)
+    assert measure.wrap_degrees(math.degrees(modulation.fm_phase) - phase) == pytest.approx(0.0, abs=2.0)
+
+
+@pytest.mark.parametrize("depth, phase", [(0.02, 90.0), (-0.02, -90.0)])
+def test_am_phase_against_the_supply(depth, phase):
+    time, signal = modulated(depth=depth)
+    modulation = ripple.crossing_modulation(time, signal, SETTLE, RIPPLE)
+    assert math.degrees(modulation.am_phase) == pytest.approx(phase, abs=2.0)
+
+
+def test_report_tells_pm_from_am():
+    time, signal = modulated(deviation=sideband_depth(-50.0), depth=0.02, shift=-math.pi / 2)
+    waves = {"time": time, "ip": signal / 2, "in": -signal / 2}
+    figures = ripple.report(waves, SETTLE, RIPPLE, 0.01, [("ip", "in")])
+    assert figures["f_mhz"] == pytest.approx(CARRIER / 1e6, rel=1e-5)
+    assert figures["deviation_khz"] == pytest.approx(sideband_depth(-50.0) / 1e3, rel=0.03)
+    assert figures["pm_dbc"] == pytest.approx(-50.0, abs=0.3)
+    assert figures["fm_phase_deg"] == pytest.approx(0.0, abs=2.0)
+    assert figures["am_pct"] == pytest.approx(2.0, rel=0.05)
+    assert figures["am_dbc"] == pytest.approx(-40.0, abs=0.3)
+    assert figures["am_phase_deg"] == pytest.approx(90.0, abs=2.0)
+
+
+def test_report_takes_the_larger_deviation_and_depth_in_both_orders():
+    time, frequency = modulated(deviation=sideband_depth(-40.0), depth=0.002, shift=math.pi / 2)
+    _, amplitude = modulated(deviation=sideband_depth(-60.0), depth=0.02)
+    for first, second in ((frequency, amplitude), (amplitude, frequency)):
+        waves = {"time": time, "ip": first / 2, "in": -first / 2, "qp": second / 2, "qn": -second / 2}
+        figures = ripple.report(waves, SETTLE, RIPPLE, 0.01, [("ip", "in"), ("qp", "qn")])
+        assert figures["pm_dbc"] == pytest.approx(-40.0, abs=0.3)
+        assert abs(figures["fm_phase_deg"]) == pytest.approx(180.0, abs=2.0)
+        assert figures["am_dbc"] == pytest.approx(-40.0, abs=0.3)
+        assert figures["am_phase_deg"] == pytest.approx(90.0, abs=2.0)
+
+
+@pytest.mark.parametrize("peak", [0.5e-3, 2e-3])
+def test_ripple_amplitude_of_a_bias_node(peak):
+    # a bias node with its DC level, the ripple and a carrier harmonic
+    time = np.arange(0, STOP, STEP)
+    node = 0.6 + peak * np.sin(2 * math.pi * RIPPLE * time + 0.3) + 5e-3 * np.cos(2 * math.pi * 2 * CARRIER * time)
+    assert ripple.ripple_amplitude(time, node, SETTLE, RIPPLE) == pytest.approx(peak, rel=0.02)
+
+
+def test_ripple_amplitude_needs_whole_periods():
+    time = np.arange(0, 150e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        ripple.ripple_amplitude(time, np.sin(2 * math.pi * RIPPLE * time), SETTLE, RIPPLE)
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
