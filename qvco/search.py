@@ -76,8 +76,12 @@ class Corner:
             # a Norton reference for the port table's output resistance (--at ibias_rout=...)
             self.ibias_rout = float(environ.get("SIGNOFF_IBIAS_ROUT", "1e12"))
             self.vtune = float(environ["SIGNOFF_VTUNE_V"]) if "SIGNOFF_VTUNE_V" in environ else None
+            # ngspice runs at once in the ripple bench (--at jobs=N), for a run of one corner
+            self.jobs = int(float(environ.get("SIGNOFF_JOBS", "1")))
         except (KeyError, ValueError) as error:
             raise RunError(f"signoff environment incomplete: {error}") from error
+        if self.jobs < 1:
+            raise RunError(f"jobs must be at least 1, not {self.jobs}")
         self.count = 0
 
     def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None,
@@ -101,17 +105,33 @@ class Corner:
         return "\n".join(lines)
 
     def run(self, text, name):
-        self.count += 1
-        folder = self.folder / f"{self.count:02d}_{name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "run.sp"
-        path.write_text(text)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                                capture_output=True, text=True)
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "fatal error" in result.stdout:
-            raise RunError(f"ngspice failed in {folder}")
-        return folder
+        return self.run_many([(text, name)])[0]
+
+    def run_many(self, decks):
+        """Run (text, name) decks, at most self.jobs at once, and return their folders in order."""
+        folders = []
+        for text, name in decks:
+            self.count += 1
+            folder = self.folder / f"{self.count:02d}_{name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(text)
+            folders.append(folder)
+        waiting, running, failed = list(folders), [], []
+        while waiting or running:
+            while waiting and len(running) < self.jobs:
+                folder = waiting.pop(0)
+                log = open(folder / "run.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", str(folder / "run.sp")], cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT, text=True)
+                running.append((process, folder, log))
+            process, folder, log = running.pop(0)
+            process.wait()
+            log.close()
+            if process.returncode != 0 or "fatal error" in (folder / "run.log").read_text():
+                failed.append(folder)
+        if failed:
+            raise RunError(f"ngspice failed in {', '.join(map(str, failed))}")
+        return folders
 
 
 # ------------------------------------------------------------------------------
@@ -325,18 +345,22 @@ set wr_vecnames
 wrdata out.txt ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn xdut.vbuf xdut.vtail"""
 
 
-def ripple_case(corner, code, vtune, source, point):
-    """Figures of one supply-ripple run at code and vtune with the given tuning source.
+def ripple_deck(corner, code, vtune, source, point):
+    """Deck and name of one supply-ripple run at code and vtune with the given tuning source."""
+    label = f"{point}_source{source:g}"
+    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
+    text = corner.deck(f"ripple run {label}", code, vtune, TRAN_RIPPLE.format(stop=stop),
+                       ripple_v=RIPPLE_V, source_ohm=source)
+    return text, f"ripple_{label}"
+
+
+def ripple_figures(folder):
+    """Figures of one supply-ripple run.
 
     The tank's amplitude modulation and the ripple on vbuf and vtail are
     given beside the outputs' figures, to tell the buffers' own modulation
     from the tank's.
     """
-    label = f"{point}_source{source:g}"
-    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
-    text = corner.deck(f"ripple run {label}", code, vtune, TRAN_RIPPLE.format(stop=stop),
-                       ripple_v=RIPPLE_V, source_ohm=source)
-    folder = corner.run(text, f"ripple_{label}")
     waves = measure.read_wrdata(folder / "out.txt")
     settle = RIPPLE_SETTLE_NS * 1e-9
     figures = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("ioutp", "ioutn"), ("qoutp", "qoutn")])
@@ -366,16 +390,17 @@ def ripple(corner):
     else:
         placed = {"at": corner.vtune}
 
+    cases = [(point, vtune, source) for point, vtune in placed.items() for source in SOURCE_RANGE_OHM]
+    folders = corner.run_many([ripple_deck(corner, code, vtune, source, point) for point, vtune, source in cases])
     spurs, checks = [], []
-    for point, vtune in placed.items():
-        for source in SOURCE_RANGE_OHM:
-            figures = ripple_case(corner, code, vtune, source, point)
-            tag = f"{point}_source_{'0' if source < 1 else f'{source / 1e3:g}k'}"
-            print(f"vtune_{tag}_v = {vtune:.4f}")
-            for name, form in RIPPLE_FIGURES.items():
-                print(f"{form.format(tag)} = {figures[name]:.3f}")
-            spurs.append(figures["spur_dbc"])
-            checks.append(abs(figures["spur_dbc"] - figures["spur_crossings_dbc"]))
+    for (point, vtune, source), folder in zip(cases, folders):
+        figures = ripple_figures(folder)
+        tag = f"{point}_source_{'0' if source < 1 else f'{source / 1e3:g}k'}"
+        print(f"vtune_{tag}_v = {vtune:.4f}")
+        for name, form in RIPPLE_FIGURES.items():
+            print(f"{form.format(tag)} = {figures[name]:.3f}")
+        spurs.append(figures["spur_dbc"])
+        checks.append(abs(figures["spur_dbc"] - figures["spur_crossings_dbc"]))
     print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
     print(f"spur_check_db = {measure.worst(checks, lowest=False):.3f}")
 

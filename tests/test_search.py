@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -350,3 +351,55 @@ Iburst_qn  0  xdut.qn  SIN(0 {-burst} {burst_f} 0 0 90)
     assert len(lines) == 6
     with pytest.raises(search.RunError):
         search.burst_lines(deck.replace("Iburst_qn", "* Iburst_qn"))
+
+
+# ------------------------------------------------------------------------------
+# Runs at once
+# ------------------------------------------------------------------------------
+
+ENVIRONMENT = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+
+# Stands in for ngspice: counts the runs under way, and fails a deck that asks for it.
+FAKE_NGSPICE = """#!/bin/sh
+touch "$BUSY/$$"
+ls "$BUSY" | wc -l >> "$BUSY/../counts"
+sleep 0.3
+rm "$BUSY/$$"
+grep -q fail "$2" && exit 1
+echo done
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    (tmp_path / "busy").mkdir()
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("BUSY", str(tmp_path / "busy"))
+    return tmp_path / "counts"
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_runs_at_once_stay_within_jobs(tmp_path, monkeypatch, jobs):
+    counts = fake_ngspice(tmp_path, monkeypatch)
+    corner = search.Corner({**ENVIRONMENT, "SIGNOFF_DIR": str(tmp_path / "runs"), "SIGNOFF_JOBS": str(jobs)})
+    folders = corner.run_many([(f"deck {n}\n", f"run{n}") for n in range(4)])
+    assert [folder.name for folder in folders] == ["01_run0", "02_run1", "03_run2", "04_run3"]
+    assert all((folder / "run.log").read_text() == "done\n" for folder in folders)
+    assert max(int(line) for line in counts.read_text().split()) == jobs
+
+
+def test_a_failed_run_among_several_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    corner = search.Corner({**ENVIRONMENT, "SIGNOFF_DIR": str(tmp_path / "runs"), "SIGNOFF_JOBS": "2"})
+    with pytest.raises(search.RunError, match="02_second"):
+        corner.run_many([("deck\n", "first"), ("fail\n", "second"), ("deck\n", "third")])
+
+
+@pytest.mark.parametrize("jobs", ["0", "two"])
+def test_garbled_jobs_fail(tmp_path, jobs):
+    with pytest.raises(search.RunError):
+        search.Corner({**ENVIRONMENT, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_JOBS": jobs})
