@@ -161,25 +161,27 @@ USAGE = """usage: python3 -m qvco.ripple FILE [options]
 """
 
 
-def report(waves, settle, ripple_hz, ripple_v, pairs):
+def report(waves, settle, ripple_hz, ripple_v, pairs, spectrum=True):
     """Figures of the larger sideband over the I and Q outputs.
 
     The deviation and depth are the larger of I and Q each, so that the
-    phase and amplitude parts of the sideband can be told apart.
+    phase and amplitude parts of the sideband can be told apart. Without the
+    spectrum, spur_dbc is left out and the record may be shorter.
     """
     time = waves["time"]
     spectral, crossing, fits = [], [], []
     for plus, minus in pairs:
         signal = measure.differential(waves, plus, minus)
-        spectral.append(max(spectrum_sidebands(time, signal, settle, ripple_hz)))
+        if spectrum:
+            spectral.append(max(spectrum_sidebands(time, signal, settle, ripple_hz)))
         modulation = crossing_modulation(time, signal, settle, ripple_hz)
         crossing.append(max(modulation.sidebands_dbc(ripple_hz)))
         fits.append(modulation)
     frequency = max(fits, key=lambda fit: fit.deviation_hz)
     amplitude = max(fits, key=lambda fit: fit.depth)
-    return {
+    figures = {"spur_dbc": measure.worst(spectral, lowest=False)} if spectrum else {}
+    return figures | {
         "f_mhz": fits[0].carrier_hz / 1e6,
-        "spur_dbc": measure.worst(spectral, lowest=False),
         "spur_crossings_dbc": measure.worst(crossing, lowest=False),
         "kpush_20mhz_mhz_per_v": frequency.deviation_hz / ripple_v / 1e6,
         "deviation_khz": frequency.deviation_hz / 1e3,

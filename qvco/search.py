@@ -78,10 +78,16 @@ class Corner:
             self.vtune = float(environ["SIGNOFF_VTUNE_V"]) if "SIGNOFF_VTUNE_V" in environ else None
             # ngspice runs at once in the ripple bench (--at jobs=N), for a run of one corner
             self.jobs = int(float(environ.get("SIGNOFF_JOBS", "1")))
+            # ripple periods of a ripple run (--at ripple_periods=N); fewer than the
+            # spectrum's eight give the zero-crossing fit alone
+            self.ripple_periods = int(float(environ.get("SIGNOFF_RIPPLE_PERIODS", RIPPLE_PERIODS)))
         except (KeyError, ValueError) as error:
             raise RunError(f"signoff environment incomplete: {error}") from error
         if self.jobs < 1:
             raise RunError(f"jobs must be at least 1, not {self.jobs}")
+        if self.ripple_periods < sidebands.MIN_PERIODS_CROSSINGS:
+            raise RunError(f"ripple_periods must be at least {sidebands.MIN_PERIODS_CROSSINGS}, "
+                           f"not {self.ripple_periods}")
         self.count = 0
 
     def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None,
@@ -348,13 +354,13 @@ wrdata out.txt ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn xdut.vbuf
 def ripple_deck(corner, code, vtune, source, point):
     """Deck and name of one supply-ripple run at code and vtune with the given tuning source."""
     label = f"{point}_source{source:g}"
-    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
+    stop = RIPPLE_SETTLE_NS + corner.ripple_periods * 1e9 / RIPPLE_HZ + 1
     text = corner.deck(f"ripple run {label}", code, vtune, TRAN_RIPPLE.format(stop=stop),
                        ripple_v=RIPPLE_V, source_ohm=source)
     return text, f"ripple_{label}"
 
 
-def ripple_figures(folder):
+def ripple_figures(folder, spectrum=True):
     """Figures of one supply-ripple run.
 
     The tank's amplitude modulation and the ripple on vbuf and vtail are
@@ -363,8 +369,10 @@ def ripple_figures(folder):
     """
     waves = measure.read_wrdata(folder / "out.txt")
     settle = RIPPLE_SETTLE_NS * 1e-9
-    figures = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("ioutp", "ioutn"), ("qoutp", "qoutn")])
-    tank = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("xdut.ip", "xdut.in"), ("xdut.qp", "xdut.qn")])
+    figures = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("ioutp", "ioutn"), ("qoutp", "qoutn")],
+                               spectrum)
+    tank = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("xdut.ip", "xdut.in"), ("xdut.qp", "xdut.qn")],
+                            spectrum=False)
     figures["am_tank_pct"] = tank["am_pct"]
     for node in ("vbuf", "vtail"):
         figures[f"{node}_mv"] = 1e3 * sidebands.ripple_amplitude(waves["time"], waves[f"xdut.{node}"],
@@ -392,17 +400,26 @@ def ripple(corner):
 
     cases = [(point, vtune, source) for point, vtune in placed.items() for source in SOURCE_RANGE_OHM]
     folders = corner.run_many([ripple_deck(corner, code, vtune, source, point) for point, vtune, source in cases])
-    spurs, checks = [], []
+    spectrum = corner.ripple_periods >= sidebands.MIN_PERIODS
+    if not spectrum:
+        print(f"# {corner.ripple_periods} ripple periods: zero-crossing fit only, "
+              f"the spectrum needs {sidebands.MIN_PERIODS}")
+    spurs, fits, checks = [], [], []
     for (point, vtune, source), folder in zip(cases, folders):
-        figures = ripple_figures(folder)
+        figures = ripple_figures(folder, spectrum)
         tag = f"{point}_source_{'0' if source < 1 else f'{source / 1e3:g}k'}"
         print(f"vtune_{tag}_v = {vtune:.4f}")
         for name, form in RIPPLE_FIGURES.items():
-            print(f"{form.format(tag)} = {figures[name]:.3f}")
-        spurs.append(figures["spur_dbc"])
-        checks.append(abs(figures["spur_dbc"] - figures["spur_crossings_dbc"]))
-    print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
-    print(f"spur_check_db = {measure.worst(checks, lowest=False):.3f}")
+            if name in figures:
+                print(f"{form.format(tag)} = {figures[name]:.3f}")
+        fits.append(figures["spur_crossings_dbc"])
+        if spectrum:
+            spurs.append(figures["spur_dbc"])
+            checks.append(abs(figures["spur_dbc"] - figures["spur_crossings_dbc"]))
+    print(f"spur_crossings_dbc = {measure.worst(fits, lowest=False):.3f}")
+    if spectrum:
+        print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
+        print(f"spur_check_db = {measure.worst(checks, lowest=False):.3f}")
 
 
 def split_tail(text):

@@ -153,6 +153,17 @@ def test_report_takes_the_larger_deviation_and_depth_in_both_orders():
         assert figures["am_phase_deg"] == pytest.approx(90.0, abs=2.0)
 
 
+def test_report_without_the_spectrum_on_a_short_record():
+    time, signal = modulated(deviation=sideband_depth(-45.0))
+    short = time <= SETTLE + 3 / RIPPLE + 1e-9
+    waves = {"time": time[short], "ip": signal[short] / 2, "in": -signal[short] / 2}
+    with pytest.raises(measure.MeasureError):
+        ripple.report(waves, SETTLE, RIPPLE, 0.01, [("ip", "in")])
+    figures = ripple.report(waves, SETTLE, RIPPLE, 0.01, [("ip", "in")], spectrum=False)
+    assert "spur_dbc" not in figures
+    assert figures["spur_crossings_dbc"] == pytest.approx(-45.0, abs=0.3)
+
+
 @pytest.mark.parametrize("peak", [0.5e-3, 2e-3])
 def test_ripple_amplitude_of_a_bias_node(peak):
     # a bias node with its DC level, the ripple and a carrier harmonic

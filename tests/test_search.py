@@ -403,3 +403,13 @@ def test_a_failed_run_among_several_fails(tmp_path, monkeypatch):
 def test_garbled_jobs_fail(tmp_path, jobs):
     with pytest.raises(search.RunError):
         search.Corner({**ENVIRONMENT, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_JOBS": jobs})
+
+
+@pytest.mark.parametrize("periods, accepted", [("2", False), ("3", True), ("8", True)])
+def test_ripple_periods_of_the_fit(tmp_path, periods, accepted):
+    environment = {**ENVIRONMENT, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RIPPLE_PERIODS": periods}
+    if accepted:
+        assert search.Corner(environment).ripple_periods == int(periods)
+    else:
+        with pytest.raises(search.RunError):
+            search.Corner(environment)
