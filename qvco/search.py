@@ -32,8 +32,24 @@ PUSH_STEP_V = 0.05
 RIPPLE_V = 0.010
 RIPPLE_HZ = 20e6
 RIPPLE_PERIODS = 8
-RIPPLE_SETTLE_NS = 250      # five of the varactor network's 50 ns time constants
+RIPPLE_SETTLE_NS = 150      # three of the varactor network's 50 ns time constants
 SOURCE_RANGE_OHM = (1e-3, 1e3)   # the tuning source's resistance, 0 to 1 kohm
+
+# printed names of the ripple figures of one case
+RIPPLE_FIGURES = {
+    "f_mhz":              "f_{}_mhz",
+    "spur_dbc":           "spur_{}_dbc",
+    "spur_crossings_dbc": "spur_crossings_{}_dbc",
+    "deviation_khz":      "deviation_{}_khz",
+    "fm_phase_deg":       "fm_phase_{}_deg",
+    "am_pct":             "am_{}_pct",
+    "am_phase_deg":       "am_phase_{}_deg",
+    "am_tank_pct":        "am_tank_{}_pct",
+    "vbuf_mv":            "vbuf_ripple_{}_mv",
+    "vtail_mv":           "vtail_ripple_{}_mv",
+    "pm_dbc":             "pm_sideband_{}_dbc",
+    "am_dbc":             "am_sideband_{}_dbc",
+}
 COIL_NH = 3.0
 
 # typical kit MIM: 1.5 fF/um2 and 0.04 fF/um of perimeter
@@ -60,8 +76,18 @@ class Corner:
             # a Norton reference for the port table's output resistance (--at ibias_rout=...)
             self.ibias_rout = float(environ.get("SIGNOFF_IBIAS_ROUT", "1e12"))
             self.vtune = float(environ["SIGNOFF_VTUNE_V"]) if "SIGNOFF_VTUNE_V" in environ else None
+            # ngspice runs at once in the ripple bench (--at jobs=N), for a run of one corner
+            self.jobs = int(float(environ.get("SIGNOFF_JOBS", "1")))
+            # ripple periods of a ripple run (--at ripple_periods=N); fewer than the
+            # spectrum's eight give the zero-crossing fit alone
+            self.ripple_periods = int(float(environ.get("SIGNOFF_RIPPLE_PERIODS", RIPPLE_PERIODS)))
         except (KeyError, ValueError) as error:
             raise RunError(f"signoff environment incomplete: {error}") from error
+        if self.jobs < 1:
+            raise RunError(f"jobs must be at least 1, not {self.jobs}")
+        if self.ripple_periods < sidebands.MIN_PERIODS_CROSSINGS:
+            raise RunError(f"ripple_periods must be at least {sidebands.MIN_PERIODS_CROSSINGS}, "
+                           f"not {self.ripple_periods}")
         self.count = 0
 
     def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None,
@@ -85,17 +111,33 @@ class Corner:
         return "\n".join(lines)
 
     def run(self, text, name):
-        self.count += 1
-        folder = self.folder / f"{self.count:02d}_{name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "run.sp"
-        path.write_text(text)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                                capture_output=True, text=True)
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "fatal error" in result.stdout:
-            raise RunError(f"ngspice failed in {folder}")
-        return folder
+        return self.run_many([(text, name)])[0]
+
+    def run_many(self, decks):
+        """Run (text, name) decks, at most self.jobs at once, and return their folders in order."""
+        folders = []
+        for text, name in decks:
+            self.count += 1
+            folder = self.folder / f"{self.count:02d}_{name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(text)
+            folders.append(folder)
+        waiting, running, failed = list(folders), [], []
+        while waiting or running:
+            while waiting and len(running) < self.jobs:
+                folder = waiting.pop(0)
+                log = open(folder / "run.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", str(folder / "run.sp")], cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT, text=True)
+                running.append((process, folder, log))
+            process, folder, log = running.pop(0)
+            process.wait()
+            log.close()
+            if process.returncode != 0 or "fatal error" in (folder / "run.log").read_text():
+                failed.append(folder)
+        if failed:
+            raise RunError(f"ngspice failed in {', '.join(map(str, failed))}")
+        return folders
 
 
 # ------------------------------------------------------------------------------
@@ -302,39 +344,82 @@ def iq(corner):
     print(f"imrr_db = {measure.worst(results):.3f}")
 
 
-def ripple(corner):
-    """Supply-ripple sidebands at mid-band, at both ends of the tuning source range.
+TRAN_RIPPLE = """save ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn xdut.vbuf xdut.vtail
+tran 5p {stop}n
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt ioutp ioutn qoutp qoutn xdut.ip xdut.in xdut.qp xdut.qn xdut.vbuf xdut.vtail"""
 
-    --at vtune_v=V runs at that tuning voltage of the covering code instead,
-    to check the body-effect cancel away from mid-band.
+
+def ripple_deck(corner, code, vtune, source, point):
+    """Deck and name of one supply-ripple run at code and vtune with the given tuning source."""
+    label = f"{point}_source{source:g}"
+    stop = RIPPLE_SETTLE_NS + corner.ripple_periods * 1e9 / RIPPLE_HZ + 1
+    text = corner.deck(f"ripple run {label}", code, vtune, TRAN_RIPPLE.format(stop=stop),
+                       ripple_v=RIPPLE_V, source_ohm=source)
+    return text, f"ripple_{label}"
+
+
+def ripple_figures(folder, spectrum=True):
+    """Figures of one supply-ripple run.
+
+    The tank's amplitude modulation and the ripple on vbuf and vtail are
+    given beside the outputs' figures, to tell the buffers' own modulation
+    from the tank's.
+    """
+    waves = measure.read_wrdata(folder / "out.txt")
+    settle = RIPPLE_SETTLE_NS * 1e-9
+    figures = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("ioutp", "ioutn"), ("qoutp", "qoutn")],
+                               spectrum)
+    tank = sidebands.report(waves, settle, RIPPLE_HZ, RIPPLE_V, [("xdut.ip", "xdut.in"), ("xdut.qp", "xdut.qn")],
+                            spectrum=False)
+    figures["am_tank_pct"] = tank["am_pct"]
+    for node in ("vbuf", "vtail"):
+        figures[f"{node}_mv"] = 1e3 * sidebands.ripple_amplitude(waves["time"], waves[f"xdut.{node}"],
+                                                                  settle, RIPPLE_HZ)
+    return figures
+
+
+def ripple(corner):
+    """Supply-ripple sidebands at the band points of iq, with a tuning source of 0 and 1 kohm.
+
+    --at vtune_v=V runs at that tuning voltage of the covering code instead.
     """
     code, _, _, points = find_code(corner, limit=2)
-    if corner.vtune is None:
-        vtune, result = tune_to(corner, code, BAND_MID_MHZ, points)
-    else:
-        vtune = corner.vtune
-        result = oscillate(corner, code, vtune)
     print(f"code = {code}")
-    print(f"vtune_v = {vtune:.4f}")
-    print(f"f_mhz = {result.f_hz / 1e6:.3f}")
-    stop = RIPPLE_SETTLE_NS + RIPPLE_PERIODS * 1e9 / RIPPLE_HZ + 1
-    runs = []
-    for source in SOURCE_RANGE_OHM:
-        label = f"source{source:g}"
-        text = corner.deck(f"ripple run {label}", code, vtune, TRAN.format(stop=stop),
-                           ripple_v=RIPPLE_V, source_ohm=source)
-        folder = corner.run(text, f"ripple_{label}")
-        waves = measure.read_wrdata(folder / "out.txt")
-        figures = sidebands.report(waves, RIPPLE_SETTLE_NS * 1e-9, RIPPLE_HZ, RIPPLE_V,
-                                   [("ioutp", "ioutn"), ("qoutp", "qoutn")])
-        tag = "0" if source < 1 else f"{source / 1e3:g}k"
-        for name, value in figures.items():
-            print(f"{name}_source_{tag} = {value:.3f}")
-        runs.append(figures)
-    spur = measure.worst([run["spur_dbc"] for run in runs], lowest=False)
-    check = measure.worst([abs(run["spur_dbc"] - run["spur_crossings_dbc"]) for run in runs], lowest=False)
-    print(f"spur_dbc = {spur:.3f}")
-    print(f"spur_check_db = {check:.3f}")
+    if corner.vtune is None:
+        middle = 0.5 * (VTUNE_LOW + VTUNE_HIGH)
+        points[middle] = oscillate(corner, code, middle).f_hz / 1e6
+        placed = {}
+        # the band edges first, so that mid-band is placed between four measured points
+        for target in (BAND_LOW_MHZ, BAND_HIGH_MHZ, BAND_MID_MHZ):
+            placed[int(target)], _ = tune_to(corner, code, target, points, limit=3)
+        placed = {name: placed[name] for name in sorted(placed)}
+    else:
+        placed = {"at": corner.vtune}
+
+    cases = [(point, vtune, source) for point, vtune in placed.items() for source in SOURCE_RANGE_OHM]
+    folders = corner.run_many([ripple_deck(corner, code, vtune, source, point) for point, vtune, source in cases])
+    spectrum = corner.ripple_periods >= sidebands.MIN_PERIODS
+    if not spectrum:
+        print(f"# {corner.ripple_periods} ripple periods: zero-crossing fit only, "
+              f"the spectrum needs {sidebands.MIN_PERIODS}")
+    spurs, fits, checks = [], [], []
+    for (point, vtune, source), folder in zip(cases, folders):
+        figures = ripple_figures(folder, spectrum)
+        tag = f"{point}_source_{'0' if source < 1 else f'{source / 1e3:g}k'}"
+        print(f"vtune_{tag}_v = {vtune:.4f}")
+        for name, form in RIPPLE_FIGURES.items():
+            if name in figures:
+                print(f"{form.format(tag)} = {figures[name]:.3f}")
+        fits.append(figures["spur_crossings_dbc"])
+        if spectrum:
+            spurs.append(figures["spur_dbc"])
+            checks.append(abs(figures["spur_dbc"] - figures["spur_crossings_dbc"]))
+    print(f"spur_crossings_dbc = {measure.worst(fits, lowest=False):.3f}")
+    if spectrum:
+        print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
+        print(f"spur_check_db = {measure.worst(checks, lowest=False):.3f}")
 
 
 def split_tail(text):
