@@ -867,6 +867,10 @@ def sensitivity_control(nodes, vdd, saved):
 
 
 def sensitivity_runs(corner, code, vtune):
+    return sensitivity_results(corner.run(*sensitivity_deck(corner, code, vtune)))
+
+
+def sensitivity_deck(corner, code, vtune):
     """Frequency and tank amplitude of the transistors with each bias node moved alone.
 
     Every bias node is held at its operating point by a source behind a
@@ -891,8 +895,11 @@ def sensitivity_runs(corner, code, vtune):
                      + sorted({node for node, _, _ in nodes.values()}))
     control = sensitivity_control(nodes, corner.vdd, saved)
     text = corner.deck(f"sensitivities at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
-    folder = corner.run(text, f"model_sensitivity_code{code}")
+    return text, f"model_sensitivity_code{code}"
 
+
+def sensitivity_results(folder):
+    """Sensitivities and the base run's figures from the waves of a sensitivity deck."""
     results, means = {}, {}
     for case, moved, step in SENSITIVITY_CASES:
         waves = measure.read_wrdata(folder / f"{case}.txt")
@@ -1033,15 +1040,16 @@ def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities
 
     It holds the tank with and without the IQ capacitor, the device tables
     and gate lag, the supply transfers and the buffer, and with
-    sensitivities=True the transistors' frequency and amplitude
-    sensitivities to each bias node.
+    sensitivities the transistors' frequency and amplitude sensitivities to
+    each bias node (True to run them here, or the results of a run made
+    already).
     """
     tank, extra_c, vtail = tank_point(corner, code, vtune, side_um)
     if devices is None:
         devices = device_tables(corner, roles, vtail)
     correction = ()
     if sensitivities:
-        sensitivity, transistor = sensitivity_runs(corner, code, vtune)
+        sensitivity, transistor = sensitivity_runs(corner, code, vtune) if sensitivities is True else sensitivities
         bias = transistor["bias_v"]
         delta = varactor_average(corner, roles, bias["gate"], bias["channel"], transistor["varactor_v"])
         correction = varactor_correction(delta)
@@ -1122,10 +1130,13 @@ def model_bench(corner):
         code, band, middle = corner.code, {"point": corner.vtune}, "point"
     print(f"code = {code}")
 
+    # the points' transients are the long runs, so they run side by side (--jobs)
+    folders = corner.run_many([sensitivity_deck(corner, code, vtune) for vtune in band.values()])
     spurs, tables = [], {}
-    for label, vtune in band.items():
+    for (label, vtune), folder in zip(band.items(), folders):
         side = search.mim_side_um(search.EXTRA_CAP_SHARE * interpolate_tank(tanks, code, vtune)["c_f"])
-        tables[label] = build_table(corner, code, vtune, side, roles, devices, sensitivities=True)
+        tables[label] = build_table(corner, code, vtune, side, roles, devices,
+                                    sensitivities=sensitivity_results(folder))
         spurs += spur_report(tables[label], label)
     print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
 
@@ -1243,11 +1254,17 @@ class BenchCorner(search.Corner):
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     benches = {"model": model_bench, "agree": agree_bench, "split": split_bench}
+    jobs = 1
+    if len(argv) == 3 and argv[1] == "--jobs" and argv[2].isdigit() and int(argv[2]) >= 1:
+        jobs = int(argv[2])
+        argv = argv[:1]
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m qvco.blocks model|agree|split", file=sys.stderr)
+        print("usage: python3 -m qvco.blocks model|agree|split [--jobs N]", file=sys.stderr)
         return 2
     try:
-        benches[argv[0]](BenchCorner())
+        corner = BenchCorner()
+        corner.jobs = max(corner.jobs, jobs)
+        benches[argv[0]](corner)
     except (search.RunError, measure.MeasureError, model.ModelError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1

@@ -223,3 +223,9 @@ def test_every_case_forces_its_own_level():
         # a case that moves its nodes down reads a level below rest, never the other case's
         assert all(levels[variable] == pytest.approx(step) for variable in forced)
     assert levels["gate0_gate"] == pytest.approx(-levels["gate0_gate_down"])
+
+
+def test_bench_refuses_a_garbled_job_count(capsys):
+    for argv in (["model", "--jobs", "0"], ["model", "--jobs", "x"], ["model", "--jobs"], ["noise"]):
+        assert blocks.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
