@@ -126,14 +126,19 @@ class Corner:
         while waiting or running:
             while waiting and len(running) < self.jobs:
                 folder = waiting.pop(0)
-                log = open(folder / "run.log", "w")
+                # stdout and stderr go to files of their own, because ngspice's notes on
+                # stderr would otherwise break the lines that the benches read
+                streams = [open(folder / "run.out", "w"), open(folder / "run.err", "w")]
                 process = subprocess.Popen(["ngspice", "-b", str(folder / "run.sp")], cwd=folder,
-                                           stdout=log, stderr=subprocess.STDOUT, text=True)
-                running.append((process, folder, log))
-            process, folder, log = running.pop(0)
+                                           stdout=streams[0], stderr=streams[1], text=True)
+                running.append((process, folder, streams))
+            process, folder, streams = running.pop(0)
             process.wait()
-            log.close()
-            if process.returncode != 0 or "fatal error" in (folder / "run.log").read_text():
+            for stream in streams:
+                stream.close()
+            output = (folder / "run.out").read_text()
+            (folder / "run.log").write_text(output + (folder / "run.err").read_text())
+            if process.returncode != 0 or "fatal error" in output:
                 failed.append(folder)
         if failed:
             raise RunError(f"ngspice failed in {', '.join(map(str, failed))}")

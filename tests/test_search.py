@@ -366,6 +366,7 @@ ls "$BUSY" | wc -l >> "$BUSY/../counts"
 sleep 0.3
 rm "$BUSY/$$"
 grep -q fail "$2" && exit 1
+printf 'model_value a ' ; echo 'Note: gmin stepping' >&2 ; echo 1
 echo done
 """
 
@@ -388,7 +389,9 @@ def test_runs_at_once_stay_within_jobs(tmp_path, monkeypatch, jobs):
     corner = search.Corner({**ENVIRONMENT, "SIGNOFF_DIR": str(tmp_path / "runs"), "SIGNOFF_JOBS": str(jobs)})
     folders = corner.run_many([(f"deck {n}\n", f"run{n}") for n in range(4)])
     assert [folder.name for folder in folders] == ["01_run0", "02_run1", "03_run2", "04_run3"]
-    assert all((folder / "run.log").read_text() == "done\n" for folder in folders)
+    # the notes on stderr come after the whole of stdout, never inside its lines
+    assert all((folder / "run.log").read_text() == "model_value a 1\ndone\nNote: gmin stepping\n"
+               for folder in folders)
     assert max(int(line) for line in counts.read_text().split()) == jobs
 
 
