@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from qvco import measure, model, search
+from qvco import measure, model, noise, search
 
 TANK_NODES = ("ip", "in", "qp", "qn")
 OTHER_TANK = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
@@ -710,6 +710,7 @@ def model_bench(corner):
     print(f"noise_factor = {factor:.3f}")
     print(f"q_loaded = {q_loaded:.3f}")
     pn = model.leeson_dbc_hz(plain.f_hz, OFFSET_HZ, q_loaded, factor, transistor["swing_v"], g, table["temp_c"])
+    pn = noise.bias_noise(corner, table, pn)
     print(f"pn_1mhz_dbc_hz = {pn:.2f}")
 
 
