@@ -775,6 +775,15 @@ def split_bench(corner):
             print(f"ratio_tank_{case}_{tail} = {solution.ratio:.5f}")
 
 
+# When Newton, gmin and source stepping all fail, ngspice falls back to a
+# transient operating point of 10 us, which never ends on a circuit that
+# oscillates, so it is switched off. Every analysis is also held to a count of
+# output points, which a transient of these benches (about 15000 points for
+# 30 ns) stays well inside and a dc sweep (at most 2145 points) never reaches.
+POINT_LIMIT = 60000
+RUN_BOUND = ("optran 1 1 1 0 10u 0", f"stop after {POINT_LIMIT}")
+
+
 class BenchCorner(search.Corner):
     def __init__(self, environ=None):
         import os
@@ -785,6 +794,17 @@ class BenchCorner(search.Corner):
             self.code = int(float(environ["SIGNOFF_CODE"])) if "SIGNOFF_CODE" in environ else None
         except (KeyError, ValueError) as error:
             raise search.RunError(f"signoff environment incomplete: {error}") from error
+
+    def run(self, text, name):
+        lines = text.split("\n")
+        if ".control" not in lines:
+            raise search.RunError(f"{name}: the deck has no control section to bound")
+        start = lines.index(".control") + 1
+        folder = super().run("\n".join(lines[:start] + list(RUN_BOUND) + lines[start:]), name)
+        if "simulation interrupted" in (folder / "run.log").read_text():
+            raise search.RunError(f"{name}: an analysis reached {POINT_LIMIT} points before its end "
+                                  f"(see {folder})")
+        return folder
 
 
 def main(argv=None):
