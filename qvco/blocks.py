@@ -337,18 +337,14 @@ BUFFER_CASES = ("nominal", "vdd", "bias", "cm")
 def supply_transfer(corner, code, vtune):
     """Operating point with en high, the 20 MHz transfer from vdd to each node, and a buffer's transfer.
 
-    A copy of the buffer on copies of vcmb and vbuf gives the static
-    transfer from its gates, which are forced, and a second copy the
-    divider from its input pins to its gates at 2.44 GHz.
+    A copy of the buffer on copies of vcmb and vbuf gives the divider from
+    its input pins to its gates at 2.44 GHz, and buffer_transfer the static
+    transfer from its gates at the operating point.
     """
     extra = ["Vbuf_dvdd buf_dvdd 0 dc 0", "Vbuf_dbias buf_dbias 0 dc 0", "Vbuf_dcm buf_dcm 0 dc 0",
              "Bbuf_vdd buf_vdd 0 v = v(vdd) + v(buf_dvdd)",
              "Bbuf_bias buf_bias 0 v = v(xdut.vbuf) + v(buf_dbias)",
              "Bbuf_cm buf_cm 0 v = v(xdut.vcmb) + v(buf_dcm)",
-             "xbuf_static buf_inp buf_inn buf_outp buf_outn buf_cm buf_bias buf_vdd 0 qvco_buffer",
-             "Vbuf_inp buf_inp 0 dc 1.2", "Vbuf_inn buf_inn 0 dc 1.2", "Vbuf_diff buf_diff 0 dc 0",
-             "Bbuf_gp xbuf_static.gp 0 v = v(buf_cm) + v(buf_diff) / 2",
-             "Bbuf_gn xbuf_static.gn 0 v = v(buf_cm) - v(buf_diff) / 2",
              "xbuf_ac div_inp div_inn div_outp div_outn buf_cm buf_bias buf_vdd 0 qvco_buffer",
              "Vdiv_inp div_inp 0 dc 1.2 ac 0", "Vdiv_inn div_inn 0 dc 1.2 ac 0"]
     control = ["op"]
@@ -363,15 +359,7 @@ def supply_transfer(corner, code, vtune):
         control.append("destroy")
     control += ["alter @vsupply[acmag] = 0", "alter @vdiv_inp[acmag] = 0.5", "alter @vdiv_inn[acmag] = -0.5",
                 "ac lin 1 2.44e9 2.44e9",
-                echo("divider", "abs(v(xbuf_ac.gp) - v(xbuf_ac.gn))"), "destroy",
-                "set wr_singlescale", "set wr_vecnames"]
-    for name in BUFFER_CASES:
-        if name != "nominal":
-            control.append(f"alter vbuf_d{name} dc = {STEP_V}")
-        control += [f"dc vbuf_diff {BUFFER_SWEEP[0]} {BUFFER_SWEEP[1]} {BUFFER_SWEEP[2]}",
-                    "let out = v(buf_outp) - v(buf_outn)", f"wrdata buffer_{name}.txt out", "destroy"]
-        if name != "nominal":
-            control.append(f"alter vbuf_d{name} dc = 0")
+                echo("divider", "abs(v(xbuf_ac.gp) - v(xbuf_ac.gn))"), "destroy"]
     text = corner.deck(f"supply transfer at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
     folder = corner.run(text, f"model_supply_code{code}")
     values = read_values(folder)
@@ -380,14 +368,44 @@ def supply_transfer(corner, code, vtune):
         transfers[name] = {label: list(need(values, f"h_{label}_{name}_re", f"h_{label}_{name}_im"))
                            for label in ("short", "test", "open")}
     operating = {name: need(values, f"dc_{name}")[0] for name in SUPPLY_NODES}
+    buffer = buffer_transfer(corner, code, operating)
+    buffer["divider"] = need(values, "divider")[0]
+    return transfers, operating, buffer
+
+
+def buffer_transfer(corner, code, operating):
+    """Static transfer of a buffer from its forced gates, nominal and with vdd, vbuf and vcmb moved.
+
+    The buffer runs alone on the operating point's bias voltages. Swept in
+    the whole circuit, every point solved the oscillator's operating point
+    again, which found no solution with the varactor gates at vdd.
+    """
+    lines = ["buffer transfer", f".include {corner.header}", f".include {corner.netlist}",
+             "Vbuf_dvdd buf_dvdd 0 dc 0", "Vbuf_dbias buf_dbias 0 dc 0", "Vbuf_dcm buf_dcm 0 dc 0",
+             f"Bbuf_vdd buf_vdd 0 v = {operating['vdd']:.9g} + v(buf_dvdd)",
+             f"Bbuf_bias buf_bias 0 v = {operating['vbuf']:.9g} + v(buf_dbias)",
+             f"Bbuf_cm buf_cm 0 v = {operating['vcmb']:.9g} + v(buf_dcm)",
+             "xbuf_static buf_inp buf_inn buf_outp buf_outn buf_cm buf_bias buf_vdd 0 qvco_buffer",
+             "Vbuf_inp buf_inp 0 dc 1.2", "Vbuf_inn buf_inn 0 dc 1.2", "Vbuf_diff buf_diff 0 dc 0",
+             "Bbuf_gp xbuf_static.gp 0 v = v(buf_cm) + v(buf_diff) / 2",
+             "Bbuf_gn xbuf_static.gn 0 v = v(buf_cm) - v(buf_diff) / 2",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for name in BUFFER_CASES:
+        if name != "nominal":
+            lines.append(f"alter vbuf_d{name} dc = {STEP_V}")
+        lines += [f"dc vbuf_diff {BUFFER_SWEEP[0]} {BUFFER_SWEEP[1]} {BUFFER_SWEEP[2]}",
+                  "let out = v(buf_outp) - v(buf_outn)", f"wrdata buffer_{name}.txt out", "destroy"]
+        if name != "nominal":
+            lines.append(f"alter vbuf_d{name} dc = 0")
+    folder = corner.run("\n".join(lines + [".endc", ".end", ""]), f"model_buffer_code{code}")
     sweep = grid(BUFFER_SWEEP)
-    buffer = {"v_in": sweep.tolist(), "divider": need(values, "divider")[0], "step_v": STEP_V}
+    buffer = {"v_in": sweep.tolist(), "step_v": STEP_V}
     for name in BUFFER_CASES:
         output = measure_table(folder / f"buffer_{name}.txt", ("out",))["out"]
         if len(output) != len(sweep):
             raise search.RunError(f"buffer transfer has {len(output)} points, not {len(sweep)}")
         buffer["v_out" if name == "nominal" else f"v_out_{name}"] = output.tolist()
-    return transfers, operating, buffer
+    return buffer
 
 
 def device_noise(corner, roles, solution, core, vtail, f_hz):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -48,3 +49,39 @@ def test_deck_without_control_section_is_not_run(tmp_path, monkeypatch):
     with pytest.raises(search.RunError):
         corner(tmp_path).run("title\nV1 a 0 1\n.op\n.end\n", "case")
     assert calls == []
+
+
+# ------------------------------------------------------------------------------
+# Buffer transfer on the operating point
+# ------------------------------------------------------------------------------
+
+OPERATING = {"vdd": 1.08, "vbuf": 0.5349, "vcmb": 0.9481}
+
+
+def fake_sweeps(monkeypatch, points):
+    def run(command, cwd, capture_output, text):
+        for name in blocks.BUFFER_CASES:
+            rows = "\n".join(f"{k * 0.01 - 1:.2f} {k * 1e-3:.6f}" for k in range(points))
+            (Path(cwd) / f"buffer_{name}.txt").write_text(f"v-sweep out\n{rows}\n")
+        return SimpleNamespace(returncode=0, stdout="", stderr="")
+
+    monkeypatch.setattr(subprocess, "run", run)
+
+
+def test_buffer_runs_alone_on_the_operating_point(tmp_path, monkeypatch):
+    fake_sweeps(monkeypatch, 201)
+    buffer = blocks.buffer_transfer(corner(tmp_path), 8, OPERATING)
+    deck = next(tmp_path.glob("*_model_buffer_code8")).joinpath("run.sp").read_text()
+    assert "Bbuf_vdd buf_vdd 0 v = 1.08 + v(buf_dvdd)" in deck
+    assert "Bbuf_bias buf_bias 0 v = 0.5349 + v(buf_dbias)" in deck
+    assert "Bbuf_cm buf_cm 0 v = 0.9481 + v(buf_dcm)" in deck
+    assert "xdut" not in deck and "qvco.spice" not in deck
+    assert len(buffer["v_in"]) == 201 and buffer["v_in"][0] == -1.0 and buffer["v_in"][-1] == 1.0
+    assert buffer["v_out"][200] == pytest.approx(0.2)
+    assert set(buffer) == {"v_in", "step_v", "v_out", "v_out_vdd", "v_out_bias", "v_out_cm"}
+
+
+def test_short_buffer_sweep_raises(tmp_path, monkeypatch):
+    fake_sweeps(monkeypatch, 150)
+    with pytest.raises(search.RunError):
+        blocks.buffer_transfer(corner(tmp_path), 8, OPERATING)
