@@ -35,7 +35,10 @@ SUPPLY_NODES = {
     "vdd": "vdd",
 }
 SOURCE_TEST_OHM = 1e3
-SOURCE_OPEN_OHM = 1e12
+# At 1e12 the varactors' leakage moved the channel node by 0.3 V in the open
+# case, and its operating point then failed at ss_cold. 1e9 is still open
+# against the pin's few kohm at 20 MHz.
+SOURCE_OPEN_OHM = 1e9
 SOURCE_SHORT_OHM = 1e-3
 STEP_V = 0.02                   # perturbation of each bias node
 AC_BAND = (2.0e9, 3.0e9, 21)
@@ -357,7 +360,8 @@ def supply_transfer(corner, code, vtune):
             control += [echo(f"h_{label}_{name}_re", f"real(v({node}))"),
                         echo(f"h_{label}_{name}_im", f"imag(v({node}))")]
         control.append("destroy")
-    control += ["alter @vsupply[acmag] = 0", "alter @vdiv_inp[acmag] = 0.5", "alter @vdiv_inn[acmag] = -0.5",
+    control += [f"alter rtune = {SOURCE_TEST_OHM:g}", "alter @vsupply[acmag] = 0",
+                "alter @vdiv_inp[acmag] = 0.5", "alter @vdiv_inn[acmag] = -0.5",
                 "ac lin 1 2.44e9 2.44e9",
                 echo("divider", "abs(v(xbuf_ac.gp) - v(xbuf_ac.gn))"), "destroy"]
     text = corner.deck(f"supply transfer at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
