@@ -80,10 +80,10 @@ def check_thermal(r_ohm, density, temp_c, name):
 def gains(sensitivity):
     """Frequency gain of each varactor bias node, Hz/V.
 
-    The gate sensitivity was measured with the four gates moved together. A
-    single gate moves one of the four varactors, which shifts its own tank by
-    half and the coupled pair's frequency by a quarter as much, so each gate
-    takes a quarter of it.
+    The gate sensitivity was measured with the four gates moved together. One
+    gate moves its own tank half as far as the tank's two gates together, and
+    the coupled cores follow the mean of their two tanks, so each gate takes
+    a quarter of it.
     """
     result = {}
     for name in ("gate", "channel"):

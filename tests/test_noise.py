@@ -129,6 +129,14 @@ def test_frequency_output_chains_every_node_with_its_gain():
     assert "X362_check check_tune_resistor 0 0 rppd l=30.5u w=2u" in lines
 
 
+def test_control_runs_both_sources_with_an_ac_input():
+    control = noise.control_lines("fm_channel")
+    first_noise = next(k for k, line in enumerate(control) if line.startswith("noise "))
+    assert control.index("alter @vtune[acmag] = 1") < first_noise
+    assert "alter rtune = 0.001" in control and "alter rtune = 1000" in control
+    assert "noise v(fm_channel) vtune lin 1 1e+06 1e+06 1" in control
+
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
