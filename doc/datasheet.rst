@@ -504,7 +504,7 @@ compress the amplitude ratio through their static transfer.
 
 Every parameter comes from simulations at the corner in use, through the
 corner's models and the cell netlists that the sign-off run uses, with the
-extracted core. The ``model`` bench makes six ngspice runs a corner:
+extracted core. The ``model`` bench makes eight ngspice runs a corner:
 
 .. list-table::
    :header-rows: 1
@@ -529,8 +529,11 @@ extracted core. The ``model`` bench makes six ngspice runs a corner:
      - operating point with ``en`` high, the 20 MHz transfer from ``vdd``
        to the varactor gate, the varactor source and drain, ``vvar``,
        ``vtail``, ``voff``, ``vbuf``, ``vcmb`` and the tank for a tuning
-       source of 0, 1 kohm and open, and the static transfer of a buffer
-       with its input divider
+       source of 0, 1 kohm and open, and a buffer's input divider at
+       2.44 GHz
+   * - buffer
+     - ``.dc`` of a buffer alone from its gates, on the operating point's
+       ``vdd``, ``vbuf`` and ``vcmb`` and with each moved by 20 mV
    * - sensitivities
      - six transients of the oscillating circuit, each with one bias node
        moved and the others held behind chokes: the frequency and tank
@@ -539,9 +542,21 @@ extracted core. The ``model`` bench makes six ngspice runs a corner:
    * - noise
      - ``.noise`` of a switching device, a coupling device and the tail at
        16 phases of the model's waveforms
+   * - bias noise
+     - ``.noise`` at 1 MHz of the whole circuit with ``en`` high, on the
+       frequency that the varactor gates and channel node give through their
+       sensitivities, for a tuning source of 0 and 1 kohm (Section 7.2)
 
 The varactor body sits at ``vss`` and is not tied to its channel side, so
 its transfer from ``vdd`` is zero and its term drops out.
+
+Every run of the ``model``, ``agree`` and ``model_split`` benches is bounded
+by count. The transient operating point that ngspice tries when Newton, gmin
+and source stepping have failed is switched off, because it runs for 10 us
+and never ends on a circuit that oscillates. Every analysis is stopped after
+60000 output points, and a run that is stopped ends the bench with an error.
+A 30 ns sensitivity transient takes about 15000 points at tt, and the
+largest ``.dc`` table 2145. The Python solver is held to 60 Newton steps.
 
 5.3 Agreement with the transistors
 ----------------------------------
@@ -789,9 +804,16 @@ transistors meet the specification's -40 dBc at both points, and the
 7 Phase noise
 =============
 
-The phase noise is a Leeson estimate at 1 MHz offset, not a simulation:
-ngspice has no periodic noise analysis and its devices are silent in
-transient. The ``model`` bench takes the noise factor F from ``.noise`` of a
+The phase noise at 1 MHz offset is an estimate of the model, not a
+simulation, because ngspice has no periodic noise analysis and its devices
+are silent in transient. It is the sum of two terms that are taken as
+uncorrelated: a Leeson term for the noise of the core's devices, and the
+frequency modulation by the noise on the bias nodes of the varactors.
+
+7.1 Core devices
+----------------
+
+The ``model`` bench takes the noise factor F from ``.noise`` of a
 switching device, a coupling device and the tail at 16 phases of the
 model's waveforms, referred to the I tank's differential port and averaged
 over the period without weighting by where in the cycle the noise falls,
@@ -806,7 +828,7 @@ swing from the bench's own transient:
 The figures below come from the CI run (model, extracted core). Flicker
 noise and its up-conversion are not in the estimate.
 
-The estimate at each corner is listed below.
+The Leeson term at each corner is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -842,11 +864,167 @@ The estimate at each corner is listed below.
      - 849
      - 579
      - 796
-   * - ``model.pn_1mhz_dbc_hz`` (dBc/Hz)
+   * - Leeson term (dBc/Hz)
      - -118.76
      - -121.19
      - -116.71
      - -120.46
+
+7.2 Varactor bias network
+-------------------------
+
+Each varactor gate is held at ``vvar`` through 20 kohm, and the shared
+channel node is fed from ``vtune`` through 4 kohm. The thermal noise of
+these resistors, of the tuning source and of ``vvar`` moves the varactors'
+bias and so the frequency. A node x with the noise density v_x and the
+frequency sensitivity K_x gives
+
+::
+
+    L(f_m) = (K_x v_x)^2 / (2 f_m^2),  f_m = 1 MHz
+
+K_x is the oscillating transistors' own sensitivity from the sensitivity
+runs (Section 5.2). The noise comes from ``.noise`` of the whole circuit with
+``en`` high at the model's point. The four gate nodes and the channel node
+are summed into one frequency output through noiseless controlled sources,
+so each device's share includes its path to the other varactor terminal,
+and ngspice lists it apart. Each gate takes a quarter of the four-gate
+sensitivity. One gate moves its own tank half as far as the tank's two gates
+together, and the coupled cores follow the mean of their two tanks.
+A scratch run of the sensitivity transients at tt with one gate moved
+(extracted core) gave 0.251 of the four-gate figure for the ``ip`` gate and
+0.261 for the ``qp`` gate. The run is made with a 0 ohm and a 1 kohm tuning
+source, and ``model.pn_1mhz_dbc_hz`` is the larger total. A copy of the gate
+resistor and of the tuning resistor in the same run is checked against
+4kTR, and the bench stops if either is off by more than 3 %. At tt the
+copies read 19.78 kohm with 18.11 nV/rtHz and 3.98 kohm with
+8.12 nV/rtHz, which is 4kTR.
+
+The terms at tt are listed below, from one run of ``signoff sim
+signoff/qvco.toml model --corner tt`` (model, extracted core, other blocks
+schematic, code 14 at 0.438 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Term at 1 MHz (dBc/Hz)
+     - 0 ohm source
+     - 1 kohm source
+   * - Leeson term of the core devices (Section 7.1)
+     - -118.76
+     - -118.76
+   * - one gate resistor (each of the four alike)
+     - -119.13
+     - -119.24
+   * - four gate resistors
+     - -113.11
+     - -113.21
+   * - tuning resistor, 4 kohm
+     - -113.22
+     - -113.44
+   * - tuning source
+     - below -170
+     - -119.44
+   * - ``vvar`` from the bias block
+     - -126.96
+     - -127.07
+   * - every other device of the circuit
+     - -149.06
+     - -148.94
+   * - bias network together
+     - -110.06
+     - -109.73
+   * - total
+     - -109.51
+     - -109.22
+
+The sensitivities were -413.3 MHz/V for the four gates (-103.3 MHz/V a
+gate) and 426.1 MHz/V for the channel node. The gate node carried
+17.0 nV/rtHz at 1 MHz and the channel node 7.7 nV/rtHz (8.4 nV/rtHz with the
+1 kohm source). The gate resistors and the tuning resistor give about the
+same share, and together they raise the phase noise by 9.5 dB over the
+Leeson term, so the total of -109.22 dBc/Hz misses the stretch row's
+-110 dBc/Hz at tt. Each gate resistor comes out 1.6 dB below its full 4kTR
+on its sensitivity (-117.57 dBc/Hz), because the gate node's own pole
+filters it and its share on the channel node, whose sensitivity has the
+opposite sign, cancels part of it.
+
+The figures at each corner are listed below, from one run of ``signoff run
+signoff/qvco.toml`` (model, extracted core, other blocks schematic), whose
+tt figures are those above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - code, tuning voltage
+     - 14, 0.438 V
+     - 8, 0.352 V
+     - 8, 0.465 V
+     - 21, 0.315 V
+   * - sensitivity, four gates / channel (MHz/V)
+     - -413 / 426
+     - -518 / 562
+     - -543 / 598
+     - -447 / 490
+   * - four gate resistors, 1 kohm source (dBc/Hz)
+     - -113.21
+     - -113.29
+     - -110.25
+     - -114.82
+   * - tuning resistor, 1 kohm source (dBc/Hz)
+     - -113.44
+     - -113.05
+     - -109.87
+     - -114.50
+   * - tuning source of 1 kohm (dBc/Hz)
+     - -119.44
+     - -119.42
+     - -116.34
+     - -120.01
+   * - ``vvar``, 1 kohm source (dBc/Hz)
+     - -127.07
+     - -128.00
+     - -124.80
+     - -127.93
+   * - bias network, 0 / 1 kohm (dBc/Hz)
+     - -110.06 / -109.73
+     - -109.77 / -109.61
+     - -106.70 / -106.49
+     - -111.28 / -110.97
+   * - Leeson term (dBc/Hz)
+     - -118.76
+     - -121.19
+     - -116.71
+     - -120.46
+   * - total, 0 / 1 kohm (dBc/Hz)
+     - -109.51 / -109.22
+     - -109.47 / -109.32
+     - -106.29 / -106.10
+     - -110.79 / -110.51
+   * - ``model.pn_1mhz_dbc_hz`` (dBc/Hz)
+     - -109.22
+     - -109.32
+     - -106.10
+     - -110.51
+
+The bias network sets the figure at every corner, and it is worst at ss_hot,
+where the resistors are hottest and largest and the sensitivities highest.
+The stretch row's -110 dBc/Hz is met only at ff_cold. The 4kTR check held at
+every corner.
+
+The noise is taken at the operating point with ``en`` high, which does not
+oscillate, so the varactors' filtering of the bias noise uses their
+capacitance at the bias point and not its average over the swing. The
+low-frequency noise of ``vtail``, ``voff`` and the tail current, and the
+reference current's own noise (the bench's source is ideal), are not in the
+estimate.
 
 8 Layout of the core
 ====================
@@ -931,7 +1109,8 @@ buffers as schematics. The following were not simulated, or only in part:
 - Periodic noise. ngspice has no periodic noise analysis and its devices are
   silent in transient, so no run gives phase noise. The transient benches
   start the oscillation from seeded noise current sources at the tank nodes.
-  The phase noise is the model's Leeson estimate (Section 7).
+  The phase noise is the model's estimate, a Leeson term for the core's
+  devices and the frequency noise of the varactor bias network (Section 7).
 - The coils. Each is a lumped model of 3.0 nH with a series resistance for a
   Q of 10 at 2.44 GHz and 27 C, rising by 0.39 %/K. The coil is not drawn or
   extracted, so its capacitance and its coupling to the core are in no run.
@@ -971,11 +1150,14 @@ reasons.
        and fails on any violation.
    * - ``qvco:faults:varactor_bias_vdd``
      - The sign-off tool cannot judge the planted varactor-bias fault while
-       ``spur`` fails at tt without it, and the fault's model run at
-       ss_cold does not finish within the bench's 30 minutes.
+       ``spur`` fails at tt without it. The fault's model run ends at every
+       corner, with the spur over -40 dBc at tt, ss_cold and ss_hot and at
+       -40.60 dBc at ff_cold ("Design failures", Section 21).
    * - ``ci_time``
      - The clean-clone CI run took 47.1 minutes on 8 cores, 30 of them in
-       that fault run, against the 30 minutes asked.
+       that fault's model run at ss_cold, which did not finish, against the
+       30 minutes asked. The run now ends in about 3.5 minutes a corner on
+       one thread, and the CI time with this change was not measured.
    * - ``model_split``
      - The model reads the shared tail of ``make split`` at tt 2.8 dB
        below the transistors (Section 5.4), against the 2 dB asked.

@@ -447,3 +447,75 @@ before. The channel node lost part of its RF ground with the smaller MIM,
 which raised its sensitivity to the channel side from 425 to 458 MHz/V at
 tt, so the transfer alone did not predict the change. The 36 um MIM was
 restored.
+
+21 Fault run of the model bench without end
+===========================================
+
+With the planted fault that ties the varactor bias pin to ``vdd``, the fault
+run's ``model`` bench at ss_cold did not finish within the bench's 30 minutes
+in two CI runs. The same bench was run on a patched copy (``signoff sim
+signoff/qvco.toml model --corner ss_cold -j 1``, extracted core). The
+static transfer of a buffer was then swept inside the whole circuit, so
+every sweep solved the oscillator's operating point again. With the
+varactor gates at ``vdd`` the first sweep's operating point failed in
+Newton, gmin and source stepping, and ngspice fell back to its transient
+operating point, a 10 us transient of the oscillating circuit. That run was
+stopped by hand after 10.9 minutes.
+
+The benches were changed, and the design was not. Every run of
+the block benches is bounded by count (datasheet, Section 5.2), after which
+the same run ended after 54 s with all four buffer sweeps aborted. The
+buffer's static transfer is now swept alone on the operating point's bias
+voltages. The fault's ``model`` bench on the patched copy then ended with a
+figure at every corner, as listed below (one run a corner, one thread).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 18 18 18
+
+   * - Corner
+     - Code, tuning voltage
+     - ``spur``, fault (dBc)
+     - ``spur``, design (dBc)
+     - Run time (s)
+   * - tt
+     - 12, 0.758 V
+     - -36.08
+     - -38.94
+     - 198
+   * - ss_cold
+     - 8, 0.602 V
+     - -38.34
+     - -44.39
+     - 224
+   * - ss_hot
+     - 8, 0.728 V
+     - -35.55
+     - -41.02
+     - 201
+   * - ff_cold
+     - 16, 0.665 V
+     - -40.60
+     - -49.01
+     - 208
+
+With the transient operating point switched off, the design's own
+``agree`` bench failed at ss_cold (code 7) in the supply run. Its case with
+the tuning source open (1e12 ohm) let the varactors' leakage move the channel
+node from 0.378 V to 0.63 to 0.69 V, and Newton, gmin and source stepping
+found no operating point there, which ngspice had reached before through the
+transient operating point. The open case is now 1e9 ohm, which moves the
+node by 44 mV and converges, and the buffer's input divider is taken with
+the 1 kohm source. The spur uses the open case only for a source resistance
+other than 0 and 1 kohm, so its figures do not depend on it.
+
+The fault raises the spur at every corner and takes it over -40 dBc at tt,
+ss_cold and ss_hot, but not at ff_cold. The design's figures and the
+fault run's, to the last printed digit, come again from one run of
+``signoff run signoff/qvco.toml -j 2`` after the changes, whose fault
+phase ended in 828 s and reported that ``spur`` fails without the fault
+too, so the catch cannot be judged. The healthy ``model`` bench at tt took
+231 s before the changes and 207 s after them, with the new bias noise run,
+on a machine shared with other runs. Of its figures only the spur moved, by
+at most 0.002 dB at the four corners, because the buffer's bias voltages
+are now read once from the operating point.

@@ -22,8 +22,10 @@ The core is drawn in Magic from the kit's own device generators
 of the whole circuit is simulated on the extracted core. The bank, the bias
 block and the buffers are schematics with estimated wire loads. A Python
 describing-function model (`qvco/model.py`, parameters from block
-simulations in `qvco/blocks.py`) gives the supply spur and a Leeson estimate
-of the phase noise, and is compared with the transistors on IMRR. The
+simulations in `qvco/blocks.py`) gives the supply spur and an estimate of
+the phase noise, and is compared with the transistors on IMRR. The phase
+noise is a Leeson term for the core's devices plus the frequency noise of the
+varactor bias network (`qvco/noise.py`). The
 datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
@@ -84,8 +86,11 @@ Every transistor row is met at every corner. Two rows of the model are not:
 against -40 dBc, and `model_agreement` reads 2.79 dB at ss_hot, against
 2 dB. Both are listed in `signoff/pending` with the attempts behind them, as
 is the planted varactor-bias fault, which the sign-off tool cannot judge
-while `spur` fails without it. The stretch row `phase_noise`, a Leeson
-estimate, reads -116.7 to -121.2 dBc/Hz at 1 MHz.
+while `spur` fails without it. The stretch row `phase_noise` reads -106.10
+to -110.51 dBc/Hz at 1 MHz (one run of `signoff run signoff/qvco.toml`,
+model, extracted core). The 20 kohm varactor gate resistors and the 4 kohm
+tuning resistor set it, about 9.5 dB above the Leeson term of the core's
+devices at tt.
 
 The planted fault `tests/faults/swap_q_coupling.patch` swaps the Q core's
 coupling polarity in the schematic and the layout alike, and the core is
@@ -193,11 +198,15 @@ The make targets are listed below.
 CI (`.ci/run`) builds everything from source, runs `signoff run` whole on
 `signoff/qvco_core.toml` and `signoff/qvco.toml`, regenerates the
 datasheet's table and compares it with the committed one, runs `make rules`
-and `make test`, and prints `signoff/pending`. The CI run of these figures,
-on a clean clone with 8 cores, took 47.1 minutes of wall time, over
-the 30 minutes asked, because the planted varactor-bias fault's model run at
-ss_cold does not finish before the bench's 30-minute time-out (listed in
-`signoff/pending`). Its CPU time was not measured.
+and `make test`, and prints `signoff/pending`. The last CI run, on a clean
+clone with 8 cores, took 47.1 minutes of wall time, over the 30 minutes
+asked, because the planted varactor-bias fault's model run at ss_cold did
+not finish before the bench's 30-minute time-out. Every run of the block
+benches is now bounded by count, and that fault's model run ends at every
+corner in about 3.5 minutes on one thread ("Design failures", section 21).
+The CI time with this change has not been measured (listed in
+`signoff/pending`). One run of `signoff run signoff/qvco.toml -j 2` on a
+shared machine took 61 minutes, 14 of them for the planted faults.
 
 ## 6 Tools
 
