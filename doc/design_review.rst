@@ -394,3 +394,89 @@ The findings below came up while the core was drawn and extracted.
        ratio raised from 0.45 to 0.61 (IMRR sweep of the core), which still
        recovers a wrong start at every corner.
      - ``iq`` and ``sequence_recovery`` at every corner, ``make sweep``.
+
+6 Review of the drawn core and the model
+========================================
+
+The drawn core, the model, the benches and CI were read again, and the
+extracted core was run in decks of the review's own at tt, ss_hot and
+ff_cold (10 mV of 20 MHz on the supply, a 300 ohm tuning source, 260 ns).
+The findings and what covers them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The model's spur was right only near the point where it was
+       compared: at its own point at tt (code 14, 0.438 V) it read
+       -38.94 dBc where the transistors read -46.6 dBc.
+     - high
+     - The 20 MHz transfers were right; the sensitivities were not. The
+       varactor gates and channel node are held by damped chokes, the
+       sensitivities are solved on the measured bias moves with the
+       varactor moved across itself and as a whole both ways, the
+       varactors' capacitance is averaged over their swing in the
+       transfers, and the bank's open switch drains carry their own
+       transfer ("Design failures", Section 22).
+     - ``spur`` at every corner; ``make ripple`` and ``make spur-check``
+       at the three band points of tt and ss_hot.
+   * - M2
+     - The model's frequency was 0.3 to 2.6 % above the transistors', so
+       it chose a code and tuning voltage of its own.
+     - high
+     - Charge tables of the switching and coupling devices, the varactors'
+       large-signal charge and the second harmonic common to the tank
+       nodes ("Design failures", Section 21). ``agree`` and ``model``
+       print both frequencies and their difference.
+     - ``agree`` (``f_difference_pct``) and ``model_agreement`` at every
+       corner.
+   * - M3
+     - The spur had 1.5 dB of margin at the band's low edge, and was judged
+       at mid-band only.
+     - high
+     - ``model.spur_dbc`` is the worst of the three band points of ``iq``
+       at both ends of the tuning source range, and ``make ripple`` runs
+       the same points on the transistors. The -46 dBc design target is
+       not met at every point (``ripple_margin``).
+     - ``spur``; ``make ripple``; ``ripple_margin`` in ``signoff/pending``.
+   * - M4
+     - The phase-noise estimate left out the varactor bias resistors,
+       about -108 dBc/Hz at 1 MHz by hand.
+     - medium
+     - ``.noise`` of the whole circuit into the model's own sensitivities
+       adds the gate resistors, the tuning resistor and source and
+       ``vvar``, and each part is printed (datasheet, Section 7.2). The
+       stretch row is missed.
+     - ``phase_noise`` (stretch), ``tests/test_noise.py``.
+   * - M5
+     - The planted varactor-bias fault was never judged, because its model
+       run at ss_cold did not finish, and CI took 47 minutes.
+     - high
+     - Every ngspice run of the block benches is bounded by count, the
+       buffer's transfer is swept on its own ("Design failures",
+       Section 23), and the model bench runs its three points side by
+       side.
+     - The fault in CI; ``tests/test_blocks.py``; the CI time in the
+       README.
+   * - M6
+     - The README did not open with its table of results.
+     - low
+     - The README's table is generated from the CI run by the same script
+       as the datasheet's, and CI fails when the committed table differs.
+     - ``.ci/run``, ``tests/test_datasheet.py``.
+   * - M7
+     - Bank code steps 16 to 0 to 31 while running, a 20 ns enable toggle,
+       and the peak device voltages were not covered.
+     - low
+     - None needed. In the review's runs at ss_cold and ff_cold I led Q by
+       89.8 to 89.9 degrees through the code steps, the toggle restarted
+       in quadrature with I leading, and the switching pair's peak
+       |Vds|, |Vgd| and |Vgs| was at most 0.87 V at ff_cold. These runs
+       were not repeated here.
+     - The review's runs only.
