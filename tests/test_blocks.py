@@ -50,8 +50,8 @@ def test_bound_opens_the_control_section(tmp_path, monkeypatch):
 
 
 def test_transient_that_reaches_the_limit_raises(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, "1 : condition met: stop after 60000\ntran simulation interrupted\n")
-    with pytest.raises(search.RunError, match="60000 points"):
+    fake_ngspice(monkeypatch, f"1 : condition met: stop after {blocks.POINT_LIMIT}\ntran simulation interrupted\n")
+    with pytest.raises(search.RunError, match=f"{blocks.POINT_LIMIT} points"):
         corner(tmp_path).run(DECK, "case")
 
 
@@ -99,7 +99,7 @@ def test_short_buffer_sweep_raises(tmp_path, monkeypatch):
 
 def test_runs_side_by_side_are_bounded_too(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "tran simulation interrupted\n")
-    with pytest.raises(search.RunError, match="60000 points"):
+    with pytest.raises(search.RunError, match=f"{blocks.POINT_LIMIT} points"):
         corner(tmp_path).run_many([(DECK, "first"), (DECK, "second")])
     for name in ("01_first", "02_second"):
         assert f"stop after {blocks.POINT_LIMIT}" in (tmp_path / name / "run.sp").read_text()
