@@ -813,18 +813,10 @@ SENSITIVITY_NODES = {
 # its full swing, where the tanks' own noise took 10 to 15 ns to build it.
 KICK = tuple(f"Ikick_{node} 0 xdut.{node} SIN(0 {sign * 4e-3:g} 2.44e9 0 1e9 {phase})"
              for node, sign, phase in (("ip", 1, 0), ("in", -1, 0), ("qp", 1, -90), ("qn", -1, -90)))
-# series resistance and choke of each hold, damped against the node's own
-# capacitance so that a step settles within a few ns
+# series resistance and choke of each hold
 HOLD_GATE = (2.5e3, 3e-6)
 HOLD_CHANNEL = (500.0, 0.5e-6)
-HOLD_VTAIL = (700.0, 0.3e-6)
-HOLD_VOFF = (1.3e3, 0.5e-6)
 HOLD_BIAS = (1e-3, 1e-3)
-# the cases after the base run follow it in the same transient, each a
-# segment of SEGMENT_NS whose last 10 ns are measured
-SEGMENT_NS = 16
-SEGMENT_SETTLE_NS = 6
-EDGE_NS = 0.2
 
 
 def cycle_mean(time, carrier, signals):
@@ -868,58 +860,31 @@ def solve_sensitivities(results, means):
 def held_nodes():
     """Node, series resistance and choke of every held bias node."""
     gates = {f"gate{k}": (f"xdut.xcore.var_{node}", *HOLD_GATE) for k, node in enumerate(TANK_NODES)}
-    bias = {name: (f"xdut.{name}", *HOLD_BIAS) for name in ("vbuf", "vcmb")}
-    return dict(gates, channel=("xdut.xcore.var_sd", *HOLD_CHANNEL), vtail=("xdut.vtail", *HOLD_VTAIL),
-                voff=("xdut.voff", *HOLD_VOFF), **bias)
-
-
-# The bank's switch drains follow voff only through their hold resistors, too
-# slowly for a segment, so voff is stepped at the operating point of a
-# transient of its own, as the supply is.
-ALONE = ("voff", "vdd")
-
-
-def stepped_cases():
-    """The cases run in one transient, each with its measured window in ns."""
-    cases = [case for case in SENSITIVITY_CASES if case[0] not in ALONE]
-    windows = [(SENSITIVITY_SETTLE_NS, SENSITIVITY_NS)]
-    for k in range(1, len(cases)):
-        start = SENSITIVITY_NS + (k - 1) * SEGMENT_NS
-        windows.append((start + SEGMENT_SETTLE_NS, start + SEGMENT_NS))
-    return [(case, moved, step, window) for (case, moved, step), window in zip(cases, windows)]
-
-
-def step_schedule(name):
-    """PWL points (ns, V) of a held node's step source over the stepped cases."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for case, moved, step, (start, _) in stepped_cases()[1:]:
-        edge = start - SEGMENT_SETTLE_NS
-        following = step if name in moved else 0.0
-        if following != level:
-            points += [(edge, level), (edge + EDGE_NS, following)]
-            level = following
-    if len(points) == 1:
-        points.append((SENSITIVITY_NS, 0.0))
-    return points
+    bias = {name: (f"xdut.{name}", *HOLD_BIAS) for name in ("voff", "vtail", "vbuf", "vcmb")}
+    return dict(gates, channel=("xdut.xcore.var_sd", *HOLD_CHANNEL), **bias)
 
 
 def sensitivity_control(nodes, vdd, saved):
-    """Control lines: the operating point, the holds, the stepped transient and the supply case."""
+    """Control lines: the operating point, the holds, and one transient per case.
+
+    Each case's moved level gets a variable of its own, taken from the
+    operating point before any hold is applied.
+    """
     control = ["set wr_singlescale", "set wr_vecnames", "op"]
     for name, (node, resistance, _) in nodes.items():
-        control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest",
-                    f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = {resistance:g}"]
-    stop = stepped_cases()[-1][3][1]
-    control += [f"save {saved}", f"tran 5p {stop:g}n", f"wrdata stepped.txt {saved}", "destroy"]
-    steps = {case: step for case, _, step in SENSITIVITY_CASES}
-    # voff's source is moved at the operating point, then the supply's offset
-    control += [f"let voff_moved = $voff_rest + {steps['voff']}",
-                "alter vforce_voff dc = $&voff_moved",
-                f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata voff.txt {saved}", "destroy",
-                "alter vforce_voff dc = $voff_rest",
-                f"alter @vsupply[sin] = [ {vdd + steps['vdd']:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]",
-                f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata vdd.txt {saved}", "destroy"]
+        control += [f"let {name}_rest = v({node})", f"set {name}_rest = $&{name}_rest"]
+        for case, moved, step in SENSITIVITY_CASES:
+            if name in moved:
+                control += [f"let {name}_{case} = v({node}) + {step}", f"set {name}_{case} = $&{name}_{case}"]
+        control += [f"alter vforce_{name} dc = ${name}_rest", f"alter rforce_{name} = {resistance:g}"]
+    for case, moved, step in SENSITIVITY_CASES:
+        apply, undo = [f"alter vforce_{name} dc = ${name}_{case}" for name in moved], \
+            [f"alter vforce_{name} dc = ${name}_rest" for name in moved]
+        if case == "vdd":
+            apply = [f"alter @vsupply[sin] = [ {vdd + step:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
+            undo = [f"alter @vsupply[sin] = [ {vdd:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
+        control += apply + [f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata {case}.txt {saved}",
+                            "destroy"] + undo
     return control
 
 
@@ -936,20 +901,18 @@ def sensitivity_deck(corner, code, vtune):
     chokes (2.5 kohm and 3 uH, 500 ohm and 0.5 uH) that settle them within a
     few ns: when the oscillation starts, the varactors' rectified charge
     pulls both sides 10 mV off their bias, which their own 35 to 50 ns time
-    constants would leave in place for the whole run. vtail and voff are held
-    the same way, and vbuf and vcmb by a 1 mH choke; a 10 uH choke without
-    damping rang within the run, and a 1 H choke stalled the transient at
-    its first step. The supply case runs
-    alone, after the others. Each case moves one node or one group of
-    nodes, so each figure is a static sensitivity of the oscillating
-    circuit, varactor swing and all.
+    constants would leave in place for the whole run. The other nodes keep a
+    1 mH choke; a 10 uH choke without damping rang within the run, and a 1 H
+    choke stalled the transient at its first step. The supply case runs
+    last, because its offset is restored by altering the source. Each
+    transient moves one node or one group of nodes, so each figure is a
+    static sensitivity of the oscillating circuit, varactor swing and all.
     """
     nodes = held_nodes()
     extra = list(KICK)
     for name, (node, _, choke) in nodes.items():
-        schedule = " ".join(f"{time:g}n {value:g}" for time, value in step_schedule(name))
-        extra += [f"Vforce_{name} force_{name} step_{name} dc 0", f"Vstep_{name} step_{name} 0 PWL({schedule})",
-                  f"Rforce_{name} force_{name} choke_{name} 1e12", f"Lforce_{name} choke_{name} {node} {choke:g}"]
+        extra += [f"Vforce_{name} force_{name} 0 dc 0", f"Rforce_{name} force_{name} choke_{name} 1e12",
+                  f"Lforce_{name} choke_{name} {node} {choke:g}"]
     saved = " ".join(["xdut.ip", "xdut.in", "xdut.qp", "xdut.qn", "vdd"]
                      + sorted({node for node, _, _ in nodes.values()}))
     control = sensitivity_control(nodes, corner.vdd, saved)
@@ -960,13 +923,10 @@ def sensitivity_deck(corner, code, vtune):
 def sensitivity_results(folder):
     """Sensitivities and the base run's figures from the waves of a sensitivity deck."""
     results, means = {}, {}
-    stepped = measure.read_wrdata(folder / "stepped.txt")
-    windows = [(case, stepped, window) for case, _, _, window in stepped_cases()]
-    windows += [(case, measure.read_wrdata(folder / f"{case}.txt"), (SENSITIVITY_SETTLE_NS, SENSITIVITY_NS))
-                for case in ALONE]
-    for case, waves, (start, stop) in windows:
+    for case, moved, step in SENSITIVITY_CASES:
+        waves = measure.read_wrdata(folder / f"{case}.txt")
         time = waves["time"]
-        mask = (time >= start * 1e-9) & (time <= stop * 1e-9)
+        mask = time >= SENSITIVITY_SETTLE_NS * 1e-9
         i_signal = measure.differential(waves, "xdut.ip", "xdut.in")[mask]
         q_signal = measure.differential(waves, "xdut.qp", "xdut.qn")[mask]
         result = measure.quadrature(time[mask], i_signal, q_signal)
@@ -1305,10 +1265,9 @@ def split_bench(corner):
 # When Newton, gmin and source stepping all fail, ngspice falls back to a
 # transient operating point of 10 us, which never ends on a circuit that
 # oscillates, so it is switched off. Every analysis is also held to a count of
-# output points, which the longest transient of these benches (the 122 ns of
-# the stepped sensitivities, about 70000 points) stays inside and a dc sweep
-# (at most 2145 points) never reaches.
-POINT_LIMIT = 150000
+# output points, which a transient of these benches (about 15000 points for
+# 30 ns) stays well inside and a dc sweep (at most 2145 points) never reaches.
+POINT_LIMIT = 60000
 RUN_BOUND = ("optran 1 1 1 0 10u 0", f"stop after {POINT_LIMIT}")
 
 

@@ -207,45 +207,22 @@ def test_spur_takes_the_bank_drains(monkeypatch):
 # Sensitivity deck
 # ------------------------------------------------------------------------------
 
-def level_at(schedule, time):
-    times, values = zip(*schedule)
-    return float(np.interp(time, times, values))
-
-
-def test_every_case_steps_its_own_nodes():
-    for name in blocks.held_nodes():
-        schedule = blocks.step_schedule(name)
-        assert [t for t, _ in schedule] == sorted(t for t, _ in schedule)
-        for case, moved, step, (start, stop) in blocks.stepped_cases():
-            wanted = step if name in moved else 0.0
-            # held over the whole measured window, the down cases below rest
-            for time in (start, 0.5 * (start + stop), stop - 1e-3):
-                assert level_at(schedule, time) == pytest.approx(wanted), (name, case)
-    assert level_at(blocks.step_schedule("gate0"), blocks.stepped_cases()[2][3][0]) == pytest.approx(-0.01)
-    assert level_at(blocks.step_schedule("channel"), blocks.stepped_cases()[1][3][0]) == 0.0
-
-
-def test_windows_follow_each_other():
-    windows = [window for *_, window in blocks.stepped_cases()]
-    assert windows[0] == (blocks.SENSITIVITY_SETTLE_NS, blocks.SENSITIVITY_NS)
-    for (_, stop), (start, following) in zip(windows, windows[1:]):
-        assert start == stop + blocks.SEGMENT_SETTLE_NS
-        assert following - start == blocks.SEGMENT_NS - blocks.SEGMENT_SETTLE_NS
-    cases = [case for case, *_ in blocks.SENSITIVITY_CASES]
-    assert [case for case, *_ in blocks.stepped_cases()] + list(blocks.ALONE) == cases
-
-
-def test_voff_and_supply_cases_run_alone():
-    control = blocks.sensitivity_control(blocks.held_nodes(), 1.2, "vdd")
-    transients = [line for line in control if line.startswith("tran ")]
-    assert len(transients) == 3
-    assert "1.220000" in next(line for line in control if line.startswith("alter @vsupply"))
-    # voff is up by its step in its own run and back at rest for the supply's
-    text = "\n".join(control)
-    voff_run = text.split("wrdata stepped.txt")[1].split("wrdata voff.txt")[0]
-    assert "let voff_moved = $voff_rest + 0.02" in voff_run
-    assert "alter vforce_voff dc = $voff_rest" in text.split("wrdata voff.txt")[1]
-    assert all(value == 0.0 for _, value in blocks.step_schedule("voff"))
+def test_every_case_forces_its_own_level():
+    nodes = blocks.held_nodes()
+    control = blocks.sensitivity_control(nodes, 1.2, "vdd")
+    levels = {}
+    for line in control:
+        if line.startswith("let ") and "+" in line:
+            variable, expression = line[4:].split(" = ")
+            levels[variable] = float(expression.split("+")[1])
+    blocks_of = "\n".join(control).split("destroy")
+    for (case, moved, step), block in zip(blocks.SENSITIVITY_CASES, blocks_of):
+        forced = [line.split("$")[1] for line in block.splitlines()
+                  if line.startswith("alter vforce_") and not line.endswith("_rest")]
+        assert len(forced) == len(moved)
+        # a case that moves its nodes down reads a level below rest, never the other case's
+        assert all(levels[variable] == pytest.approx(step) for variable in forced)
+    assert levels["gate0_gate"] == pytest.approx(-levels["gate0_gate_down"])
 
 
 def test_bench_refuses_a_garbled_job_count(capsys):
