@@ -738,9 +738,141 @@ and there the varactor terms cancel less well. The ``spur`` row is
 therefore not met at tt and stays in ``signoff/pending`` (attempts in
 "Design failures", Sections 17 and 20).
 
-The model was checked against ``make ripple`` at the transistors' own
-mid-band points (``make ripple`` and ``make spur-check``, extracted core,
-other blocks schematic). The figures are listed below.
+6.1 Transistors across the band
+-------------------------------
+
+``make ripple`` runs the whole circuit with 10 mV peak of 20 MHz on the
+supply at the three band points of ``iq`` (2.40, 2.44 and 2.48 GHz on the
+covering code, each placed within 10 MHz), with a tuning source of 0 and
+1 kohm. Each run starts from the operating point and lasts 551 ns. The
+first 150 ns are left out, three of the varactor network's 50 ns time
+constants, and the sidebands are taken over the eight ripple periods that
+follow, which a -46 dBc sideband needs under a Blackman window. The
+zero-crossing fit over the same window gives the frequency deviation and
+the amplitude modulation apart. On these records a fit over the first
+three periods alone differed from the fit over all eight by at most
+0.35 dB, with no trend from early to late windows, so the settling is
+complete at 150 ns and ``--at ripple_periods=3`` (301 ns, the fit alone)
+serves for trials. The search runs before the ripple runs are those
+of ``iq`` and last 30 ns each.
+
+The sidebands of the I and Q buffer outputs before the trim of Section
+6.3 are listed below (the larger of I and Q, extracted core, other blocks
+schematic). Each case ran in
+``signoff sim signoff/qvco.toml ripple --corner tt,ss_hot -j 2``; the
+bench's 60 minutes ended that run before the sixth case of each corner, so
+the 2.48 GHz point with the 1 kohm source ran again with ``--at
+vtune_v=V``, whose 0 ohm case repeated the first run's figure exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 16 16
+
+   * - Corner, code, point
+     - Source
+     - Spectrum (dBc)
+     - Fit (dBc)
+     - FM deviation (kHz)
+     - Output AM (%)
+   * - tt, 12, 0.3144 V, 2393.0 MHz
+     - 0 ohm
+     - -41.39
+     - -41.31
+     - 198.0
+     - 0.739
+   * - tt, 12, 0.3144 V, 2393.1 MHz
+     - 1 kohm
+     - -41.39
+     - -41.33
+     - 195.6
+     - 0.739
+   * - tt, 12, 0.4112 V, 2437.5 MHz
+     - 0 ohm
+     - -45.66
+     - -44.99
+     - 85.4
+     - 0.737
+   * - tt, 12, 0.4112 V, 2437.6 MHz
+     - 1 kohm
+     - -45.54
+     - -44.88
+     - 82.2
+     - 0.737
+   * - tt, 12, 0.5097 V, 2482.1 MHz
+     - 0 ohm
+     - -46.84
+     - -46.64
+     - 50.7
+     - 0.734
+   * - tt, 12, 0.5097 V, 2482.2 MHz
+     - 1 kohm
+     - -46.62
+     - -46.40
+     - 48.5
+     - 0.734
+   * - ss_hot, 8, 0.4063 V, 2394.6 MHz
+     - 0 ohm
+     - -43.93
+     - -43.76
+     - 79.6
+     - 0.931
+   * - ss_hot, 8, 0.4063 V, 2394.7 MHz
+     - 1 kohm
+     - -43.93
+     - -43.77
+     - 73.3
+     - 0.931
+   * - ss_hot, 8, 0.4870 V, 2436.0 MHz
+     - 0 ohm
+     - -43.93
+     - -44.26
+     - 65.7
+     - 0.925
+   * - ss_hot, 8, 0.4870 V, 2436.1 MHz
+     - 1 kohm
+     - -44.11
+     - -44.49
+     - 57.6
+     - 0.925
+   * - ss_hot, 8, 0.5665 V, 2476.8 MHz
+     - 0 ohm
+     - -43.10
+     - -43.33
+     - 90.5
+     - 0.917
+   * - ss_hot, 8, 0.5665 V, 2476.9 MHz
+     - 1 kohm
+     - -43.23
+     - -43.49
+     - 88.8
+     - 0.917
+
+The specification's -40 dBc is met at every point, with 1.4 dB to spare at
+the low band edge at tt. The -46 dBc design target is met only at the top
+point at tt. The spectrum and the fit agree within 0.7 dB; the fit takes
+the amplitude from the half-swing of each cycle, which on the limited
+output differs a little from the fundamental.
+
+The two parts behave differently. The output AM (0.73 % at tt, 0.92 % at
+ss_hot, a sideband of -48.7 and -46.7 dBc alone) hardly changes across the
+band or with the source, and it is about three times the tank's own AM
+(0.25 to 0.28 % at tt, 0.35 to 0.40 % at ss_hot). It follows the 20 MHz
+ripple on ``vbuf`` (0.61 mV at tt, 1.0 mV at ss_hot), which moves the
+buffers' tail current. The FM falls from 198 kHz to 51 kHz across the band
+at tt and leads the supply ripple by 24 to 57 degrees, so the varactors'
+channel term outweighs the gate term over the whole band there, while at
+ss_hot it changes sign between 0.41 and 0.49 V. The FM null of the
+in-phase part therefore lies near 0.55 V at tt and near 0.47 V at ss_hot,
+on the far side of each corner's own points. At tt the low band edge is
+set by the FM (-46.1 dBc alone), and at ss_hot every point by the AM.
+
+6.2 Model against the transistors
+---------------------------------
+
+Before the ripple bench covered the band, the model was checked against
+its mid-band form at the transistors' own mid-band points (``make
+spur-check`` at the points given, extracted core, other blocks schematic).
+The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -776,9 +908,64 @@ Every difference is inside the 3 dB that the model is allowed. On the
 transistors the frequency deviation at tt is 10.4 MHz/V of ripple
 (104 kHz) and the model gives 152 kHz; the rest of the sideband is the
 buffers' amplitude modulation, which the model puts at 0.63 % (tt). The
-transistors meet the specification's -40 dBc at both points, and the
--46 dBc design target at ss_hot but not at tt (``ripple_margin`` in
-``signoff/pending``).
+model has not been run at the band points of Section 6.1. ``make
+spur-check`` runs it there from the points that ``make ripple`` printed,
+and ``make plots`` draws the transistors and the model across the band
+(``doc/plot_spur_band.png``); the plot refuses to draw while a model run
+is missing, and names the command that makes it.
+
+6.3 Buffer bias trim
+--------------------
+
+The buffer tails (``M3`` of each buffer) were lengthened to 320u/1u and
+their bias unit in the bias block (``M15``) to 8u/1u, which keeps the
+mirror ratio of 40, and the PMOS mirror that feeds the bias unit (``M7``,
+``M12``) was made 160u/4u. The longer tails have a lower output
+conductance and more gate charge on ``vbuf``, and the larger PMOS pair
+holds its gate to the supply, so the 20 MHz ripple on ``vbuf`` fell by
+about half. The trim and the two that were not kept are recorded in "Design
+failures", Section 21. The sidebands with the trim are listed below (the
+zero-crossing fit over three ripple periods, ``signoff sim
+signoff/qvco.toml ripple --corner C --at ripple_periods=3``, extracted core,
+other blocks schematic), beside the fit over the same window of the records
+of Section 6.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner, 0 / 1 kohm source
+     - 2.40 GHz (dBc)
+     - 2.44 GHz (dBc)
+     - 2.48 GHz (dBc)
+   * - tt, before
+     - -41.32 / -41.36
+     - -45.11 / -45.12
+     - -46.56 / -46.49
+   * - tt, trimmed
+     - -42.21 / -42.22
+     - -46.52 / -46.42
+     - -48.15 / -47.86
+   * - ss_hot, before
+     - -43.93 / -43.93
+     - -43.92 / -44.18
+     - -43.21 / -43.39
+   * - ss_hot, trimmed
+     - -45.02 / -45.00
+     - -45.63 / -45.77
+     - -44.90 / -44.95
+
+The output AM fell from 0.74 to 0.53 % at tt and from 0.92 to 0.74 % at
+ss_hot, and the FM changed little. The -46 dBc design target is now met at the
+upper two points at tt and missed by 3.8 dB at the low band edge at tt,
+where 206 kHz of FM alone gives -45.7 dBc, and by 0.2 to 1.1 dB at
+ss_hot, where the AM still sets the sideband. The buffer trim
+moved the rows at tt only a little: ``function`` read 2437.3 MHz, 59.00 dB
+and 11.82 mA, ``tuning`` 2373.5 and 2517.0 MHz and 12.79 MHz/V, and
+``startup`` 628.9 mV and 12.3 ns (one run each of ``signoff sim
+signoff/qvco.toml BENCH --corner tt``, extracted core). The other corners
+of these rows and the table of electrical characteristics have not been
+run again with the trim.
 
 .. figure:: plot_ripple.png
    :width: 90 %
@@ -914,6 +1101,10 @@ other blocks as schematics.
    * - ``doc/plot_ripple.png``
      - output spectrum with 10 mV of 20 MHz on the supply
      - ``make plots`` (the ``ripple`` bench at tt)
+   * - ``doc/plot_spur_band.png``
+     - supply spur across the band, transistors and model
+     - ``make plots`` (the ``ripple`` bench at tt, then the ``model`` bench
+       at each of its band points); not drawn yet, see Section 6.2
    * - ``doc/qvco_core_layout.png``
      - layout of the drawn core
      - ``make layout-png``
@@ -940,7 +1131,8 @@ buffers as schematics. The following were not simulated, or only in part:
 - The bank, bias block and buffers. They are not drawn and carry estimated
   wire loads in their schematics.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
-- The supply ripple away from mid-band, which ``make ripple`` did not run.
+- The model's supply spur at the band points of ``make ripple``, and so the
+  plot of the spur across the band (Section 6.2).
 - Mismatch scaling of a kit device with m set. The kit's mismatch library
   divides the spread by the square root of m as for separate units, and this
   was read, not compared by simulation.

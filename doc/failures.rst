@@ -447,3 +447,120 @@ before. The channel node lost part of its RF ground with the smaller MIM,
 which raised its sensitivity to the channel side from 425 to 458 MHz/V at
 tt, so the transfer alone did not predict the change. The 36 um MIM was
 restored.
+
+21 Supply spur across the band
+==============================
+
+``make ripple`` at the three band points of ``iq`` (extracted core, other
+blocks schematic, Section 6.1 of the datasheet) missed the -46 dBc design
+target at every point but the top one at tt. The worst points were the low
+band edge at tt (-41.39 dBc, set by 198 kHz of FM) and the top point at
+ss_hot (-43.10 dBc, set by 0.92 % of output AM). The fit showed that the
+output AM was about three times the tank's and followed the 20 MHz ripple
+on ``vbuf``. Three size trims were tried, each judged at tt at the three
+points with both tuning sources, with ``signoff sim signoff/qvco.toml
+ripple --corner tt --at jobs=2 --at ripple_periods=3`` (the zero-crossing
+fit over three ripple periods after 150 ns). The first row below is the
+fit over the same three periods of the 551 ns records of ``make ripple``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design at tt, 0 / 1 kohm source
+     - 2.40 GHz (dBc)
+     - 2.44 GHz (dBc)
+     - 2.48 GHz (dBc)
+   * - as drawn
+     - -41.32 / -41.36
+     - -45.11 / -45.12
+     - -46.56 / -46.49
+   * - 1: buffer tails 320u/1u and their bias unit 8u/1u, PMOS mirror
+       160u/4u
+     - -42.21 / -42.22
+     - -46.52 / -46.42
+     - -48.15 / -47.86
+   * - 2: the first trim and the tuning MIM to ``vss`` at 38 um (2.17 pF)
+     - -42.70 / -42.72
+     - -48.21 / -48.06
+     - -50.00 / -49.58
+   * - 3: the first trim and both tuning MIMs scaled up, 75 um to ``vdd``
+       (the kit's largest MIM) and 50.4 um to ``vss``
+     - -41.42 / -41.36
+     - -43.46 / -42.84
+     - -44.45 / -43.79
+
+Before the first trim the sources of the ripple on ``vbuf`` were sought with
+scratch decks through ``signoff sim`` on the bias block and both buffers
+alone (schematic). An ``.ac`` at 20 MHz put 0.079 V/V of the supply on
+``vbuf`` at ss_hot, while the core tail's ripple reached it through
+``vtail`` at only 0.029 V/V. The PMOS diode's gate followed the supply by
+0.905 only, and a longer PMOS pair (80u/2u) lowered the transfer to
+0.056 V/V. Making the sink that feeds the diode longer at the same width
+over length raised its current by up to 50 %, which pulled the diode's gate
+lower and raised the transfer to as much as 0.31 V/V. A transient
+of the same blocks driven by an ideal 0.6 V tank swing with the supply
+ripple on it gave the buffers' own output AM: 0.76 % at ss_hot and 0.61 %
+at tt as drawn, 0.62 % with the PMOS pair at 80u/2u, 0.60 % with the buffer
+tails and their bias unit at 1 um, and 0.53 % with the tails at 1 um and
+the pair at 160u/4u (the first trim). Tails of 2 um gave 0.45 %, but their
+gate charge on ``vbuf`` is 16 times the drawn one, which the bias unit's
+50 uA would take an estimated 200 ns to charge after the enable edge.
+
+The first trim cut the output AM at tt from 0.74 % to 0.53 % (-51.5 dBc
+alone) and the ripple on ``vbuf`` from 0.61 to 0.27 mV, and gained 0.9 to
+1.6 dB at every point. The low band edge stayed at -42.2 dBc, because its
+206 kHz of FM alone gives -45.7 dBc. The second trim moved the FM at tt by
+17 to 29 kHz towards the gate term (189, 63 and 40 kHz at the three points)
+and did not move the frequency, and the low band edge reached -42.7 dBc.
+The in-phase FM at tt fell by about 0.8 MHz per volt of ``vtune`` across
+the band, and at ss_hot its null lay about 70 mV lower than at tt, while
+ss_hot's band points lie 60 to 90 mV higher. A shift of the null that
+brings the low band edge at tt to -46 dBc (about 90 kHz less FM there)
+therefore adds about as much FM at the top point at ss_hot. The third trim
+was meant to make the channel side's ripple depend less on the varactors'
+own capacitance, which changes with ``vtune``; it raised the FM to 149 to
+237 kHz with a large part in quadrature with the supply. The likely cause
+is the channel node's time constant through the 4 kohm tuning resistor,
+which grew from about 35 to about 57 ns (hand estimate) against the gate
+side's 35 ns, so the two terminals no longer see the ripple in the same
+phase. It was undone.
+
+At ss_hot the first two trims ran in the same way (``--corner ss_hot --at
+ripple_periods=3``, one run each), with the fit over the same three periods
+of the 551 ns records as the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design at ss_hot, 0 / 1 kohm source
+     - 2.40 GHz (dBc)
+     - 2.44 GHz (dBc)
+     - 2.48 GHz (dBc)
+   * - as drawn
+     - -43.93 / -43.93
+     - -43.92 / -44.18
+     - -43.21 / -43.39
+   * - 1: buffer tails and PMOS mirror
+     - -45.02 / -45.00
+     - -45.63 / -45.77
+     - -44.90 / -44.95
+   * - 2: the first trim and the tuning MIM to ``vss`` at 38 um
+     - -45.97 / -45.95
+     - -44.14 / -44.21
+     - -43.62 / -43.65
+
+The first trim cut the output AM at ss_hot from 0.92 % to 0.74 % and the
+ripple on ``vbuf`` from 1.0 to 0.62 mV, and gained 1.1 to 1.7 dB at every
+point. With the second trim the FM at the top point at ss_hot rose from 82
+to 118 kHz and that point lost 1.3 dB, as foreseen above, while the worst
+point over both corners (the low band edge at tt) gained 0.5 dB. The first
+trim was kept, because it gains at every point of both corners and needs no
+change of the drawn core. The second and third were not kept, and the core
+is as drawn before. With the first trim the whole circuit at tt (extracted
+core, one run each of ``signoff sim signoff/qvco.toml BENCH --corner tt``)
+read 2437.3 MHz and 59.00 dB in ``function``, 2373.5 and 2517.0 MHz and
+12.79 MHz/V in ``tuning``, and 628.9 mV of swing and 12.3 ns to ready in
+``startup``, all within their rows. The design target is still missed by
+3.8 dB at the low band edge at tt and by up to 1.1 dB at ss_hot.

@@ -48,11 +48,15 @@ sheet.nmos("M6", "enb", "en", "vss", "vss", "0.5u", "0.13u", note="minimum inver
 # Buffer bias, gated by en
 # ------------------------------------------------------------------------------
 
-sheet.pmos("M7", "pa", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA diode, PMOS unit 10u/1u")
-sheet.pmos("M12", "ba", "pa", "vdd", "vdd", "10u", "1u", ng=1, note="50 uA, 1 unit")
+# A 20 MHz supply ripple on vbuf moves both buffer tails, and so the output
+# amplitude. The PMOS pair is long for a high output resistance and large so
+# that its gate charge holds pa to vdd. With the 1 um buffer tails this
+# halved that ripple.
+sheet.pmos("M7", "pa", "pa", "vdd", "vdd", "160u", "4u", ng=8, note="50 uA diode, PMOS unit 160u/4u")
+sheet.pmos("M12", "ba", "pa", "vdd", "vdd", "160u", "4u", ng=8, note="50 uA, 1 unit")
 sheet.pmos("M13", "vbuf", "enb", "ba", "vdd", "4u", "0.13u", note="series switch")
 sheet.nmos("M14", "vbuf", "vcmb", "bt", "vss", "1.5u", "0.13u", note="one pair slice at the buffer current density")
-sheet.nmos("M15", "bt", "vbuf", "vss", "vss", "4u", "0.5u", ng=1,
+sheet.nmos("M15", "bt", "vbuf", "vss", "vss", "8u", "1u", ng=1,
            note="buffer tail unit, drain at the buffer tail voltage")
 sheet.nmos("M16", "vbuf", "enb", "vss", "vss", "2u", "0.13u", note="holds the buffer tails off")
 

@@ -31,8 +31,11 @@ sheet.resistor("rppd", "R4", "vdd", "outp", "4u", "4.8u", note="330 ohm, 0.66 V 
 # Tail
 # ------------------------------------------------------------------------------
 
-sheet.nmos("M3", "tail", "vbuf", "vss", "vss", "160u", "0.5u", ng=40,
-           note="2 mA, 40 fingers of the 4u/0.5u unit mirrored at 50 uA in the bias block")
+# The 1 um length lowers the tail's output conductance and filters vbuf with
+# its gate charge, against supply ripple on the output amplitude. Longer
+# still would slow vbuf after the enable edge.
+sheet.nmos("M3", "tail", "vbuf", "vss", "vss", "320u", "1u", ng=40,
+           note="2 mA, 40 fingers of the 8u/1u unit mirrored at 50 uA in the bias block")
 
 # ------------------------------------------------------------------------------
 # Wire loads

@@ -128,23 +128,29 @@ Several records are make targets or single runs outside CI, because no row
 uses them or they take longer than CI allows. The figures come from one run
 of each, on the views named with it.
 
-The 20 MHz supply ripple was simulated by `make ripple` (10 mV peak on the
-supply, extracted core, other blocks schematic, the code nearest 2.43 GHz,
-250 ns of settling and eight ripple periods), after `voff` was taken from
-the reference input node. The larger sideband of the I and Q buffer outputs
-is given below for both ends of the tuning source's range, beside the
-model at the same point (`make spur-check`).
+The 20 MHz supply ripple is simulated by `make ripple` (10 mV peak on the
+supply, extracted core, other blocks schematic) at the three band points of
+`iq` on the covering code, with a tuning source of 0 and 1 kohm. Each run
+lasts 551 ns; the first 150 ns are left out and the sidebands are taken
+over eight ripple periods. The larger sideband of the I and Q buffer
+outputs (spectrum) is given below for the circuit as drawn before the
+trims of the design failures, section 21.
 
-| Corner, point | 0 ohm source | 1 kohm source | Model, 0 / 1 kohm |
+| Corner, code | 2.40 GHz, 0 / 1 kohm | 2.44 GHz, 0 / 1 kohm | 2.48 GHz, 0 / 1 kohm |
 |---|---|---|---|
-| tt, code 12, 0.384 V, 2430.9 MHz | -44.26 dBc | -44.20 dBc | -43.21 / -43.21 dBc |
-| ss_hot, code 8, 0.444 V, 2416.4 MHz | -46.51 dBc | -46.44 dBc | -46.87 / -46.46 dBc |
+| tt, 12 | -41.39 / -41.39 dBc (0.314 V) | -45.66 / -45.54 dBc (0.411 V) | -46.84 / -46.62 dBc (0.510 V) |
+| ss_hot, 8 | -43.93 / -43.93 dBc (0.406 V) | -43.93 / -44.11 dBc (0.487 V) | -43.10 / -43.23 dBc (0.567 V) |
 
-The spectrum and the fit from the zero-crossing times agreed within 0.20 dB
-in every case. The specification's -40 dBc is met on the transistors, and
-the design target of -46 dBc is missed by 1.8 dB at tt
-(`doc/failures.rst`, sections 15 and 17). Away from mid-band the ripple was
-not run.
+The specification's -40 dBc is met at every point; the design target of
+-46 dBc is not (`doc/failures.rst`, section 21, and the datasheet, Section
+6.1). The low band edge at tt is set by the FM (198 kHz), and ss_hot by the
+buffers' AM (0.92 %). The buffer bias was then trimmed (buffer tails and
+their bias unit at 1 um, PMOS mirror 160u/4u), which cut the output AM to
+0.53 % at tt and 0.74 % at ss_hot; the zero-crossing fit over three ripple
+periods then read -42.21 dBc at the low band edge at tt and -44.90 dBc at
+the top point at ss_hot. The model was compared with an earlier, mid-band
+form of the bench (`make spur-check`, datasheet Section 6.2); at the band
+points it has not been run.
 
 The pushing with a finite reference source was run as `tuning` at ss_hot
 (extracted core, other blocks schematic) with the bench current given a
@@ -182,10 +188,10 @@ The make targets are listed below.
 | `make rules` | the project's LU.b and wide-metal spacing check on the core's GDS |
 | `make sim` | the `function` bench at the typical corner |
 | `make test` | the tests that CI runs |
-| `make ripple` | the 20 MHz supply ripple run at tt and ss_hot |
+| `make ripple` | the 20 MHz supply ripple at the three band points, tt and ss_hot |
 | `make sweep` | the IMRR sweep of the coupling, shared and split tails |
 | `make split` | shared against split tails at the four corners, with the model beside them |
-| `make spur-check` | the model at the points of `make ripple`, for the spur comparison |
+| `make spur-check` | the model at the band points of `make ripple`, for the spur comparison |
 | `make plots` | the datasheet plots at tt into `doc/plot_*.png` |
 | `make schematic-png` | redraws `doc/qvco_core_schematic.png` |
 | `make clean` | removes `build/` |
