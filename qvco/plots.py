@@ -347,8 +347,8 @@ def draw_spur_band(root, corner, path):
         axis.plot(frequencies, [sources[source][2] for sources in cases.values()], marker, ms=5,
                   label=f"transistors, {label}")
     axis.plot(frequencies, model_points, "D--", ms=5, label="model, larger of both sources")
-    for frequency, sources in zip(frequencies, cases.values()):
-        axis.annotate(f"{sources['0'][0]:.3f} V", (frequency, max(sources["0"][2], sources["1k"][2])),
+    for frequency, sources, modelled in zip(frequencies, cases.values(), model_points):
+        axis.annotate(f"{sources['0'][0]:.3f} V", (frequency, max(sources["0"][2], sources["1k"][2], modelled)),
                       textcoords="offset points", xytext=(0, 8), ha="center", fontsize=7)
     axis.axhline(SPUR_LIMIT_DBC, color="C3", ls="--", lw=0.8, label=f"limit {SPUR_LIMIT_DBC:g} dBc")
     axis.axhline(SPUR_TARGET_DBC, color="C2", ls=":", lw=0.8, label=f"design target {SPUR_TARGET_DBC:g} dBc")
@@ -363,7 +363,7 @@ def draw_spur_band(root, corner, path):
     save(plt, fig, path,
          f"Supply spur across the band at {corner}, code {code}, {search.RIPPLE_V * 1e3:g} mV of "
          f"{search.RIPPLE_HZ / 1e6:g} MHz, extracted core",
-         f"{command('ripple', corner)}; {command('model', corner)} --at code=N --at vtune_v=V")
+         f"{command('ripple', corner)}, then model --at code=N --at vtune_v=V")
 
 
 DRAW = {
