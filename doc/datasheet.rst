@@ -855,15 +855,17 @@ output differs a little from the fundamental.
 
 The two parts behave differently. The output AM (0.73 % at tt, 0.92 % at
 ss_hot, a sideband of -48.7 and -46.7 dBc alone) hardly changes across the
-band or with the source, and it is about three times the tank's own AM
+band or with the source, and it is two and a half to three times the tank's AM
 (0.25 to 0.28 % at tt, 0.35 to 0.40 % at ss_hot). It follows the 20 MHz
 ripple on ``vbuf`` (0.61 mV at tt, 1.0 mV at ss_hot), which moves the
 buffers' tail current. The FM falls from 198 kHz to 51 kHz across the band
-at tt and leads the supply ripple by 24 to 57 degrees, so the varactors'
+at tt and, with the 0 ohm source, leads the supply ripple by 24 to 57
+degrees, so the varactors'
 channel term outweighs the gate term over the whole band there, while at
 ss_hot it changes sign between 0.41 and 0.49 V. The FM null of the
-in-phase part therefore lies near 0.55 V at tt and near 0.47 V at ss_hot,
-on the far side of each corner's own points. At tt the low band edge is
+in-phase part therefore lies near 0.55 V at tt, above that corner's
+points, and near 0.47 V at ss_hot, inside its points, which lie 60 to
+90 mV higher than at tt. At tt the low band edge is
 set by the FM (-46.1 dBc alone), and at ss_hot every point by the AM.
 
 6.2 Model against the transistors
