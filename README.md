@@ -83,7 +83,51 @@ The ports of the top cell `qvco` (`spice/qvco.spice`) are listed below.
 
 ## 4 Runs outside the sign-off
 
-@@RUNS@@
+The 20 MHz supply ripple is simulated by `make ripple` (10 mV peak on the
+supply, extracted core, other blocks schematic) at the three band points of
+`iq` on the covering code, with a tuning source of 0 and 1 kohm. Each run
+lasts 551 ns; the first 150 ns are left out and the sidebands are taken
+over eight ripple periods. The larger sideband of the I and Q buffer
+outputs (spectrum) is given below for the circuit as drawn before the
+trims of the design failures, section 24.
+
+| Corner, code | 2.40 GHz, 0 / 1 kohm | 2.44 GHz, 0 / 1 kohm | 2.48 GHz, 0 / 1 kohm |
+|---|---|---|---|
+| tt, 12 | -41.39 / -41.39 dBc (0.314 V) | -45.66 / -45.54 dBc (0.411 V) | -46.84 / -46.62 dBc (0.510 V) |
+| ss_hot, 8 | -43.93 / -43.93 dBc (0.406 V) | -43.93 / -44.11 dBc (0.487 V) | -43.10 / -43.23 dBc (0.567 V) |
+
+The specification's -40 dBc is met at every point; the design target of
+-46 dBc is not (`doc/failures.rst`, section 24, and the datasheet, Section
+6.1). The low band edge at tt is set by the FM (198 kHz), and ss_hot by the
+buffers' AM (0.92 %). The buffer bias was then trimmed (buffer tails and
+their bias unit at 1 um, PMOS mirror 160u/4u), which cut the output AM to
+0.53 % at tt and 0.74 % at ss_hot; the zero-crossing fit over three ripple
+periods then read -42.21 dBc at the low band edge at tt and -44.90 dBc at
+the top point at ss_hot. The model was compared with an earlier, mid-band
+form of the bench (`make spur-check`, datasheet Section 6.2); at the band
+points it has not been run.
+
+The pushing with a finite reference source was run as `tuning` at ss_hot
+(extracted core, other blocks schematic) with the bench current given a
+Norton resistance. It gave 17.3 MHz/V with an ideal source, 14.8 MHz/V with
+1 Mohm and 4.5 MHz/V with 100 kohm.
+
+The coupling was swept by `make sweep` (schematic, code 16 at 0.55 V, tt and
+ss_cold). The core as drawn gave 42.08 dB at tt and 38.71 dB at ss_cold with
+the shared tail, and 51.74 and 53.27 dB with split tails, so split tails win
+at both corners. A shorter lag resistor (105 ohm) or a larger coupling ratio
+(0.70) added at most 0.6 dB. The table is in `doc/imrr_sweep.rst`.
+
+The 20-sample mismatch run at ss_cold (`signoff sim signoff/qvco.toml
+iq_mismatch --corner ss_cold --samples 20`, extracted core) gave 31.78 dB at
+its worst sample and 43.43 dB at its best, with I leading Q in every sample.
+The design targets of 38 dB for `iq` and 35 dB for this run are missed
+(`doc/failures.rst`, section 16), and the specification's 30 dB is met.
+
+Each leaf cell's testbench was run once at the four corners and at four
+crossings of the specification's ranges (`benches/blocks/blocks.toml`).
+Every requirement held after `voff` was taken from the reference input node
+(`doc/failures.rst`, section 19). The table is in `doc/corner_crossings.rst`.
 
 ## 5 CI and run times
 
@@ -103,10 +147,10 @@ The make targets are listed below.
 | `make rules` | the project's LU.b and wide-metal spacing check on the core's GDS |
 | `make sim` | the `function` bench at the typical corner |
 | `make test` | the tests that CI runs |
-| `make ripple` | the 20 MHz supply ripple run at tt and ss_hot |
+| `make ripple` | the 20 MHz supply ripple at the three band points, tt and ss_hot |
 | `make sweep` | the IMRR sweep of the coupling, shared and split tails |
 | `make split` | shared against split tails at the four corners, with the model beside them |
-| `make spur-check` | the model at the points of `make ripple`, for the spur comparison |
+| `make spur-check` | the model at the band points of `make ripple`, for the spur comparison |
 | `make plots` | the datasheet plots at tt into `doc/plot_*.png` |
 | `make schematic-png` | redraws `doc/qvco_core_schematic.png` |
 | `make clean` | removes `build/` |
