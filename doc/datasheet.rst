@@ -957,6 +957,36 @@ of Section 6.1.
      - -45.63 / -45.77
      - -44.90 / -44.95
 
+The spectrum over eight periods was taken from the 551 ns record of
+``make ripple`` with the trim (``signoff sim signoff/qvco.toml ripple
+--corner tt,ss_hot -j 2``). Only part of that run had finished when this
+section was written, and its finished cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner, point
+     - Source
+     - Spectrum (dBc)
+     - Fit (dBc)
+   * - tt, 0.3159 V, 2393.2 MHz
+     - 0 / 1 kohm
+     - -42.12 / -42.09
+     - -42.19 / -42.18
+   * - tt, 0.4124 V, 2437.8 MHz
+     - 0 ohm
+     - -46.92
+     - -46.40
+   * - ss_hot, 0.4080 V, 2394.8 MHz
+     - 0 / 1 kohm
+     - -45.15 / -45.09
+     - -44.87 / -44.82
+   * - ss_hot, 0.4882 V, 2436.1 MHz
+     - 0 ohm
+     - -45.68
+     - -46.03
+
 The output AM fell from 0.74 to 0.53 % at tt and from 0.92 to 0.74 % at
 ss_hot, and the FM changed little. The -46 dBc design target is now met at the
 upper two points at tt and missed by 3.8 dB at the low band edge at tt,
