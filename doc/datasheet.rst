@@ -736,68 +736,110 @@ The supply spur is the larger sideband for 10 mV peak of 20 MHz on
 transfer H_x from the supply to each bias node x (``.ac`` of the whole
 circuit with ``en`` high, for a tuning source of 0, 1 kohm and open, so any
 source resistance follows from the vtune pin's Thevenin equivalent), and
-the static sensitivity of the oscillating transistors to each node, one
-transient a node with the other nodes held:
+the static sensitivity of the oscillating transistors to each node:
 
 ::
 
-    FM:  df = sum_x (df/dV_x) H_x v          x = gate, channel, vdd, vtail, voff
+    FM:  df = sum_x (df/dV_x) H_x v          x = gate, channel, vdd, vtail, bank
     AM:  dA/A = c sum_x (dA/A/dV_x) H_x v + sum_y (dB/B/dV_y) H_y v
          y = vdd, vbuf, vcmb of the buffers, c = their compression
     sideband = larger of |dA/A / 2 +- (df / f_m) / 2 e^(j angle)|
 
-The varactor gate and its source and drain are separate nodes with the
-body at ``vss``, so the body effect is in the two sensitivities and the
-varactor network's cancel appears as the difference of two large terms
-(about 3 MHz each at tt). The ``model`` bench evaluates the spur at its own
-covering code and tuning voltage for 2.44 GHz. The figures below come from
-the CI run (model, extracted core).
+Three details carry the accuracy ("Design failures", Section 22):
+
+- The sensitivities come from short transients of the whole circuit, one a
+  case, each started by the same burst in the I-leading sequence. The
+  varactor gates and channel node are held by damped chokes, the varactor
+  is moved across itself and as a whole, each 10 mV both ways, and the
+  sensitivities are solved by least squares on the measured cycle-mean
+  moves of every held node. The varactor's C(V) bends so sharply that one-
+  sided steps read the spur 2 to 5 dB apart.
+- In the transfers, each varactor's capacitance matrix is the average of
+  its small-signal matrix over its measured swing, added to the ``.ac`` as
+  a correction network, because a bias move far slower than the carrier
+  sees that average and not the capacitance at rest.
+- The bank's open bits count at their switch drains, which follow the tank
+  through their MIMs at 20 MHz, with the ``voff`` sensitivity, which moves
+  those drains at DC.
+
+The ``model`` bench places the three band points of ``iq`` (2.40, 2.44 and
+2.48 GHz on the covering code) by the model's own frequencies, runs the
+three points' sensitivity transients side by side, and takes
+``model.spur_dbc`` as the worst sideband of the three points at both ends
+of the tuning source range. Its figures in the CI run are listed below
+(model, extracted core).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 36 16 16 16 16
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - code, tuning voltage
-     - 14, 0.438 V
-     - 8, 0.352 V
-     - 8, 0.465 V
-     - 21, 0.315 V
-   * - transistor frequency (MHz)
-     - 2429.3
-     - 2409.5
-     - 2428.6
-     - 2381.5
-   * - FM deviation, 0 / 1 kohm (kHz)
-     - 330 / 325
-     - 81 / 85
-     - 187 / 194
-     - 25 / 50
-   * - output AM, 0 ohm (%)
-     - 0.62
-     - 0.80
-     - 0.82
-     - 0.57
-   * - sideband, 0 / 1 kohm (dBc)
-     - -38.94 / -39.01
-     - -44.46 / -44.39
-     - -41.14 / -41.02
-     - -49.25 / -49.01
+   * - code
+     - 13
+     - 8
+     - 8
+     - 20
+   * - 2.40 GHz point: tuning voltage, transistor frequency
+     - 0.351 V, 2393.6 MHz
+     - 0.323 V, 2386.3 MHz
+     - 0.404 V, 2393.2 MHz
+     - 0.270 V, 2369.5 MHz
+   * - 2.40 GHz point: FM (kHz), output AM (%), 0 ohm
+     - 133, 0.54
+     - 139, 0.51
+     - 102, 0.80
+     - 150, 0.47
+   * - 2.40 GHz point: sideband, 0 / 1 kohm (dBc)
+     - -44.42 / -44.53
+     - -44.43 / -44.56
+     - -43.68 / -43.73
+     - -44.33 / -44.24
+   * - 2.44 GHz point: tuning voltage, transistor frequency
+     - 0.431 V, 2432.8 MHz
+     - 0.415 V, 2430.1 MHz
+     - 0.486 V, 2434.5 MHz
+     - 0.350 V, 2401.6 MHz
+   * - 2.44 GHz point: FM (kHz), output AM (%), 0 ohm
+     - 35, 0.53
+     - 32, 0.51
+     - 66, 0.79
+     - 44, 0.47
+   * - 2.44 GHz point: sideband, 0 / 1 kohm (dBc)
+     - -49.63 / -49.84
+     - -50.87 / -51.28
+     - -45.08 / -44.71
+     - -49.33 / -48.66
+   * - 2.48 GHz point: tuning voltage, transistor frequency
+     - 0.554 V, 2481.5 MHz
+     - 0.499 V, 2467.8 MHz
+     - 0.582 V, 2482.6 MHz
+     - 0.510 V, 2460.0 MHz
+   * - 2.48 GHz point: FM (kHz), output AM (%), 0 ohm
+     - 90, 0.52
+     - 29, 0.51
+     - 57, 0.77
+     - 54, 0.45
+   * - 2.48 GHz point: sideband, 0 / 1 kohm (dBc)
+     - -46.30 / -46.25
+     - -50.45 / -50.41
+     - -45.55 / -45.16
+     - -48.87 / -48.26
    * - ``model.spur_dbc`` (dBc)
-     - -38.94
-     - -44.39
-     - -41.02
-     - -49.01
+     - -44.42
+     - -44.43
+     - -43.68
+     - -44.24
 
-At tt the model's frequencies run 1.1 % above the transistors', so it
-chooses code 14 at 0.438 V where the transistors run code 12 near 0.41 V,
-and there the varactor terms cancel less well. The ``spur`` row is
-therefore not met at tt and stays in ``signoff/pending`` (attempts in
-"Design failures", Sections 17 and 20).
+Every corner meets the specification's -40 dBc, and the low band edge is
+the worst point at each. The model places its points by its own
+frequencies, which lie within 0.45 % of the transistors' at the middle
+point except at ff_cold (0.75 %), so its 2.40 GHz point at ff_cold sits at
+2369 MHz on the transistors, below the band, and at tt it chooses code 13
+where the transistor benches choose code 12.
 
 6.1 Transistors across the band
 -------------------------------

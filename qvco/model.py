@@ -618,7 +618,9 @@ def thevenin_transfer(h_short, h_open, h_test, r_test, r_source):
     h_test - h_short = (h_open - h_short) r_test / (r_test + Z).
     """
     span = h_open - h_short
-    if abs(span) < 1e-15:
+    # a node that the pin does not reach (the supply itself) can read the same
+    # transfer with the short and the test source to the last digit
+    if abs(span) < 1e-15 or abs(h_test - h_short) <= 1e-12 * max(1.0, abs(h_short)):
         return h_short
     z = r_test * (span / (h_test - h_short) - 1.0)
     return h_short + span * r_source / (r_source + z)

@@ -229,3 +229,10 @@ def test_bench_refuses_a_garbled_job_count(capsys):
     for argv in (["model", "--jobs", "0"], ["model", "--jobs", "x"], ["model", "--jobs"], ["noise"]):
         assert blocks.main(argv) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_transfer_of_a_node_the_pin_does_not_reach():
+    # short and test read alike, open a rounding step away: the node does not follow the pin
+    short = 0.9997 - 0.00015j
+    assert blocks.model.thevenin_transfer(short, short + 1e-9, short, 1e3, 1e3) == short
+    assert blocks.model.thevenin_transfer(short, short + 1e-9, short, 1e3, 1e-3) == short

@@ -61,9 +61,65 @@ the schematic". The model's rows come from the model, whose parameters are
 block simulations on the same netlists.
 
 <!-- qvco results begin -->
+| Row | Limit | Worst | At | Status | From |
+|---|---|---|---|---|---|
+| `function_typ` | 2400 to 2480 MHz | 2437.3 MHz | tt | met | extracted core |
+| `function_quadrature` | at least 30 dB | 57.521 dB | ss_cold | met | extracted core |
+| `band_low` | at most 2400 MHz | 2379.5 MHz | ff_cold | met | extracted core |
+| `band_high` | at least 2480 MHz | 2502.9 MHz | ff_cold | met | extracted core |
+| `imrr` | at least 30 dB | 36.093 dB | ss_cold | met | extracted core |
+| `imrr_mismatch` | at least 30 dB | 33.399 dB | tt sample 2 | met | extracted core |
+| `pushing` | at most 30 MHz/V | 17.677 MHz/V | ss_cold | met | extracted core |
+| `spur` | at most -40 dBc | -43.68 dBc | ss_hot | met | model |
+| `swing` | at least 300 mV | 569.86 mV | ss_hot | met | extracted core |
+| `startup_time` | at most 100 ns | 16.772 ns | ss_hot | met | extracted core |
+| `sequence` | at least 1 | 1 | tt | met | extracted core |
+| `supply_current` | at most 14 mA | 11.816 mA | tt | met | extracted core |
+| `model_agreement` | at most 2 dB | 1.347 dB | ss_hot | met | model against extracted core |
+| `phase_noise` | at most -110 dBc/Hz | -106.39 dBc/Hz | ss_hot | stretch, not met | model |
+| `noise_live` | at least 1 uA | 10.421 uA | tt | met | extracted core |
+| `sequence_recovery` | at least 1 | 1 | tt | met | extracted core |
 <!-- qvco results end -->
 
-@@CI_RESULTS@@
+Every row of the specification is met at every corner. The stretch row
+`phase_noise` is printed and gates nothing: the varactor bias network (the
+20 kohm gate resistors and the 4 kohm tuning resistor) sets it, about
+10 dB above the Leeson term of the core's devices (datasheet, Section 7).
+The model's frequency lies within 0.5 % of the transistors' at the `agree`
+point at tt, ss_cold and ss_hot and 0.61 % above it at ff_cold, which stays
+in `signoff/pending` with `model_split` and the design targets of the
+supply spur and IMRR.
+
+The three planted faults are caught in the same run.
+`tests/faults/swap_q_coupling.patch` swaps the Q core's coupling polarity
+in the schematic and the layout alike, and `sequence` reads 0.
+`tests/faults/varactor_bias_vdd.patch` ties the varactor bias pin to `vdd`
+at the top level, and `spur` goes over -40 dBc.
+`tests/faults/coupling_gate_strap.patch` gives the n-side coupling devices
+the p-side coupling-gate strap in the layout, and LVS of the drawn core
+fails.
+
+The drawn core has its own configuration, `signoff/qvco_core.toml`, whose
+results in the same CI run are given below. `core_imrr` and
+`core_sequence` come from the extracted core alone, with lumped coils, kit
+MIMs for the bank and buffer loads and 0.5 % of the tank capacitance
+across the I tank.
+
+| Row or check | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| DRC | no violation | | | | | met |
+| LVS | match | | | | | met |
+| `core_imrr` (dB) | at least 30 | 38.603 | 36.036 | 37.901 | 39.848 | met |
+| `core_sequence` (own row) | at least 1 | 1 | 1 | 1 | 1 | met |
+| `core_lu_b` and four wide-metal spacing rows | 0 violations | | | | | tool: refused, see below |
+
+The core measures 47465 um2. The LU.b and wide-metal spacing rows of the
+drawn core are refused by the sign-off tool, because their bench reads the
+GDS and not the netlist, so they stay open in `signoff/pending` with a
+reason that starts with 'tool:'. `make rules` runs the same script
+(`qvco/rules.py`) on the core's GDS in CI and fails on any violation; in
+the same run it gave 0 violations of every rule, and the N+ area farthest
+from a substrate tie lay 16.37 um from it.
 
 Only `SIGNOFF PASS` is signed off, and it is the last line that `signoff
 run` prints. The run ends `SIGNOFF OPEN` while `signoff/pending` holds rows.
