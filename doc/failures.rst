@@ -840,3 +840,35 @@ read 2437.3 MHz and 59.00 dB in ``function``, 2373.5 and 2517.0 MHz and
 12.79 MHz/V in ``tuning``, and 628.9 mV of swing and 12.3 ns to ready in
 ``startup``, all within their rows. The design target is still missed by
 3.8 dB at the low band edge at tt and by up to 1.1 dB at ss_hot.
+
+25 CI time
+==========
+
+``.ci/run`` on a clean clone took 47.1 minutes on 8 cores before this
+work, 30 of them in the varactor-bias fault's model run at ss_cold, which
+never finished. Three changes were made against it.
+
+1. Every ngspice run of the block benches is bounded by count, and the
+   buffer's transfer is swept on its own (Section 23). The fault's model
+   run now ends at every corner, and the fault phase of the sign-off took
+   757 to 816 s in the two clean-clone runs below.
+2. The ``model`` bench runs the three band points' sensitivity transients
+   side by side (``--jobs 3``), so that its longest corner no longer holds
+   the run back by three points in a row.
+3. The sensitivity cases were run as segments of one transient after the
+   base run, each node stepped by a PWL source in series with its hold,
+   which cut the model's transient time by a quarter. The varactor cases
+   read the spur up to 2.9 dB off the transistors away from the 2.40 GHz
+   points (tt, 2.44 GHz: -48.59 against -45.67 dBc), against 1.5 dB with a
+   transient a case, and ``voff`` did not settle within a segment, because
+   the bank's switch drains follow it only through their hold resistors.
+   The change was undone.
+
+The two clean-clone runs of this work shared the machine with other
+simulations and took 42.4 and 43.8 minutes of wall time and 234 and
+248 minutes of CPU time, the sign-off of the whole circuit 1645 and 1781 s
+of it. At 248 CPU minutes, 8 cores need 31 minutes even when fully
+loaded, so the 30 minutes asked are not reached without dropping rows or
+faults. The model bench alone, at four corners and again for its planted
+fault, is the largest part, and its three band points each need eight
+transients of 26 ns for a sideband within 1.5 dB of the transistors.
