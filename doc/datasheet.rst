@@ -181,7 +181,7 @@ estimate, not simulated).
 
 The bank is a 5-bit binary switched MIM bank on each tank, set by the static
 code pins ``b0`` to ``b4``. Code 16 is centred on 2.44 GHz at 0.55 V and tt
-with the drawn core (2437.8 MHz in the CI run, extracted core). The step is
+with the drawn core (2437.3 MHz in the CI run, extracted core). The step is
 34.6 to 38.4 fF on each tank node at tt, and 30.0 to 43.0 fF over the eight
 block corners, with the capacitance rising at every code step (``bank_ac``,
 schematic, in "Corner crossings of the leaf cells", Section 3). The frequency
@@ -204,20 +204,20 @@ corner in the CI run (extracted core, other blocks schematic) are given below.
      - Highest frequency (MHz)
    * - ``tt``
      - 12
-     - 2373.9
-     - 2517.6
+     - 2373.5
+     - 2517.0
    * - ``ss_cold``
      - 7
-     - 2370.9
-     - 2532.2
+     - 2370.3
+     - 2531.5
    * - ``ss_hot``
      - 8
-     - 2362.6
-     - 2518.5
+     - 2362.1
+     - 2517.8
    * - ``ff_cold``
      - 18
-     - 2379.9
-     - 2503.4
+     - 2379.5
+     - 2502.9
 
 The slow corners need fewer bank units and the fast corner more. The covering
 codes lie between 7 and 18, which leaves codes at both ends of the bank as
@@ -607,9 +607,8 @@ largest ``.dc`` table 2145. The Python solver is held to 60 Newton steps.
 The ``agree`` bench searches the covering code and the tuning voltage for
 2.44 GHz on the transistors, as ``iq`` does, with 0.5 % of the tank
 capacitance across the I tank, and runs the model at the same code and
-voltage with the same capacitor. The figures below come from one run of
-``signoff sim signoff/qvco.toml agree`` at each corner (extracted core), from
-the bench's printed figures. They were not yet repeated in a CI run.
+voltage with the same capacitor. The figures below come from the bench's
+printed figures in the CI run (extracted core).
 
 The agreement at each corner is listed below.
 
@@ -623,53 +622,53 @@ The agreement at each corner is listed below.
      - ss_hot
      - ff_cold
    * - code, tuning voltage
-     - 12, 0.414 V
-     - 7, 0.378 V
-     - 8, 0.494 V
-     - 18, 0.385 V
+     - 12, 0.391 V
+     - 7, 0.379 V
+     - 8, 0.495 V
+     - 18, 0.387 V
    * - frequency, transistors / model (MHz)
-     - 2442.4 / 2440.2
-     - 2436.0 / 2425.9
-     - 2441.9 / 2446.9
-     - 2445.5 / 2460.4
+     - 2430.3 / 2427.4
+     - 2436.3 / 2426.6
+     - 2442.0 / 2447.6
+     - 2445.9 / 2460.8
    * - frequency difference, model (%)
-     - -0.09
-     - -0.42
-     - +0.20
+     - -0.12
+     - -0.40
+     - +0.23
      - +0.61
    * - IMRR at the outputs, transistors (dB)
-     - 39.30
-     - 35.82
-     - 43.24
-     - 39.38
+     - 39.34
+     - 36.08
+     - 42.66
+     - 39.49
    * - IMRR at the outputs, model (dB)
-     - 38.30
-     - 35.26
-     - 41.51
+     - 38.20
+     - 35.27
+     - 41.31
      - 38.57
    * - ``agree.imrr_delta_db`` (dB)
-     - 1.00
-     - 0.56
-     - 1.73
+     - 1.14
      - 0.81
+     - 1.35
+     - 0.92
    * - IMRR at the tanks, transistors / model (dB)
-     - 38.43 / 37.82
-     - 35.58 / 35.18
-     - 37.22 / 36.10
-     - 38.93 / 38.46
+     - 38.39 / 37.73
+     - 35.56 / 35.18
+     - 37.23 / 36.12
+     - 38.93 / 38.47
    * - amplitude ratio at the tanks, transistors / model
-     - 1.0089 / 1.0090
+     - 1.0091 / 1.0091
      - 1.0048 / 1.0049
-     - 1.0265 / 1.0315
+     - 1.0265 / 1.0314
      - 1.0035 / 1.0039
    * - phase error, transistors at the outputs / model (deg)
-     - -1.24 / -1.38
-     - -1.85 / -1.98
-     - -0.47 / -0.25
-     - -1.23 / -1.35
+     - -1.23 / -1.40
+     - -1.80 / -1.98
+     - -0.48 / -0.25
+     - -1.21 / -1.35
    * - second harmonic on both tank nodes, model (mV)
-     - 17.9
-     - 22.9
+     - 16.9
+     - 23.0
      - 14.6
      - 23.2
 
@@ -974,50 +973,52 @@ set by the FM (-46.1 dBc alone), and at ss_hot every point by the AM.
 6.2 Model against the transistors
 ---------------------------------
 
-Before the ripple bench covered the band, the model was checked against
-its mid-band form at the transistors' own mid-band points (``make
-spur-check`` at the points given, extracted core, other blocks schematic).
-The figures are listed below.
+The model was run at the band points of the ``ripple`` bench on the circuit
+with the buffer bias trim of Section 6.3 (``signoff sim signoff/qvco.toml
+model --corner C --at code=N --at vtune_v=V``, as ``make spur-check`` runs
+it, extracted core). The transistor figures are those of ``make ripple`` on
+the same circuit, whose last cases were made again point by point with
+``--at vtune_v=V``. The forms of the model and the points they were chosen
+on are in "Design failures", Section 22.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 16 16 22
+   :widths: 34 22 22 22
 
    * - Corner, point
-     - Tuning source
-     - ``make ripple`` (dBc)
-     - Model (dBc)
+     - Transistors, 0 / 1 kohm (dBc)
+     - Model, 0 / 1 kohm (dBc)
      - Model minus transistors (dB)
-   * - tt, code 12, 0.384 V
-     - 0 ohm
-     - -44.26
-     - -43.21
-     - +1.05
-   * - tt, code 12, 0.384 V
-     - 1 kohm
-     - -44.20
-     - -43.21
-     - +0.99
-   * - ss_hot, code 8, 0.444 V
-     - 0 ohm
-     - -46.51
-     - -46.87
-     - -0.36
-   * - ss_hot, code 8, 0.444 V
-     - 1 kohm
-     - -46.44
-     - -46.46
-     - -0.02
+   * - tt, code 12, 0.316 V
+     - -42.12 / -42.09
+     - -41.95 / -41.98
+     - +0.17 / +0.11
+   * - tt, code 12, 0.412 V
+     - -46.92 / -46.58
+     - -47.69 / -47.67
+     - -0.77 / -1.09
+   * - tt, code 12, 0.511 V
+     - -48.21 / -47.75
+     - -48.43 / -48.24
+     - -0.22 / -0.49
+   * - ss_hot, code 8, 0.408 V
+     - -45.15 / -45.09
+     - -43.90 / -43.95
+     - +1.25 / +1.14
+   * - ss_hot, code 8, 0.488 V
+     - -45.68 / -45.64
+     - -45.12 / -44.75
+     - +0.56 / +0.89
+   * - ss_hot, code 8, 0.568 V
+     - -44.85 / -44.82
+     - -44.87 / -44.51
+     - -0.02 / +0.31
 
-Every difference is inside the 3 dB that the model is allowed. On the
-transistors the frequency deviation at tt is 10.4 MHz/V of ripple
-(104 kHz) and the model gives 152 kHz; the rest of the sideband is the
-buffers' amplitude modulation, which the model puts at 0.63 % (tt). The
-model has not been run at the band points of Section 6.1. ``make
-spur-check`` runs it there from the points that ``make ripple`` printed,
-and ``make plots`` draws the transistors and the model across the band
-(``doc/plot_spur_band.png``); the plot refuses to draw while a model run
-is missing, and names the command that makes it.
+The model lies within 1.3 dB of the transistors in all 12 cases, inside the
+3 dB that it is allowed. ``make plots`` draws the transistors and the model
+across the band (``doc/plot_spur_band.png``) from one whole ``make
+ripple`` record and the model runs at its points; that record was not made
+again after its last cases, so the plot has not been drawn.
 
 6.3 Buffer bias trim
 --------------------
@@ -1147,35 +1148,35 @@ The Leeson term at each corner is listed below.
      - ss_hot
      - ff_cold
    * - code, tuning voltage
-     - 14, 0.438 V
-     - 8, 0.352 V
-     - 8, 0.465 V
-     - 21, 0.315 V
+     - 13, 0.431 V
+     - 8, 0.415 V
+     - 8, 0.486 V
+     - 20, 0.350 V
    * - model frequency (MHz)
-     - 2456.8
-     - 2409.7
-     - 2428.2
-     - 2404.7
+     - 2439.1
+     - 2435.2
+     - 2445.2
+     - 2419.6
    * - noise factor F
-     - 5.82
-     - 8.18
-     - 3.79
-     - 8.97
+     - 5.60
+     - 8.13
+     - 3.80
+     - 8.91
    * - loaded Q
-     - 9.22
-     - 11.86
-     - 7.12
-     - 12.14
+     - 9.00
+     - 11.51
+     - 7.15
+     - 11.94
    * - tank swing, transistors (mV)
-     - 717
-     - 849
-     - 579
-     - 796
+     - 718
+     - 852
+     - 580
+     - 798
    * - Leeson term (dBc/Hz)
-     - -118.76
-     - -121.19
-     - -116.71
-     - -120.46
+     - -118.84
+     - -120.83
+     - -116.64
+     - -120.28
 
 7.2 Varactor bias network
 -------------------------
@@ -1207,59 +1208,54 @@ resistor and of the tuning resistor in the same run is checked against
 copies read 19.78 kohm with 18.11 nV/rtHz and 3.98 kohm with
 8.12 nV/rtHz, which is 4kTR.
 
-The terms at tt are listed below, from one run of ``signoff sim
-signoff/qvco.toml model --corner tt`` (model, extracted core, other blocks
-schematic, code 14 at 0.438 V).
+The terms at tt are listed below, from the CI run (model, extracted core,
+other blocks schematic, the model's mid-band point, code 13 at
+0.431 V).
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 50 25 25
 
    * - Term at 1 MHz (dBc/Hz)
      - 0 ohm source
      - 1 kohm source
    * - Leeson term of the core devices (Section 7.1)
-     - -118.76
-     - -118.76
+     - -118.84
+     - -118.84
    * - one gate resistor (each of the four alike)
-     - -119.13
-     - -119.24
+     - -118.70
+     - -118.82
    * - four gate resistors
-     - -113.11
-     - -113.21
+     - -112.68
+     - -112.80
    * - tuning resistor, 4 kohm
-     - -113.22
-     - -113.44
+     - -112.05
+     - -112.28
    * - tuning source
-     - below -170
-     - -119.44
+     - -178.05
+     - -118.27
    * - ``vvar`` from the bias block
-     - -126.96
-     - -127.07
+     - -126.54
+     - -126.67
    * - every other device of the circuit
-     - -149.06
-     - -148.94
+     - -148.44
+     - -148.27
    * - bias network together
-     - -110.06
-     - -109.73
+     - -109.26
+     - -108.91
    * - total
-     - -109.51
-     - -109.22
+     - -108.81
+     - -108.49
 
-The sensitivities were -413.3 MHz/V for the four gates (-103.3 MHz/V a
-gate) and 426.1 MHz/V for the channel node. The gate node carried
-17.0 nV/rtHz at 1 MHz and the channel node 7.7 nV/rtHz (8.4 nV/rtHz with the
-1 kohm source). The gate resistors and the tuning resistor give about the
-same share, and together they raise the phase noise by 9.5 dB over the
-Leeson term, so the total of -109.22 dBc/Hz misses the stretch row's
--110 dBc/Hz at tt. Each gate resistor comes out 1.6 dB below its full 4kTR
-on its sensitivity (-117.57 dBc/Hz), because the gate node's own pole
-filters it and its share on the channel node, whose sensitivity has the
-opposite sign, cancels part of it.
+The sensitivities there were -437.8 MHz/V for the four gates and
+488.6 MHz/V for the channel node. The gate resistors and the tuning
+resistor give about the same share, and together they raise the phase
+noise by about 10 dB over the Leeson term, so the total of
+-108.49 dBc/Hz misses the stretch row's -110 dBc/Hz at tt. The
+gate node's own pole filters each gate resistor, and its share on the
+channel node, whose sensitivity has the opposite sign, cancels part of it.
 
-The figures at each corner are listed below, from one run of ``signoff run
-signoff/qvco.toml`` (model, extracted core, other blocks schematic), whose
-tt figures are those above.
+The figures at each corner in the same CI run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1271,55 +1267,55 @@ tt figures are those above.
      - ss_hot
      - ff_cold
    * - code, tuning voltage
-     - 14, 0.438 V
-     - 8, 0.352 V
-     - 8, 0.465 V
-     - 21, 0.315 V
+     - 13, 0.431 V
+     - 8, 0.415 V
+     - 8, 0.486 V
+     - 20, 0.350 V
    * - sensitivity, four gates / channel (MHz/V)
-     - -413 / 426
-     - -518 / 562
-     - -543 / 598
-     - -447 / 490
+     - -438 / 489
+     - -437 / 485
+     - -503 / 563
+     - -393 / 436
    * - four gate resistors, 1 kohm source (dBc/Hz)
-     - -113.21
-     - -113.29
-     - -110.25
-     - -114.82
+     - -112.80
+     - -113.72
+     - -110.67
+     - -115.43
    * - tuning resistor, 1 kohm source (dBc/Hz)
-     - -113.44
-     - -113.05
-     - -109.87
-     - -114.50
+     - -112.28
+     - -113.25
+     - -110.12
+     - -114.97
    * - tuning source of 1 kohm (dBc/Hz)
-     - -119.44
-     - -119.42
-     - -116.34
-     - -120.01
+     - -118.27
+     - -119.61
+     - -116.59
+     - -120.48
    * - ``vvar``, 1 kohm source (dBc/Hz)
-     - -127.07
-     - -128.00
-     - -124.80
-     - -127.93
+     - -126.67
+     - -128.42
+     - -125.21
+     - -128.54
    * - bias network, 0 / 1 kohm (dBc/Hz)
-     - -110.06 / -109.73
-     - -109.77 / -109.61
-     - -106.70 / -106.49
-     - -111.28 / -110.97
+     - -109.26 / -108.91
+     - -110.20 / -109.91
+     - -107.06 / -106.82
+     - -111.89 / -111.50
    * - Leeson term (dBc/Hz)
-     - -118.76
-     - -121.19
-     - -116.71
-     - -120.46
+     - -118.84
+     - -120.83
+     - -116.64
+     - -120.28
    * - total, 0 / 1 kohm (dBc/Hz)
-     - -109.51 / -109.22
-     - -109.47 / -109.32
-     - -106.29 / -106.10
-     - -110.79 / -110.51
+     - -108.81 / -108.49
+     - -109.84 / -109.57
+     - -106.61 / -106.39
+     - -111.30 / -110.96
    * - ``model.pn_1mhz_dbc_hz`` (dBc/Hz)
-     - -109.22
-     - -109.32
-     - -106.10
-     - -110.51
+     - -108.49
+     - -109.57
+     - -106.39
+     - -110.96
 
 The bias network sets the figure at every corner, and it is worst at ss_hot,
 where the resistors are hottest and largest and the sensitivities highest.
@@ -1430,8 +1426,8 @@ buffers as schematics. The following were not simulated, or only in part:
 - The bank, bias block and buffers. They are not drawn and carry estimated
   wire loads in their schematics.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
-- The model's supply spur at the band points of ``make ripple``, and so the
-  plot of the spur across the band (Section 6.2).
+- The plot of the spur across the band (Section 6.2), which needs one
+  whole ``make ripple`` record.
 - Mismatch scaling of a kit device with m set. The kit's mismatch library
   divides the spread by the square root of m as for separate units, and this
   was read, not compared by simulation.
@@ -1445,28 +1441,21 @@ reasons.
 
    * - Item
      - Reason
-   * - ``qvco:spec:spur``
-     - The model reads -39.54 dBc at tt at its own point (code 14,
-       0.438 V), which its 1.1 % frequency error moves off the transistors'
-       mid-band point; at the ``make ripple`` points it follows the
-       transistors within 1.2 dB (Section 6). Attempts in "Design
-       failures", Sections 17 and 20.
    * - ``qvco_core:spec:core_lu_b``, ``core_m1_wide_space``,
        ``core_mx_wide_space``, ``core_m_10um_space`` and
        ``core_tm2_wide_space``
      - The sign-off tool refuses their bench, because it reads the drawn GDS
        and no netlist. ``make rules`` runs the same check on the GDS in CI
        and fails on any violation.
-   * - ``qvco:faults:varactor_bias_vdd``
-     - The sign-off tool cannot judge the planted varactor-bias fault while
-       ``spur`` fails at tt without it. The fault's model run ends at every
-       corner, with the spur over -40 dBc at tt, ss_cold and ss_hot and at
-       -40.60 dBc at ff_cold ("Design failures", Section 23).
    * - ``ci_time``
-     - The clean-clone CI run took 47.1 minutes on 8 cores, 30 of them in
-       that fault's model run at ss_cold, which did not finish, against the
-       30 minutes asked. The run now ends in about 3.5 minutes a corner on
-       one thread, and the CI time with this change was not measured.
+     - The two clean-clone CI runs of this work took 42.4 and 43.8 minutes
+       on 8 cores, on a machine shared with other simulations, with 234 and
+       248 minutes of CPU time, against the 30 minutes asked ("Design
+       failures", Section 25).
+   * - ``model_frequency``
+     - The model's frequency lies 0.61 % above the transistors' at the
+       ``agree`` point at ff_cold, against the 0.5 % asked ("Design
+       failures", Section 21).
    * - ``model_split``
      - The model reads the shared tail of ``make split`` at tt 2.25 dB
        below the transistors (Section 5.4), against the 2 dB asked.
@@ -1475,7 +1464,7 @@ reasons.
      - ``make ripple`` misses the -46 dBc design target (Section 6). The
        specification's -40 dBc is met on the transistors.
    * - ``imrr_margin``
-     - The ``iq`` bench reads 35.8 dB at ss_cold in the CI run (extracted
+     - The ``iq`` bench reads 36.09 dB at ss_cold in the CI run (extracted
        core) against the 38 dB design target, and a 20-sample mismatch run
        at ss_cold (extracted core, outside CI) 31.78 dB at its worst sample
        against 35 dB. The specification's 30 dB is met.

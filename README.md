@@ -144,24 +144,31 @@ supply, extracted core, other blocks schematic) at the three band points of
 `iq` on the covering code, with a tuning source of 0 and 1 kohm. Each run
 lasts 551 ns; the first 150 ns are left out and the sidebands are taken
 over eight ripple periods. The larger sideband of the I and Q buffer
-outputs (spectrum) is given below for the circuit as drawn before the
-trims of the design failures, section 24.
+outputs (spectrum) of the circuit as it stands, with the buffer bias trim
+of the design failures, section 24, is given below beside the model at the
+same code and tuning voltage (`signoff sim signoff/qvco.toml model --at
+code=N --at vtune_v=V`, as `make spur-check` runs it). The transistor
+figures come from one `make ripple` record whose last cases were made
+again point by point with `--at vtune_v=V`.
 
-| Corner, code | 2.40 GHz, 0 / 1 kohm | 2.44 GHz, 0 / 1 kohm | 2.48 GHz, 0 / 1 kohm |
-|---|---|---|---|
-| tt, 12 | -41.39 / -41.39 dBc (0.314 V) | -45.66 / -45.54 dBc (0.411 V) | -46.84 / -46.62 dBc (0.510 V) |
-| ss_hot, 8 | -43.93 / -43.93 dBc (0.406 V) | -43.93 / -44.11 dBc (0.487 V) | -43.10 / -43.23 dBc (0.567 V) |
+| Corner, point | Transistors, 0 / 1 kohm | Model, 0 / 1 kohm |
+|---|---|---|
+| tt, code 12, 0.316 V, 2393.2 MHz | -42.12 / -42.09 dBc | -41.95 / -41.98 dBc |
+| tt, code 12, 0.412 V, 2437.8 MHz | -46.92 / -46.58 dBc | -47.69 / -47.67 dBc |
+| tt, code 12, 0.511 V, 2482.1 MHz | -48.21 / -47.75 dBc | -48.43 / -48.24 dBc |
+| ss_hot, code 8, 0.408 V, 2394.8 MHz | -45.15 / -45.09 dBc | -43.90 / -43.95 dBc |
+| ss_hot, code 8, 0.488 V, 2436.1 MHz | -45.68 / -45.64 dBc | -45.12 / -44.75 dBc |
+| ss_hot, code 8, 0.568 V, 2477.1 MHz | -44.85 / -44.82 dBc | -44.87 / -44.51 dBc |
 
-The specification's -40 dBc is met at every point; the design target of
--46 dBc is not (`doc/failures.rst`, section 24, and the datasheet, Section
-6.1). The low band edge at tt is set by the FM (198 kHz), and ss_hot by the
-buffers' AM (0.92 %). The buffer bias was then trimmed (buffer tails and
-their bias unit at 1 um, PMOS mirror 160u/4u), which cut the output AM to
-0.53 % at tt and 0.74 % at ss_hot; the zero-crossing fit over three ripple
-periods then read -42.21 dBc at the low band edge at tt and -44.90 dBc at
-the top point at ss_hot. The model was compared with an earlier, mid-band
-form of the bench (`make spur-check`, datasheet Section 6.2); at the band
-points it has not been run.
+The model lies within 1.3 dB of the transistors in all 12 cases. The
+specification's -40 dBc is met at every point. The design target of
+-46 dBc is met at the upper two points at tt and missed by up to 3.9 dB
+at the low band edge at tt, where 200 kHz of FM sets the sideband, and by
+up to 1.2 dB at ss_hot, where the buffers' AM does (`ripple_margin` in
+`signoff/pending`, three trims in the design failures, section 24). The
+datasheet's plot of the sideband across the band was not drawn, because it
+reads one whole `make ripple` record, which was not made again after the
+last cases.
 
 The pushing with a finite reference source was run as `tuning` at ss_hot
 (extracted core, other blocks schematic) with the bench current given a
@@ -187,7 +194,13 @@ Every requirement held after `voff` was taken from the reference input node
 
 ## 5 CI and run times
 
-@@CI@@
+CI (`.ci/run`) builds everything from source, runs `signoff run` whole on
+`signoff/qvco_core.toml` and `signoff/qvco.toml`, regenerates the
+datasheet's table of characteristics and the README's table of results and
+compares them with the committed ones, runs `make rules` and `make test`,
+and prints `signoff/pending`.
+
+@@CITIME@@
 
 ## 6 Use
 
