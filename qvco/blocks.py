@@ -167,14 +167,20 @@ def echo(name, expression):
     return f"let model_x = {expression}\necho \"model_value {name} $&model_x\""
 
 
-def fit_admittance(path):
-    """C, L, G and dG/d(w/w_ref) of the differential tank from an .ac of 1/(v(ip)-v(in))."""
+def admittance_rows(path):
+    """Frequency, real and imaginary columns of an admittance that an .ac wrote, five rows or more."""
     try:
         rows = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise search.RunError(f"{path}: {error}") from error
     if rows.shape[0] < 5 or rows.shape[1] != 3:
         raise search.RunError(f"{path}: expected frequency, real and imaginary columns")
+    return rows
+
+
+def fit_admittance(path):
+    """C, L, G and dG/d(w/w_ref) of the differential tank from an .ac of 1/(v(ip)-v(in))."""
+    rows = admittance_rows(path)
     omega = 2 * math.pi * rows[:, 0]
     w_ref = 2 * math.pi * 2.44e9
     x = omega / w_ref
@@ -245,12 +251,7 @@ wrdata common.txt yreal yimag"""
 
 def fit_common_mode(path):
     """G, C and L of one I tank node driven together with its partner, about twice the carrier."""
-    try:
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise search.RunError(f"{path}: {error}") from error
-    if rows.shape[0] < 5 or rows.shape[1] != 3:
-        raise search.RunError(f"{path}: expected frequency, real and imaginary columns")
+    rows = admittance_rows(path)
     w_ref = 2 * math.pi * CM_REFERENCE_HZ
     x = 2 * math.pi * rows[:, 0] / w_ref
     (a, b), *_ = np.linalg.lstsq(np.column_stack([x, -1 / x]), rows[:, 2], rcond=None)
