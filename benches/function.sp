@@ -12,6 +12,7 @@ function: whole QVCO at code 16 and mid tuning
 .param rtune_source = 1k
 .param ibias_rout = 1e12
 .include benches/harness.spice
+.include benches/start_noise.spice
 
 .control
 set num_threads=1

@@ -49,20 +49,4 @@ XCioutn  ioutn  0  cap_cmim  w=8.1u  l=8.1u
 XCqoutp  qoutp  0  cap_cmim  w=8.1u  l=8.1u
 XCqoutn  qoutn  0  cap_cmim  w=8.1u  l=8.1u
 
-* ------------------------------------------------------------------------------
-* Start-up noise
-* ------------------------------------------------------------------------------
-* Thermal current noise of the coil loss, 4kT/Rp with Rp = 230 ohm per node,
-* sampled every 10 ps (50 GHz Nyquist band). The step is twice the print step
-* so that trrandom never freezes on its first value.
-
-.param rp_node = 230
-.param noise_step = 10p
-.param inoise = {sqrt(4*1.380649e-23*300/rp_node/(2*noise_step))}
-
-Inoise_ip  0  xdut.ip  dc 0  trrandom(2 {noise_step} 0 {inoise} 0)
-Inoise_in  0  xdut.in  dc 0  trrandom(2 {noise_step} 0 {inoise} 0)
-Inoise_qp  0  xdut.qp  dc 0  trrandom(2 {noise_step} 0 {inoise} 0)
-Inoise_qn  0  xdut.qn  dc 0  trrandom(2 {noise_step} 0 {inoise} 0)
-
 .option method=gear reltol=1e-4

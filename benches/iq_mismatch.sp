@@ -12,6 +12,7 @@ iq_mismatch: whole QVCO with 0.5 % extra capacitance across the I tank
 .param rtune_source = 1k
 .param ibias_rout = 1e12
 .include benches/harness.spice
+.include benches/start_noise.spice
 
 * 0.5 % of the differential tank capacitance at code 16, 1.423 pF at the
 * typical corner (the iq bench fits 1.370 pF at code 13, and each code adds

@@ -12,6 +12,7 @@ startup: whole QVCO from an enable edge
 .param rtune_source = 1k
 .param ibias_rout = 1e12
 .include benches/harness.spice
+.include benches/start_noise.spice
 
 .control
 set num_threads=1

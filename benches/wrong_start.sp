@@ -12,6 +12,7 @@ wrong_start: whole QVCO started in the wrong sequence
 .param rtune_source = 1k
 .param ibias_rout = 1e12
 .include benches/harness.spice
+.include benches/start_noise.spice
 
 * ------------------------------------------------------------------------------
 * Wrong-sequence burst

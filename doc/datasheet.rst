@@ -598,79 +598,26 @@ by count. The transient operating point that ngspice tries when Newton, gmin
 and source stepping have failed is switched off, because it runs for 10 us
 and never ends on a circuit that oscillates. Every analysis is stopped after
 60000 output points, and a run that is stopped ends the bench with an error.
-A 30 ns sensitivity transient takes about 15000 points at tt, and the
-largest ``.dc`` table 2145. The Python solver is held to 60 Newton steps.
+An 18 ns sensitivity transient takes about 6000 points, and the largest
+``.dc`` table 2145. The Python solver is held to 60 Newton steps.
 
 5.3 Agreement with the transistors
 ----------------------------------
 
-The ``agree`` bench searches the covering code and the tuning voltage for
-2.44 GHz on the transistors, as ``iq`` does, with 0.5 % of the tank
-capacitance across the I tank, and runs the model at the same code and
-voltage with the same capacitor. The figures below come from the bench's
-printed figures in the CI run (extracted core).
+The ``agree`` bench places its point as the ``model`` bench places its
+mid-band point, by the model's own frequencies (covering code and tuning
+voltage for 2.44 GHz). It then runs one 45 ns transient of the whole
+circuit at that point with 0.5 % of the tank capacitance across the I tank,
+and the model at the same code and voltage with the same capacitor. The
+transistors' frequency there, against the model's, is the model's
+frequency error. The table is written from the bench's printed figures in
+the CI run by ``python3 -m qvco.tables`` (extracted core).
 
 The agreement at each corner is listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - code, tuning voltage
-     - 12, 0.391 V
-     - 7, 0.379 V
-     - 8, 0.495 V
-     - 18, 0.387 V
-   * - frequency, transistors / model (MHz)
-     - 2430.3 / 2427.4
-     - 2436.3 / 2426.6
-     - 2442.0 / 2447.6
-     - 2445.9 / 2460.8
-   * - frequency difference, model (%)
-     - -0.12
-     - -0.40
-     - +0.23
-     - +0.61
-   * - IMRR at the outputs, transistors (dB)
-     - 39.34
-     - 36.08
-     - 42.66
-     - 39.49
-   * - IMRR at the outputs, model (dB)
-     - 38.20
-     - 35.27
-     - 41.31
-     - 38.57
-   * - ``agree.imrr_delta_db`` (dB)
-     - 1.14
-     - 0.81
-     - 1.35
-     - 0.92
-   * - IMRR at the tanks, transistors / model (dB)
-     - 38.39 / 37.73
-     - 35.56 / 35.18
-     - 37.23 / 36.12
-     - 38.93 / 38.47
-   * - amplitude ratio at the tanks, transistors / model
-     - 1.0091 / 1.0091
-     - 1.0048 / 1.0049
-     - 1.0265 / 1.0314
-     - 1.0035 / 1.0039
-   * - phase error, transistors at the outputs / model (deg)
-     - -1.23 / -1.40
-     - -1.80 / -1.98
-     - -0.48 / -0.25
-     - -1.21 / -1.35
-   * - second harmonic on both tank nodes, model (mV)
-     - 16.9
-     - 23.0
-     - 14.6
-     - 23.2
+.. include:: model_tables.rst
+   :start-after: .. agree begin
+   :end-before: .. agree end
 
 The model follows the transistors within 2 dB at every corner, and its
 frequency within 0.5 % except at ff_cold, where it reads 0.61 % high. The
@@ -747,7 +694,9 @@ the static sensitivity of the oscillating transistors to each node:
 Three details carry the accuracy ("Design failures", Section 22):
 
 - The sensitivities come from short transients of the whole circuit, one a
-  case, each started by the same burst in the I-leading sequence. The
+  case, each started by the same burst in the I-leading sequence and
+  measured over its last 10 of 18 ns. The start-up noise of the other
+  benches is left out, because its samples would halve ngspice's steps. The
   varactor gates and channel node are held by damped chokes, the varactor
   is moved across itself and as a whole, each 10 mV both ways, and the
   sensitivities are solved by least squares on the measured cycle-mean
@@ -768,70 +717,9 @@ three points' sensitivity transients side by side, and takes
 of the tuning source range. Its figures in the CI run are listed below
 (model, extracted core).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 16 16 16
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - code
-     - 13
-     - 8
-     - 8
-     - 20
-   * - 2.40 GHz point: tuning voltage, transistor frequency
-     - 0.351 V, 2393.6 MHz
-     - 0.323 V, 2386.3 MHz
-     - 0.404 V, 2393.2 MHz
-     - 0.270 V, 2369.5 MHz
-   * - 2.40 GHz point: FM (kHz), output AM (%), 0 ohm
-     - 133, 0.54
-     - 139, 0.51
-     - 102, 0.80
-     - 150, 0.47
-   * - 2.40 GHz point: sideband, 0 / 1 kohm (dBc)
-     - -44.42 / -44.53
-     - -44.43 / -44.56
-     - -43.68 / -43.73
-     - -44.33 / -44.24
-   * - 2.44 GHz point: tuning voltage, transistor frequency
-     - 0.431 V, 2432.8 MHz
-     - 0.415 V, 2430.1 MHz
-     - 0.486 V, 2434.5 MHz
-     - 0.350 V, 2401.6 MHz
-   * - 2.44 GHz point: FM (kHz), output AM (%), 0 ohm
-     - 35, 0.53
-     - 32, 0.51
-     - 66, 0.79
-     - 44, 0.47
-   * - 2.44 GHz point: sideband, 0 / 1 kohm (dBc)
-     - -49.63 / -49.84
-     - -50.87 / -51.28
-     - -45.08 / -44.71
-     - -49.33 / -48.66
-   * - 2.48 GHz point: tuning voltage, transistor frequency
-     - 0.554 V, 2481.5 MHz
-     - 0.499 V, 2467.8 MHz
-     - 0.582 V, 2482.6 MHz
-     - 0.510 V, 2460.0 MHz
-   * - 2.48 GHz point: FM (kHz), output AM (%), 0 ohm
-     - 90, 0.52
-     - 29, 0.51
-     - 57, 0.77
-     - 54, 0.45
-   * - 2.48 GHz point: sideband, 0 / 1 kohm (dBc)
-     - -46.30 / -46.25
-     - -50.45 / -50.41
-     - -45.55 / -45.16
-     - -48.87 / -48.26
-   * - ``model.spur_dbc`` (dBc)
-     - -44.42
-     - -44.43
-     - -43.68
-     - -44.24
+.. include:: model_tables.rst
+   :start-after: .. spur begin
+   :end-before: .. spur end
 
 Every corner meets the specification's -40 dBc, and the low band edge is
 the worst point at each. The model places its points by its own
@@ -1138,45 +1026,9 @@ noise and its up-conversion are not in the estimate.
 
 The Leeson term at each corner is listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - code, tuning voltage
-     - 13, 0.431 V
-     - 8, 0.415 V
-     - 8, 0.486 V
-     - 20, 0.350 V
-   * - model frequency (MHz)
-     - 2439.1
-     - 2435.2
-     - 2445.2
-     - 2419.6
-   * - noise factor F
-     - 5.60
-     - 8.13
-     - 3.80
-     - 8.91
-   * - loaded Q
-     - 9.00
-     - 11.51
-     - 7.15
-     - 11.94
-   * - tank swing, transistors (mV)
-     - 718
-     - 852
-     - 580
-     - 798
-   * - Leeson term (dBc/Hz)
-     - -118.84
-     - -120.83
-     - -116.64
-     - -120.28
+.. include:: model_tables.rst
+   :start-after: .. leeson begin
+   :end-before: .. leeson end
 
 7.2 Varactor bias network
 -------------------------
@@ -1212,40 +1064,9 @@ The terms at tt are listed below, from the CI run (model, extracted core,
 other blocks schematic, the model's mid-band point, code 13 at
 0.431 V).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Term at 1 MHz (dBc/Hz)
-     - 0 ohm source
-     - 1 kohm source
-   * - Leeson term of the core devices (Section 7.1)
-     - -118.84
-     - -118.84
-   * - one gate resistor (each of the four alike)
-     - -118.70
-     - -118.82
-   * - four gate resistors
-     - -112.68
-     - -112.80
-   * - tuning resistor, 4 kohm
-     - -112.05
-     - -112.28
-   * - tuning source
-     - -178.05
-     - -118.27
-   * - ``vvar`` from the bias block
-     - -126.54
-     - -126.67
-   * - every other device of the circuit
-     - -148.44
-     - -148.27
-   * - bias network together
-     - -109.26
-     - -108.91
-   * - total
-     - -108.81
-     - -108.49
+.. include:: model_tables.rst
+   :start-after: .. noise_parts begin
+   :end-before: .. noise_parts end
 
 The sensitivities there were -437.8 MHz/V for the four gates and
 488.6 MHz/V for the channel node. The gate resistors and the tuning
@@ -1257,65 +1078,9 @@ channel node, whose sensitivity has the opposite sign, cancels part of it.
 
 The figures at each corner in the same CI run are listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - code, tuning voltage
-     - 13, 0.431 V
-     - 8, 0.415 V
-     - 8, 0.486 V
-     - 20, 0.350 V
-   * - sensitivity, four gates / channel (MHz/V)
-     - -438 / 489
-     - -437 / 485
-     - -503 / 563
-     - -393 / 436
-   * - four gate resistors, 1 kohm source (dBc/Hz)
-     - -112.80
-     - -113.72
-     - -110.67
-     - -115.43
-   * - tuning resistor, 1 kohm source (dBc/Hz)
-     - -112.28
-     - -113.25
-     - -110.12
-     - -114.97
-   * - tuning source of 1 kohm (dBc/Hz)
-     - -118.27
-     - -119.61
-     - -116.59
-     - -120.48
-   * - ``vvar``, 1 kohm source (dBc/Hz)
-     - -126.67
-     - -128.42
-     - -125.21
-     - -128.54
-   * - bias network, 0 / 1 kohm (dBc/Hz)
-     - -109.26 / -108.91
-     - -110.20 / -109.91
-     - -107.06 / -106.82
-     - -111.89 / -111.50
-   * - Leeson term (dBc/Hz)
-     - -118.84
-     - -120.83
-     - -116.64
-     - -120.28
-   * - total, 0 / 1 kohm (dBc/Hz)
-     - -108.81 / -108.49
-     - -109.84 / -109.57
-     - -106.61 / -106.39
-     - -111.30 / -110.96
-   * - ``model.pn_1mhz_dbc_hz`` (dBc/Hz)
-     - -108.49
-     - -109.57
-     - -106.39
-     - -110.96
+.. include:: model_tables.rst
+   :start-after: .. noise_corners begin
+   :end-before: .. noise_corners end
 
 The bias network sets the figure at every corner, and it is worst at ss_hot,
 where the resistors are hottest and largest and the sensitivities highest.

@@ -782,8 +782,14 @@ def noise_factor(density, phases, solution, tank_g, temp_c):
     return 1.0 + (devices + tail) / thermal
 
 
-SENSITIVITY_NS = 26
-SENSITIVITY_SETTLE_NS = 16
+# The burst brings each case near its full swing within a few ns, so an 8 ns
+# settle reads the spur within 0.3 dB of a 16 ns one. The start-up noise is
+# left out, because its 10 ps samples are breakpoints that double the steps.
+# Without them the step limit sets gear's frequency error, -0.05 % at 3 ps
+# and -0.18 % at 5 ps against a 1 ps run (tt, code 13).
+SENSITIVITY_NS = 18
+SENSITIVITY_SETTLE_NS = 8
+SENSITIVITY_STEP_PS = 3
 # moved node, the held sources it moves, and the step
 # A supply ripple moves both varactor terminals by nearly the same amount, so
 # the varactor is moved across itself (gates alone) and as a whole (gates
@@ -884,8 +890,8 @@ def sensitivity_control(nodes, vdd, saved):
         if case == "vdd":
             apply = [f"alter @vsupply[sin] = [ {vdd + step:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
             undo = [f"alter @vsupply[sin] = [ {vdd:.6f} 0 {search.RIPPLE_HZ:g} 0 0 0 ]"]
-        control += apply + [f"save {saved}", f"tran 5p {SENSITIVITY_NS}n", f"wrdata {case}.txt {saved}",
-                            "destroy"] + undo
+        control += apply + [f"save {saved}", f"tran {SENSITIVITY_STEP_PS}p {SENSITIVITY_NS}n",
+                            f"wrdata {case}.txt {saved}", "destroy"] + undo
     return control
 
 
@@ -917,7 +923,8 @@ def sensitivity_deck(corner, code, vtune):
     saved = " ".join(["xdut.ip", "xdut.in", "xdut.qp", "xdut.qn", "vdd"]
                      + sorted({node for node, _, _ in nodes.values()}))
     control = sensitivity_control(nodes, corner.vdd, saved)
-    text = corner.deck(f"sensitivities at code {code}", code, vtune, "\n".join(control), extra_lines=extra)
+    text = corner.deck(f"sensitivities at code {code}", code, vtune, "\n".join(control), extra_lines=extra,
+                       start_noise=False)
     return text, f"model_sensitivity_code{code}"
 
 
@@ -1131,8 +1138,8 @@ def with_common_mode(corner, table):
     return table
 
 
-def model_bench(corner):
-    roles = core_lines(Path(corner.netlist).read_text())
+def code_table(corner, roles):
+    """Tank table over the codes and the device tables: all that the model needs to place a point."""
     tanks, bias = tank_codes(corner)
     first = {"corner": corner.name, "temp_c": float(corner.temp), "v_tank_dc": corner.vdd, "tank": tanks[(16, 0.55)],
              "extra_c_f": 0.0, "vvar_v": bias["vvar"]}
@@ -1140,6 +1147,12 @@ def model_bench(corner):
     first.update(devices)
     (corner.folder / "parameters_codes.json").write_text(json.dumps({"table": first, "tanks": [
         [code, vtune, tank] for (code, vtune), tank in tanks.items()]}))
+    return first, tanks, devices
+
+
+def model_bench(corner):
+    roles = core_lines(Path(corner.netlist).read_text())
+    first, tanks, devices = code_table(corner, roles)
     if corner.code is None or corner.vtune is None:
         code, points, low, high = choose_point(first, tanks)
         print(f"fmin_mhz = {low:.3f}")
@@ -1199,13 +1212,22 @@ def model_bench(corner):
 
 
 def agree_bench(corner):
-    code, _, _, points = search.find_code(corner, limit=2)
+    """The model beside the transistors at one point, with the IQ capacitor across the I tank.
+
+    The point is the model's own covering code and tuning voltage for
+    2.44 GHz, placed as the model bench places its points, so that one
+    transient of the transistors at that point gives their frequency and
+    IMRR, and the frequencies' difference is the model's error there.
+    """
+    roles = core_lines(Path(corner.netlist).read_text())
+    first, tanks, devices = code_table(corner, roles)
+    code, points, _, _ = choose_point(first, tanks)
+    vtune = place(first, tanks, code, points, search.BAND_MID_MHZ)
     print(f"code = {code}")
     capacitance = search.tank_capacitance(corner, code)
     side = search.mim_side_um(search.EXTRA_CAP_SHARE * capacitance)
     capacitor = [search.mim_line("XCextra", "xdut.ip", "xdut.in", side)]
-    vtune, result = search.tune_to(corner, code, search.BAND_MID_MHZ, points, limit=3, stop_ns=45,
-                                   settle_ns=30, extra_lines=capacitor, tank=True)
+    result = search.oscillate(corner, code, vtune, stop_ns=45, settle_ns=30, extra_lines=capacitor, tank=True)
     print(f"vtune_v = {vtune:.4f}")
     print(f"f_transistor_mhz = {result.f_hz / 1e6:.3f}")
     print(f"imrr_transistor_db = {result.imrr_db:.3f}")
@@ -1214,8 +1236,7 @@ def agree_bench(corner):
     print(f"ratio_transistor = {result.ratio:.5f}")
     print(f"ratio_tank_transistor = {result.tank.ratio:.5f}")
 
-    roles = core_lines(Path(corner.netlist).read_text())
-    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles))
+    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles, devices))
     _, loaded = solve_pair(table)
     buffer = model.buffer_from(table)
     imrr = buffer.imrr_db(loaded)

@@ -91,7 +91,8 @@ class Corner:
         self.count = 0
 
     def deck(self, title, code, vtune, control, vdd=None, en_low=0, extra_lines=(), netlist=None,
-             ripple_v=0.0, source_ohm=1000.0):
+             ripple_v=0.0, source_ohm=1000.0, start_noise=True):
+        """Deck text around the whole QVCO; start_noise=False leaves out the start-up noise."""
         lines = [f"{title}",
                  f".include {self.header}",
                  f".include {netlist or self.netlist}",
@@ -106,6 +107,8 @@ class Corner:
         if vdd is not None:
             lines.append(f".param vdd = {vdd:.6f}")
         lines.append(f".include {ROOT / 'benches' / 'harness.spice'}")
+        if start_noise:
+            lines.append(f".include {ROOT / 'benches' / 'start_noise.spice'}")
         lines += list(extra_lines)
         lines += [".control", "set num_threads=1", control, ".endc", ".end", ""]
         return "\n".join(lines)
