@@ -864,11 +864,72 @@ never finished. Three changes were made against it.
    the bank's switch drains follow it only through their hold resistors.
    The change was undone.
 
-The two clean-clone runs of this work shared the machine with other
-simulations and took 42.4 and 43.8 minutes of wall time and 234 and
+The two clean-clone runs after these changes shared the machine with
+other simulations and took 42.4 and 43.8 minutes of wall time and 234 and
 248 minutes of CPU time, the sign-off of the whole circuit 1645 and 1781 s
-of it. At 248 CPU minutes, 8 cores need 31 minutes even when fully
-loaded, so the 30 minutes asked are not reached without dropping rows or
-faults. The model bench alone, at four corners and again for its planted
-fault, is the largest part, and its three band points each need eight
-transients of 26 ns for a sideband within 1.5 dB of the transistors.
+of it. A third, on a quiet machine, finished the sign-off of the whole
+circuit in 1355 s. The model bench, at four corners and again for its
+planted fault, was the largest part, and one of its 26 ns sensitivity
+transients took 39 s on one thread. Three more changes followed.
+
+4. The start-up noise sources were moved out of the harness into a file of
+   their own, which the sensitivity decks leave out, because the burst
+   already starts them. Their 10 ps samples are breakpoints, after which
+   ngspice restarts with small steps, so a run took about 2 ps steps
+   throughout. Scratch runs of the sensitivity deck of the CI run's tt
+   mid-band point (code 13, 0.4315 V, extracted core, one thread) took the
+   times below for eight 18 ns cases, with the base case's frequency over
+   its last 20 cycles. Without breakpoints the step limit
+   sets gear's frequency error, so the step limit was made 3 ps.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Run
+        - Time (s)
+        - Base frequency (MHz)
+        - Sideband, 0 / 1 kohm (dBc)
+      * - noise, 5 ps
+        - 161
+        - 2434.03
+        - -49.70 / -49.92
+      * - no noise, 5 ps
+        - 76
+        - 2430.26
+        - -49.52 / -49.71
+      * - no noise, 4 ps
+        - 86
+        - 2431.93
+        - -49.52 / -49.71
+      * - no noise, 3 ps
+        - 117
+        - 2433.24
+        - -49.53 / -49.72
+      * - no noise, 2 ps
+        - 169
+        - 2434.19
+        - -49.54 / -49.73
+
+   A base case alone at 1 ps read 2434.76 MHz without the noise and
+   2434.80 MHz with it, so the noise's breakpoints keep the other benches'
+   frequencies within 0.03 % and the 3 ps step puts the sensitivity runs'
+   own frequency 0.06 % low. The CI run's 26 ns transients with the noise
+   read -49.69 / -49.91 dBc at the same point.
+5. The sensitivity transients were cut from 26 to 18 ns and measured from
+   8 ns instead of 16 ns. The waves of the CI run's sensitivity transients
+   were read again over shorter windows. Windows from 8 ns on moved the
+   sideband by at most 0.45 dB against the windows from 16 ns on at every
+   point that was read (the three points at tt, two at ss_hot and one each
+   at ss_cold and ff_cold).
+6. The ``agree`` bench places its point by the model, as the ``model``
+   bench does, and runs one 45 ns transient of the transistors there. Its
+   own search on the transistors had taken four 30 ns runs and two or three
+   of 45 ns at each corner. At tt the model's point is code 13 at
+   0.4373 V, where the transistors ran at 2439.0 MHz and
+   ``agree.imrr_delta_db`` read 1.13 dB (one run of ``signoff sim
+   signoff/qvco.toml agree --corner tt``, extracted core).
+
+One run of the ``model`` bench at ss_hot took 3.8 minutes after changes 4
+and 5, beside a ripple run on six threads, against 11.1 minutes in the
+third clean-clone run.

@@ -358,7 +358,7 @@ def draw_spur_band(root, corner, path):
     axis.set_ylim(min(min(values), SPUR_TARGET_DBC) - 4, max(max(values), SPUR_LIMIT_DBC) + 4)
     axis.set_xlabel("carrier frequency (MHz)")
     axis.set_ylabel("larger sideband at 20 MHz offset (dBc)")
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(fontsize=8, loc="upper right")
     axis.grid(alpha=0.3)
     save(plt, fig, path,
          f"Supply spur across the band at {corner}, code {code}, {search.RIPPLE_V * 1e3:g} mV of "
