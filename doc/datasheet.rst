@@ -620,9 +620,16 @@ The agreement at each corner is listed below.
    :end-before: .. agree end
 
 The model follows the transistors within 2 dB at every corner, and its
-frequency within 0.5 % except at ff_cold, where it reads 0.61 % high. The
-forms of the model that were tried are listed in "Design failures",
-Sections 18 and 21.
+frequency lies within 0.5 % of theirs at each corner's point. At ff_cold
+the point lies at 2403 MHz on the transistors, because the interpolated
+code table that places it reads about 1 % above the full model there. The
+error depends on the point. Before the bench placed its point by the
+model, it searched the point on the transistors, and at ff_cold (code 18,
+0.387 V, 2445.9 MHz) the model read 0.61 % high (clean-clone CI run of
+the previous bench). The ``model`` bench's own mid-band point at ff_cold
+reads 0.73 % against its sensitivity runs, whose varactor nodes are held
+at their bias. The forms of the model that were tried are listed in
+"Design failures", Sections 18 and 21.
 
 5.4 Shared tail and split tails
 -------------------------------
@@ -722,11 +729,13 @@ of the tuning source range. Its figures in the CI run are listed below
    :end-before: .. spur end
 
 Every corner meets the specification's -40 dBc, and the low band edge is
-the worst point at each. The model places its points by its own
-frequencies, which lie within 0.45 % of the transistors' at the middle
-point except at ff_cold (0.75 %), so its 2.40 GHz point at ff_cold sits at
+the worst point at each. The model places its points by its
+own frequencies, which lie within 0.46 % of the transistors' at the middle
+point except at ff_cold (0.73 %), so its 2.40 GHz point at ff_cold sits at
 2369 MHz on the transistors, below the band, and at tt it chooses code 13
-where the transistor benches choose code 12.
+where the transistor benches choose code 12. The transistor frequencies in
+this table come from the sensitivity runs, whose 3 ps step puts them about
+0.06 % low.
 
 6.1 Transistors across the band
 -------------------------------
@@ -864,10 +873,13 @@ set by the FM (-46.1 dBc alone), and at ss_hot every point by the AM.
 The model was run at the band points of the ``ripple`` bench on the circuit
 with the buffer bias trim of Section 6.3 (``signoff sim signoff/qvco.toml
 model --corner C --at code=N --at vtune_v=V``, as ``make spur-check`` runs
-it, extracted core). The transistor figures are those of ``make ripple`` on
-the same circuit, whose last cases were made again point by point with
-``--at vtune_v=V``. The forms of the model and the points they were chosen
-on are in "Design failures", Section 22.
+it, extracted core), in the form with 18 ns sensitivity transients. The
+transistor figures are those of ``make ripple`` on the same circuit. At tt
+they come from one whole record of ``signoff sim signoff/qvco.toml ripple
+--corner tt``. At ss_hot they come from a record whose last cases were made
+again point by point with ``--at vtune_v=V``, and the model ran at 0.568 V
+for its top point, the tuning voltage to 1 mV. The forms of the model and
+the points they were chosen on are in "Design failures", Section 22.
 
 .. list-table::
    :header-rows: 1
@@ -879,34 +891,40 @@ on are in "Design failures", Section 22.
      - Model minus transistors (dB)
    * - tt, code 12, 0.316 V
      - -42.12 / -42.09
-     - -41.95 / -41.98
-     - +0.17 / +0.11
+     - -42.12 / -42.16
+     - +0.00 / -0.07
    * - tt, code 12, 0.412 V
      - -46.92 / -46.58
-     - -47.69 / -47.67
-     - -0.77 / -1.09
+     - -47.73 / -47.70
+     - -0.81 / -1.12
    * - tt, code 12, 0.511 V
      - -48.21 / -47.75
-     - -48.43 / -48.24
-     - -0.22 / -0.49
+     - -48.68 / -48.50
+     - -0.47 / -0.75
    * - ss_hot, code 8, 0.408 V
      - -45.15 / -45.09
-     - -43.90 / -43.95
-     - +1.25 / +1.14
+     - -44.10 / -44.16
+     - +1.05 / +0.93
    * - ss_hot, code 8, 0.488 V
      - -45.68 / -45.64
-     - -45.12 / -44.75
-     - +0.56 / +0.89
+     - -45.22 / -44.85
+     - +0.46 / +0.79
    * - ss_hot, code 8, 0.568 V
      - -44.85 / -44.82
-     - -44.87 / -44.51
-     - -0.02 / +0.31
+     - -44.85 / -44.51
+     - +0.00 / +0.31
 
-The model lies within 1.3 dB of the transistors in all 12 cases, inside the
-3 dB that it is allowed. ``make plots`` draws the transistors and the model
-across the band (``doc/plot_spur_band.png``) from one whole ``make
-ripple`` record and the model runs at its points; that record was not made
-again after its last cases, so the plot has not been drawn.
+The model lies within 1.2 dB of the transistors in all 12 cases, inside the
+3 dB that it is allowed. The plot below shows the tt cases across the band
+(the ``ripple`` bench at tt and the ``model`` bench at its three points, as
+``make plots`` runs them).
+
+.. figure:: plot_spur_band.png
+   :width: 90 %
+
+   Larger supply sideband across the band at tt, code 12, transistors with
+   a 0 and a 1 kohm tuning source and the model (extracted core, other
+   blocks schematic).
 
 6.3 Buffer bias trim
 --------------------
@@ -1061,18 +1079,15 @@ copies read 19.78 kohm with 18.11 nV/rtHz and 3.98 kohm with
 8.12 nV/rtHz, which is 4kTR.
 
 The terms at tt are listed below, from the CI run (model, extracted core,
-other blocks schematic, the model's mid-band point, code 13 at
-0.431 V).
+other blocks schematic, the model's mid-band point).
 
 .. include:: model_tables.rst
    :start-after: .. noise_parts begin
    :end-before: .. noise_parts end
 
-The sensitivities there were -437.8 MHz/V for the four gates and
-488.6 MHz/V for the channel node. The gate resistors and the tuning
-resistor give about the same share, and together they raise the phase
-noise by about 10 dB over the Leeson term, so the total of
--108.49 dBc/Hz misses the stretch row's -110 dBc/Hz at tt. The
+The gate resistors and the tuning resistor give about the same share, and
+together they raise the phase noise by about 10 dB over the Leeson term,
+so the total misses the stretch row's -110 dBc/Hz at tt. The
 gate node's own pole filters each gate resistor, and its share on the
 channel node, whose sensitivity has the opposite sign, cancels part of it.
 
@@ -1138,7 +1153,10 @@ rules on the core's GDS, with the N+ area farthest from a substrate tie lying
 
 The figures of the datasheet and the commands that make them are listed
 below. The plots are drawn from runs at tt on the extracted core with the
-other blocks as schematics.
+other blocks as schematics. The start-up, ripple and spur plots were drawn
+from runs of the circuit with the buffer bias trim of Section 6.3. The
+tuning and IMRR plots come from a ``curves`` run made before that trim,
+which changed the buffers only, and were not drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -1163,7 +1181,7 @@ other blocks as schematics.
    * - ``doc/plot_spur_band.png``
      - supply spur across the band, transistors and model
      - ``make plots`` (the ``ripple`` bench at tt, then the ``model`` bench
-       at each of its band points); not drawn yet, see Section 6.2
+       at each of its band points)
    * - ``doc/qvco_core_layout.png``
      - layout of the drawn core
      - ``make layout-png``
@@ -1191,8 +1209,9 @@ buffers as schematics. The following were not simulated, or only in part:
 - The bank, bias block and buffers. They are not drawn and carry estimated
   wire loads in their schematics.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
-- The plot of the spur across the band (Section 6.2), which needs one
-  whole ``make ripple`` record.
+- The spur across the band at ss_hot as one whole ``make ripple`` record.
+  Its last cases were made again point by point (Section 6.2), and only
+  the tt cases are plotted.
 - Mismatch scaling of a kit device with m set. The kit's mismatch library
   divides the spread by the square root of m as for separate units, and this
   was read, not compared by simulation.
@@ -1212,15 +1231,12 @@ reasons.
      - The sign-off tool refuses their bench, because it reads the drawn GDS
        and no netlist. ``make rules`` runs the same check on the GDS in CI
        and fails on any violation.
-   * - ``ci_time``
-     - The two clean-clone CI runs of this work took 42.4 and 43.8 minutes
-       on 8 cores, on a machine shared with other simulations, with 234 and
-       248 minutes of CPU time, against the 30 minutes asked ("Design
-       failures", Section 25).
    * - ``model_frequency``
-     - The model's frequency lies 0.61 % above the transistors' at the
-       ``agree`` point at ff_cold, against the 0.5 % asked ("Design
-       failures", Section 21).
+     - The model's frequency lies within 0.5 % of the transistors' at the
+       ``agree`` point of every corner, but not at every point: at ff_cold
+       it read 0.61 % high at code 18, 0.387 V, and the ``model`` bench's
+       mid-band point reads 0.73 % against its held-bias runs (Section 5.3,
+       "Design failures", Section 21).
    * - ``model_split``
      - The model reads the shared tail of ``make split`` at tt 2.25 dB
        below the transistors (Section 5.4), against the 2 dB asked.

@@ -461,7 +461,9 @@ The findings and what covers them are listed below.
      - Every ngspice run of the block benches is bounded by count, the
        buffer's transfer is swept on its own ("Design failures",
        Section 23), and the model bench runs its three points side by
-       side.
+       side. Its sensitivity transients are 18 ns long and leave out the
+       start-up noise, and ``agree`` runs one transient at the model's own
+       point ("Design failures", Section 25).
      - The fault in CI; ``tests/test_blocks.py``; the CI time in the
        README.
    * - M6
@@ -477,6 +479,6 @@ The findings and what covers them are listed below.
      - None needed. In the review's runs at ss_cold and ff_cold I led Q by
        89.8 to 89.9 degrees through the code steps, the toggle restarted
        in quadrature with I leading, and the switching pair's peak
-       |Vds|, |Vgd| and |Vgs| was at most 0.87 V at ff_cold. These runs
+       magnitudes of Vds, Vgd and Vgs were at most 0.87 V at ff_cold. These runs
        were not repeated here.
      - The review's runs only.

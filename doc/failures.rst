@@ -932,4 +932,8 @@ transients took 39 s on one thread. Three more changes followed.
 
 One run of the ``model`` bench at ss_hot took 3.8 minutes after changes 4
 and 5, beside a ripple run on six threads, against 11.1 minutes in the
-third clean-clone run.
+third clean-clone run. The clean-clone run of ``.ci/run`` with all three
+changes (commit c197a23, quiet machine) took 21.9 minutes, with 899 s for
+the rows of the whole circuit and 328 s for its two planted faults, both
+of which were caught. Its ``spur`` moved by at most 0.26 dB at each corner
+against the earlier run, and ``model_agreement`` by at most 0.11 dB.

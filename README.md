@@ -53,8 +53,9 @@ The diagram shows the cells and the nets between them.
 The table below gives every row of the sign-off configuration of the whole
 circuit (`signoff/qvco.toml` with its locked limits) with its worst value
 over the four corners, or over the 20 mismatch samples. It is written by
-`python3 -m qvco.datasheet` from the `values.csv` of the CI run, and CI
-fails when the committed table differs from its own run. "Extracted core"
+`python3 -m qvco.datasheet` from the `values.csv` of the clean-clone CI
+run of section 5, and CI fails when the committed table differs from its
+own run. "Extracted core"
 means the drawn core with its capacitance, with the bank, bias block and
 buffers as schematics, so the sign-off tool prints these rows as "met on
 the schematic". The model's rows come from the model, whose parameters are
@@ -70,13 +71,13 @@ block simulations on the same netlists.
 | `imrr` | at least 30 dB | 36.093 dB | ss_cold | met | extracted core |
 | `imrr_mismatch` | at least 30 dB | 33.399 dB | tt sample 2 | met | extracted core |
 | `pushing` | at most 30 MHz/V | 17.677 MHz/V | ss_cold | met | extracted core |
-| `spur` | at most -40 dBc | -43.68 dBc | ss_hot | met | model |
+| `spur` | at most -40 dBc | -43.866 dBc | ss_hot | met | model |
 | `swing` | at least 300 mV | 569.86 mV | ss_hot | met | extracted core |
 | `startup_time` | at most 100 ns | 16.772 ns | ss_hot | met | extracted core |
 | `sequence` | at least 1 | 1 | tt | met | extracted core |
 | `supply_current` | at most 14 mA | 11.816 mA | tt | met | extracted core |
-| `model_agreement` | at most 2 dB | 1.347 dB | ss_hot | met | model against extracted core |
-| `phase_noise` | at most -110 dBc/Hz | -106.39 dBc/Hz | ss_hot | stretch, not met | model |
+| `model_agreement` | at most 2 dB | 1.417 dB | ss_hot | met | model against extracted core |
+| `phase_noise` | at most -110 dBc/Hz | -106.47 dBc/Hz | ss_hot | stretch, not met | model |
 | `noise_live` | at least 1 uA | 10.421 uA | tt | met | extracted core |
 | `sequence_recovery` | at least 1 | 1 | tt | met | extracted core |
 <!-- qvco results end -->
@@ -86,9 +87,10 @@ Every row of the specification is met at every corner. The stretch row
 20 kohm gate resistors and the 4 kohm tuning resistor) sets it, about
 10 dB above the Leeson term of the core's devices (datasheet, Section 7).
 The model's frequency lies within 0.5 % of the transistors' at the `agree`
-point at tt, ss_cold and ss_hot and 0.61 % above it at ff_cold, which stays
-in `signoff/pending` with `model_split` and the design targets of the
-supply spur and IMRR.
+point of every corner (at most +0.41 %, at ff_cold). At other points of
+ff_cold it reads up to 0.73 % high (datasheet, Section 5.3), so
+`model_frequency` stays in `signoff/pending` with `model_split` and the
+design targets of the supply spur and IMRR.
 
 The three planted faults are caught in the same run.
 `tests/faults/swap_q_coupling.patch` swaps the Q core's coupling polarity
@@ -148,27 +150,26 @@ outputs (spectrum) of the circuit as it stands, with the buffer bias trim
 of the design failures, section 24, is given below beside the model at the
 same code and tuning voltage (`signoff sim signoff/qvco.toml model --at
 code=N --at vtune_v=V`, as `make spur-check` runs it). The transistor
-figures come from one `make ripple` record whose last cases were made
-again point by point with `--at vtune_v=V`.
+figures at tt come from one whole record of the `ripple` bench, and those
+at ss_hot from a record whose last cases were made again point by point
+with `--at vtune_v=V`.
 
 | Corner, point | Transistors, 0 / 1 kohm | Model, 0 / 1 kohm |
 |---|---|---|
-| tt, code 12, 0.316 V, 2393.2 MHz | -42.12 / -42.09 dBc | -41.95 / -41.98 dBc |
-| tt, code 12, 0.412 V, 2437.8 MHz | -46.92 / -46.58 dBc | -47.69 / -47.67 dBc |
-| tt, code 12, 0.511 V, 2482.1 MHz | -48.21 / -47.75 dBc | -48.43 / -48.24 dBc |
-| ss_hot, code 8, 0.408 V, 2394.8 MHz | -45.15 / -45.09 dBc | -43.90 / -43.95 dBc |
-| ss_hot, code 8, 0.488 V, 2436.1 MHz | -45.68 / -45.64 dBc | -45.12 / -44.75 dBc |
-| ss_hot, code 8, 0.568 V, 2477.1 MHz | -44.85 / -44.82 dBc | -44.87 / -44.51 dBc |
+| tt, code 12, 0.316 V, 2393.2 MHz | -42.12 / -42.09 dBc | -42.12 / -42.16 dBc |
+| tt, code 12, 0.412 V, 2437.8 MHz | -46.92 / -46.58 dBc | -47.73 / -47.70 dBc |
+| tt, code 12, 0.511 V, 2482.1 MHz | -48.21 / -47.75 dBc | -48.68 / -48.50 dBc |
+| ss_hot, code 8, 0.408 V, 2394.8 MHz | -45.15 / -45.09 dBc | -44.10 / -44.16 dBc |
+| ss_hot, code 8, 0.488 V, 2436.1 MHz | -45.68 / -45.64 dBc | -45.22 / -44.85 dBc |
+| ss_hot, code 8, 0.568 V, 2477.1 MHz | -44.85 / -44.82 dBc | -44.85 / -44.51 dBc |
 
-The model lies within 1.3 dB of the transistors in all 12 cases. The
+The model lies within 1.2 dB of the transistors in all 12 cases. The
 specification's -40 dBc is met at every point. The design target of
 -46 dBc is met at the upper two points at tt and missed by up to 3.9 dB
 at the low band edge at tt, where 200 kHz of FM sets the sideband, and by
 up to 1.2 dB at ss_hot, where the buffers' AM does (`ripple_margin` in
 `signoff/pending`, three trims in the design failures, section 24). The
-datasheet's plot of the sideband across the band was not drawn, because it
-reads one whole `make ripple` record, which was not made again after the
-last cases.
+datasheet plots the tt cases across the band (`doc/plot_spur_band.png`).
 
 The pushing with a finite reference source was run as `tuning` at ss_hot
 (extracted core, other blocks schematic) with the bench current given a
@@ -200,7 +201,33 @@ datasheet's table of characteristics and the README's table of results and
 compares them with the committed ones, runs `make rules` and `make test`,
 and prints `signoff/pending`.
 
-@@CITIME@@
+The clean-clone run of commit c197a23 from which the tables above were
+generated (empty HOME, 8 cores, no other simulation on the machine) took
+1311 s, 21.9 minutes. It failed only its comparisons with the committed
+tables, which had been written from an earlier run and were then written
+again from this one.
+The sign-off of the whole circuit took 899 s for its rows and 328 s for
+its two planted faults, and the rest (tools, build, drawn core, tables,
+rules and tests) about 84 s. The wall time of each bench run, read from
+the first and last file times of its run folder, is listed below. The
+benches share the 8 cores, so the times overlap.
+
+| Bench | Runs | Wall time of one run |
+|---|---|---|
+| `function` | 4 corners | 45 to 51 s |
+| `tuning` | 4 corners | 242 to 299 s |
+| `iq` | 4 corners | 371 to 447 s |
+| `iq_mismatch` | 20 samples at tt | 43 to 51 s |
+| `model` | 4 corners | 308 to 328 s |
+| `startup` | 4 corners | 287 to 295 s |
+| `agree` | 4 corners | 116 to 129 s |
+| `wrong_start` | 4 corners | 87 to 98 s |
+| fault `swap_q_coupling` (`startup`, 4 corners) | 1 | 315 s |
+| fault `varactor_bias_vdd` (`model`, 4 corners) | 1 | 326 s |
+
+The `model` bench runs its three band points side by side on three
+threads. The changes that brought the run from 47 minutes to this are
+recorded in the design failures, section 25.
 
 ## 6 Use
 
