@@ -783,7 +783,7 @@ def noise_factor(density, phases, solution, tank_g, temp_c):
 
 
 # The burst brings each case near its full swing within a few ns, so an 8 ns
-# settle reads the spur within 0.3 dB of a 16 ns one. The start-up noise is
+# settle reads the spur within 0.5 dB of a 16 ns one. The start-up noise is
 # left out, because its 10 ps samples are breakpoints that double the steps.
 # Without them the step limit sets gear's frequency error, -0.06 % at 3 ps
 # and -0.18 % at 5 ps against a 1 ps run (tt, code 13).

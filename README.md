@@ -205,7 +205,8 @@ The clean-clone run of commit c197a23 from which the tables above were
 generated (empty HOME, 8 cores, no other simulation on the machine) took
 1311 s, 21.9 minutes. It failed only its comparisons with the committed
 tables, which had been written from an earlier run and were then written
-again from this one.
+again from this one. The next clean-clone run, of commit 58ff73a with those
+tables, passed in 1277 s with every table equal to its own.
 The sign-off of the whole circuit took 899 s for its rows and 328 s for
 its two planted faults, and the rest (tools, build, drawn core, tables,
 rules and tests) about 84 s. The wall time of each bench run, read from
