@@ -226,9 +226,11 @@ margin, for example for the coil inductance, which the corners do not vary.
 3.4 Tuning gain
 ---------------
 
-The tuning gain was taken from one run of the ``curves`` bench at tt
-(``make plots``, extracted core, other blocks schematic), which ran codes 8
-to 24 at five tuning voltages. The gain in MHz/V between neighbouring
+The tuning gain was taken from one run of the ``curves`` bench at tt on
+the circuit with the buffer bias trim of Section 6.3 (``signoff sim
+signoff/qvco.toml curves --corner tt``, as ``make plots`` runs it, extracted
+core, other blocks schematic), which ran codes 8 to 24 at five tuning
+voltages. The gain in MHz/V between neighbouring
 points is listed below.
 
 .. list-table::
@@ -244,13 +246,13 @@ points is listed below.
    * - 0.2 to 0.4
      - 352
      - 329
-     - 308
+     - 307
      - 288
      - 271
    * - 0.4 to 0.55
      - 410
      - 385
-     - 364
+     - 363
      - 344
      - 326
    * - 0.55 to 0.7
@@ -258,7 +260,7 @@ points is listed below.
      - 122
      - 109
      - 98
-     - 88
+     - 87
    * - 0.7 to 0.9
      - 10
      - 9
@@ -269,9 +271,9 @@ points is listed below.
 The gain peaks between 0.4 and 0.55 V (326 to 410 MHz/V) and falls to
 under 10 MHz/V above 0.7 V, where the varactors reach their depletion
 floor, so a PLL loop filter must allow for a gain that varies by more than
-a factor of 3 across the band. The covering code 12 runs from 2373.9 MHz
-at 0.2 V to 2517.6 MHz at 0.9 V. IMRR with 0.5 % across
-the I tank stayed between 39.24 and 39.37 dB at five frequencies from 2.40
+a factor of 3 across the band. The covering code 12 runs from 2373.5 MHz
+at 0.2 V to 2517.0 MHz at 0.9 V. IMRR with 0.5 % across
+the I tank stayed between 39.31 and 39.43 dB at five frequencies from 2.40
 to 2.48 GHz in the same run (``doc/plot_imrr_band.png``).
 
 .. figure:: plot_tuning.png
@@ -874,12 +876,10 @@ The model was run at the band points of the ``ripple`` bench on the circuit
 with the buffer bias trim of Section 6.3 (``signoff sim signoff/qvco.toml
 model --corner C --at code=N --at vtune_v=V``, as ``make spur-check`` runs
 it, extracted core), in the form with 18 ns sensitivity transients. The
-transistor figures are those of ``make ripple`` on the same circuit. At tt
-they come from one whole record of ``signoff sim signoff/qvco.toml ripple
---corner tt``. At ss_hot they come from a record whose last cases were made
-again point by point with ``--at vtune_v=V``, and the model ran at 0.568 V
-for its top point, the tuning voltage to 1 mV. The forms of the model and
-the points they were chosen on are in "Design failures", Section 22.
+transistor figures are those of one whole record of the ``ripple`` bench at
+each corner on the same circuit (``signoff sim signoff/qvco.toml ripple
+--corner C --at jobs=6``). The forms of the model and the points they were
+chosen on are in "Design failures", Section 22.
 
 .. list-table::
    :header-rows: 1
@@ -911,8 +911,8 @@ the points they were chosen on are in "Design failures", Section 22.
      - +0.46 / +0.79
    * - ss_hot, code 8, 0.568 V
      - -44.85 / -44.82
-     - -44.85 / -44.51
-     - +0.00 / +0.31
+     - -44.87 / -44.53
+     - -0.02 / +0.29
 
 The model lies within 1.2 dB of the transistors in all 12 cases, inside the
 3 dB that it is allowed. The plot below shows the tt cases across the band
@@ -970,7 +970,9 @@ of Section 6.1.
 The spectrum over eight periods was taken from the 551 ns record of
 ``make ripple`` with the trim (``signoff sim signoff/qvco.toml ripple
 --corner tt,ss_hot -j 2``). Only part of that run had finished when this
-section was written, and its finished cases are listed below.
+section was written, and its finished cases are listed below. The whole
+records made later at each corner (Section 6.2) read the same spectrum
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -1153,10 +1155,8 @@ rules on the core's GDS, with the N+ area farthest from a substrate tie lying
 
 The figures of the datasheet and the commands that make them are listed
 below. The plots are drawn from runs at tt on the extracted core with the
-other blocks as schematics. The start-up, ripple and spur plots were drawn
-from runs of the circuit with the buffer bias trim of Section 6.3. The
-tuning and IMRR plots come from a ``curves`` run made before that trim,
-which changed the buffers only, and were not drawn again.
+other blocks as schematics. Every plot was drawn from runs of the circuit
+with the buffer bias trim of Section 6.3.
 
 .. list-table::
    :header-rows: 1
@@ -1198,7 +1198,9 @@ buffers as schematics. The following were not simulated, or only in part:
 
 - Periodic noise. ngspice has no periodic noise analysis and its devices are
   silent in transient, so no run gives phase noise. The transient benches
-  start the oscillation from seeded noise current sources at the tank nodes.
+  start the oscillation from seeded noise current sources at the tank nodes
+  (``benches/start_noise.spice``), and the model's sensitivity runs from a
+  decaying burst.
   The phase noise is the model's estimate, a Leeson term for the core's
   devices and the frequency noise of the varactor bias network (Section 7).
 - The coils. Each is a lumped model of 3.0 nH with a series resistance for a
@@ -1209,9 +1211,8 @@ buffers as schematics. The following were not simulated, or only in part:
 - The bank, bias block and buffers. They are not drawn and carry estimated
   wire loads in their schematics.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
-- The spur across the band at ss_hot as one whole ``make ripple`` record.
-  Its last cases were made again point by point (Section 6.2), and only
-  the tt cases are plotted.
+- A plot of the spur across the band at ss_hot. Only the tt cases are
+  plotted (Section 6.2).
 - Mismatch scaling of a kit device with m set. The kit's mismatch library
   divides the spread by the square root of m as for separate units, and this
   was read, not compared by simulation.

@@ -150,9 +150,7 @@ outputs (spectrum) of the circuit as it stands, with the buffer bias trim
 of the design failures, section 24, is given below beside the model at the
 same code and tuning voltage (`signoff sim signoff/qvco.toml model --at
 code=N --at vtune_v=V`, as `make spur-check` runs it). The transistor
-figures at tt come from one whole record of the `ripple` bench, and those
-at ss_hot from a record whose last cases were made again point by point
-with `--at vtune_v=V`.
+figures come from one whole record of the `ripple` bench at each corner.
 
 | Corner, point | Transistors, 0 / 1 kohm | Model, 0 / 1 kohm |
 |---|---|---|
@@ -161,7 +159,7 @@ with `--at vtune_v=V`.
 | tt, code 12, 0.511 V, 2482.1 MHz | -48.21 / -47.75 dBc | -48.68 / -48.50 dBc |
 | ss_hot, code 8, 0.408 V, 2394.8 MHz | -45.15 / -45.09 dBc | -44.10 / -44.16 dBc |
 | ss_hot, code 8, 0.488 V, 2436.1 MHz | -45.68 / -45.64 dBc | -45.22 / -44.85 dBc |
-| ss_hot, code 8, 0.568 V, 2477.1 MHz | -44.85 / -44.82 dBc | -44.85 / -44.51 dBc |
+| ss_hot, code 8, 0.568 V, 2477.1 MHz | -44.85 / -44.82 dBc | -44.87 / -44.53 dBc |
 
 The model lies within 1.2 dB of the transistors in all 12 cases. The
 specification's -40 dBc is met at every point. The design target of
