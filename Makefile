@@ -85,35 +85,44 @@ schematic-png: xschem/qvco_core.sch
 	$(PYTHON) xschem/png.py xschem/qvco_core.sch doc/qvco_core_schematic.png
 
 # ------------------------------------------------------------------------------
-# Layout of the core
+# Layouts of the drawn cells
 # ------------------------------------------------------------------------------
 
 .PHONY: layout layout-png extracted rules
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN      := qvco_core
 
-# Magic draws the core from the kit's generators in a few seconds, so it is
-# always redrawn. Its GDS lacks EXTBlock over the rppd resistors, which a
-# KLayout step adds.
+# Magic draws each cell from the kit's generators in seconds, so the cells are
+# always redrawn. Its GDS lacks the resistors' EXTBlock, and rhigh's nSD,
+# which a KLayout step adds.
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/qvco_core.magic.gds build/layout/qvco_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py build/layout/qvco_core.magic.gds build/layout/qvco_core.gds
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.magic.gds build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || exit 1; \
+	  $(PYTHON_EXE) layout/extblock.py build/layout/$$cell.magic.gds build/layout/$$cell.gds || exit 1; \
+	done
 
 # Magic gives every transistor finger an instance of its own; the identical
 # parallel fingers are merged for the whole-circuit runs.
 extracted: layout
-	signoff extract -D merged= signoff/qvco_core.toml
-	$(PYTHON) -m qvco.merge build/extracted/qvco_core.spice build/extracted/qvco_core_merged.spice
+	for cell in $(DRAWN); do \
+	  signoff extract -D merged= signoff/$$cell.toml || exit 1; \
+	  $(PYTHON) -m qvco.merge build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
-# The project's own LU.b and wide-metal spacing check of the drawn core
+# The project's own LU.b and wide-metal spacing check of every drawn cell
 rules: layout
-	$(PYTHON) -m qvco.rules build/layout/qvco_core.gds --top qvco_core --strict
+	for cell in $(DRAWN); do \
+	  $(PYTHON) -m qvco.rules build/layout/$$cell.gds --top $$cell --strict || exit 1; \
+	done
 
 layout-png: layout
-	klayout -zz -rd gds=build/layout/qvco_core.gds -rd png=doc/qvco_core_layout.png -r layout/png.py
+	for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py || exit 1; \
+	done
 
 clean:
 	rm -rf build
