@@ -603,6 +603,15 @@ and never ends on a circuit that oscillates. Every analysis is stopped after
 An 18 ns sensitivity transient takes about 6000 points, and the largest
 ``.dc`` table 2145. The Python solver is held to 60 Newton steps.
 
+The block simulations and the parameter table are in ``qvco/blocks.py``,
+and each bench has its own entry point (``qvco/model_bench.py``,
+``qvco/agree_bench.py`` and ``qvco/split_bench.py``). When the benches were
+moved into these files, ``signoff sim signoff/qvco.toml`` ran ``model``,
+``agree`` and ``model_split`` at tt on the extracted core, with the bank,
+bias block and buffers as schematics, before and after the move. The three
+``values.csv`` files were equal byte for byte, and so was every figure that
+the benches printed.
+
 5.3 Agreement with the transistors
 ----------------------------------
 

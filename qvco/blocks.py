@@ -1,5 +1,5 @@
 # ==============================================================================
-# blocks.py   block simulations and the model and agree benches
+# blocks.py   block simulations behind the model's parameter table
 # ==============================================================================
 """Parameters of the describing-function model from block simulations.
 
@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from qvco import measure, model, noise, search
+from qvco import measure, model, search
 
 TANK_NODES = ("ip", "in", "qp", "qn")
 OTHER_TANK = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
@@ -65,9 +65,9 @@ CODE_TABLE = ((8, 0.55), (24, 0.55)) + tuple((16, round(0.2 + 0.05 * k, 2)) for 
 # Core netlist
 # ------------------------------------------------------------------------------
 
-def core_lines(text):
-    """Device and capacitor lines of qvco_core, keyed by their role."""
-    lines = text.splitlines()
+def core_lines(netlist):
+    """Device and capacitor lines of qvco_core in a netlist file, keyed by their role."""
+    lines = Path(netlist).read_text().splitlines()
     start, end = search.core_span(lines)
     roles = {f"switch_{node}": [] for node in TANK_NODES}
     roles.update({f"coupling_{node}": [] for node in TANK_NODES})
@@ -178,29 +178,32 @@ def admittance_rows(path):
     return rows
 
 
-def fit_admittance(path):
-    """C, L, G and dG/d(w/w_ref) of the differential tank from an .ac of 1/(v(ip)-v(in))."""
+def fit_lc(path, w_ref, what):
+    """C, L, G and dG/d(w/w_ref) of an admittance G + j(wC - 1/(wL)) that an .ac wrote, and its misfit."""
     rows = admittance_rows(path)
-    omega = 2 * math.pi * rows[:, 0]
-    w_ref = 2 * math.pi * 2.44e9
-    x = omega / w_ref
+    x = 2 * math.pi * rows[:, 0] / w_ref
     (a, b), *_ = np.linalg.lstsq(np.column_stack([x, -1 / x]), rows[:, 2], rcond=None)
     slope, intercept = np.polyfit(x - 1.0, rows[:, 1], 1)
     if not a > 0 or not b > 0:
-        raise search.RunError(f"{path}: the tank fit gives no positive L and C")
-    capacitance = a / w_ref
-    inductance = 1 / (b * w_ref)
-    if not 0.9 * search.COIL_NH * 1e-9 < inductance < 1.1 * search.COIL_NH * 1e-9:
-        raise search.RunError(f"{path}: fitted coil {inductance * 1e9:.3f} nH, not {search.COIL_NH} nH")
-    return {"c_f": float(capacitance), "l_h": float(inductance), "g_s": float(intercept),
-            "g_slope": float(slope), "w_ref": w_ref}
+        raise search.RunError(f"{path}: the {what} fit gives no positive L and C")
+    misfit = np.max(np.abs(a * x - b / x - rows[:, 2])) / np.max(np.abs(rows[:, 2]))
+    return {"c_f": float(a / w_ref), "l_h": float(1 / (b * w_ref)), "g_s": float(intercept),
+            "g_slope": float(slope), "w_ref": w_ref}, misfit
+
+
+def fit_admittance(path):
+    """The differential tank from an .ac of 1/(v(ip)-v(in))."""
+    tank, _ = fit_lc(path, 2 * math.pi * 2.44e9, "tank")
+    if not 0.9 * search.COIL_NH * 1e-9 < tank["l_h"] < 1.1 * search.COIL_NH * 1e-9:
+        raise search.RunError(f"{path}: fitted coil {tank['l_h'] * 1e9:.3f} nH, not {search.COIL_NH} nH")
+    return tank
 
 
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
 
-AC_TANK = """ac lin {points} {start:g} {stop:g}
+AC_TANK = f"ac lin {AC_BAND[2]} {AC_BAND[0]:g} {AC_BAND[1]:g}" + """
 let ydiff = 1/(v(xdut.ip)-v(xdut.in))
 let yreal = real(ydiff)
 let yimag = imag(ydiff)
@@ -213,8 +216,7 @@ def tank_codes(corner):
                echo("vvar", "v(xdut.vvar)"), echo("voff", "v(xdut.voff)"), echo("vtail", "v(xdut.vtail)")]
     for code, vtune in CODE_TABLE:
         control += [f"alterparam code = {code}", f"alterparam vtune_v = {vtune}", "reset",
-                    AC_TANK.format(points=AC_BAND[2], start=AC_BAND[0], stop=AC_BAND[1],
-                                   name=f"code{code}_vt{vtune:g}")]
+                    AC_TANK.format(name=f"code{code}_vt{vtune:g}")]
     text = corner.deck("tank admittance at several codes", 16, 0.55, "\n".join(control), en_low=1,
                        extra_lines=["Itest xdut.in xdut.ip dc 0 ac 1"])
     folder = corner.run(text, "model_tank_codes")
@@ -229,9 +231,8 @@ def tank_point(corner, code, vtune, side_um):
     extra = ["Itest xdut.in xdut.ip dc 0 ac 1",
              search.mim_line("XCextra", "xdut.ip", "extra_node", side_um),
              "Rextra extra_node xdut.in 1e12"]
-    ac = lambda name: AC_TANK.format(points=AC_BAND[2], start=AC_BAND[0], stop=AC_BAND[1], name=name)
     control = ["set wr_singlescale", "set wr_vecnames", "op", echo("vtail", "v(xdut.vtail)"),
-               ac("nominal"), "alter rextra = 1e-3", ac("extra")]
+               AC_TANK.format(name="nominal"), "alter rextra = 1e-3", AC_TANK.format(name="extra")]
     text = corner.deck(f"tank at code {code}", code, vtune, "\n".join(control), en_low=1, extra_lines=extra)
     folder = corner.run(text, f"model_tank_code{code}")
     nominal = fit_admittance(folder / "nominal.txt")
@@ -250,19 +251,11 @@ wrdata common.txt yreal yimag"""
 
 
 def fit_common_mode(path):
-    """G, C and L of one I tank node driven together with its partner, about twice the carrier."""
-    rows = admittance_rows(path)
-    w_ref = 2 * math.pi * CM_REFERENCE_HZ
-    x = 2 * math.pi * rows[:, 0] / w_ref
-    (a, b), *_ = np.linalg.lstsq(np.column_stack([x, -1 / x]), rows[:, 2], rcond=None)
-    slope, intercept = np.polyfit(x - 1.0, rows[:, 1], 1)
-    if not a > 0 or not b > 0:
-        raise search.RunError(f"{path}: the common-mode fit gives no positive L and C")
-    misfit = np.max(np.abs(a * x - b / x - rows[:, 2])) / np.max(np.abs(rows[:, 2]))
+    """One I tank node driven together with its partner, about twice the carrier."""
+    common, misfit = fit_lc(path, 2 * math.pi * CM_REFERENCE_HZ, "common-mode")
     if misfit > CM_MISFIT:
         raise search.RunError(f"{path}: the common-mode admittance departs from G + j(wC - 1/(wL)) by {misfit:.3f}")
-    return {"c_f": float(a / w_ref), "l_h": float(1 / (b * w_ref)), "g_s": float(intercept),
-            "g_slope": float(slope), "w_ref": w_ref}
+    return common
 
 
 def tank_common_mode(corner, code, vtune):
@@ -895,10 +888,6 @@ def sensitivity_control(nodes, vdd, saved):
     return control
 
 
-def sensitivity_runs(corner, code, vtune):
-    return sensitivity_results(corner.run(*sensitivity_deck(corner, code, vtune)))
-
-
 def sensitivity_deck(corner, code, vtune):
     """Frequency and tank amplitude of the transistors with each bias node moved alone.
 
@@ -953,7 +942,7 @@ def sensitivity_results(folder):
 
 
 # ------------------------------------------------------------------------------
-# Parameter table and model figures
+# Parameter table
 # ------------------------------------------------------------------------------
 
 def interpolate_tank(tanks, code, vtune):
@@ -967,119 +956,20 @@ def interpolate_tank(tanks, code, vtune):
     return base
 
 
-def frequency_at(table, tank, guess=None, vtune=None):
-    # the tail node's dynamics move the frequency by under 0.1 %, so the code search leaves them out
-    table = dict(table, tank=tank)
-    if vtune is not None:
-        table["vtune_v"] = vtune
-    core = model.core_from(table, dynamics=False)
-    return model.solve(model.tank_from(table), model.tank_from(table), core, guess, common=model.common_from(table))
-
-
-def difference_pct(f_model, f_transistor):
-    return 100.0 * (f_model - f_transistor) / f_transistor
-
-
-def choose_point(table, tanks, limit=4):
-    """Covering code and tuning voltage for 2.44 GHz from the model's own frequencies.
-
-    The code search is that of the transistor benches, with the model's
-    frequencies at both ends of the tuning range in place of transients.
-    """
-    tried = {}
-    code = 16
-    for _ in range(limit):
-        low = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_LOW), vtune=search.VTUNE_LOW).f_hz / 1e6
-        high = frequency_at(table, interpolate_tank(tanks, code, search.VTUNE_HIGH),
-                            vtune=search.VTUNE_HIGH).f_hz / 1e6
-        tried[code] = {search.VTUNE_LOW: low, search.VTUNE_HIGH: high}
-        if search.margin(*sorted((low, high))) >= 0:
-            break
-        following = search.predicted_code(code, *sorted((low, high)))
-        if following in tried:
-            following = code + (1 if math.sqrt(low * high) > search.BAND_MID_MHZ else -1)
-        if following in tried or not 0 <= following < search.CODES:
-            break
-        code = following
-    code = max(tried, key=lambda c: search.margin(*sorted(tried[c].values())))
-    points = dict(tried[code])
-    low, high = sorted(points.values())
-    return code, points, low, high
-
-
-def place(table, tanks, code, points, target, limit=3):
-    """Tuning voltage for target MHz on code from the model's own frequencies, refined limit times."""
-    for _ in range(limit):
-        vtune = search.vtune_for(target, points)
-        points[vtune] = frequency_at(table, interpolate_tank(tanks, code, vtune), vtune=vtune).f_hz / 1e6
-    return vtune
-
-
-SPUR_NODES = {"gate": "gate", "channel": "channel", "vdd": "vdd", "vtail": "vtail", "voff": "bank"}
-
-
-def bank_transfer(code, transfer):
-    """Supply transfer to the switch drains of the bank's open bits, weighted by their size.
-
-    voff holds those drains only through the hold resistors, so at 20 MHz
-    they follow the tank through their MIMs rather than voff, while the
-    voff sensitivity moves them all at once. A bank with every bit closed
-    leaves voff itself.
-    """
-    bits = [bit for bit in range(5) if not (int(code) >> bit) & 1]
-    if not bits:
-        return transfer("voff")
-    return sum(2 ** bit * transfer(f"bank{bit}") for bit in bits) / sum(2 ** bit for bit in bits)
-
-
-def spur(table, source_ohm):
-    """Larger supply sideband for 10 mV peak of 20 MHz on vdd, and its FM and AM phasors.
-
-    FM = sum of df/dV_x H_x v and AM = sum of dA/A/dV_x H_x v over the bias
-    nodes, with the sensitivities of the oscillating transistors and the
-    transfers H_x from .ac at 20 MHz. The buffers pass part of the tank's AM
-    and add their own from vdd, vbuf and vcmb.
-    """
-    transfers = table["supply"]
-
-    def transfer(name):
-        entry = transfers.get(name)
-        if entry is None:
-            raise model.ModelError(f"the parameter table has no supply transfer to {name}")
-        return model.thevenin_transfer(complex(*entry["short"]), complex(*entry["open"]),
-                                       complex(*entry["test"]), SOURCE_TEST_OHM, source_ohm)
-
-    deviation, depth, parts = 0j, 0j, {}
-    for name, node in SPUR_NODES.items():
-        entry = table["sensitivity"][name]
-        h = bank_transfer(table["code"], transfer) if node == "bank" else transfer(node)
-        parts[name] = entry["hz_per_v"] * h * search.RIPPLE_V
-        deviation += parts[name]
-        depth += entry["am_per_v"] * h * search.RIPPLE_V
-    buffer = model.buffer_from(table)
-    amplitude = table["transistor"]["swing_v"]
-    output = buffer.compression(amplitude) * depth
-    for name, node in (("vdd", "vdd"), ("bias", "vbuf"), ("cm", "vcmb")):
-        output += buffer.modulation(name, amplitude) * transfer(node) * search.RIPPLE_V
-    value = model.sidebands_dbc(table["transistor"]["f_hz"], deviation, output, search.RIPPLE_HZ)
-    return value, deviation, depth, output, parts
-
-
-def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities=False):
+def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities=None):
     """Parameter table at one code and tuning voltage.
 
     It holds the tank with and without the IQ capacitor, the device tables
-    and gate lag, the supply transfers and the buffer, and with
-    sensitivities the transistors' frequency and amplitude sensitivities to
-    each bias node (True to run them here, or the results of a run made
-    already).
+    and gate lag, the supply transfers and the buffer, and with the results
+    of a sensitivity deck the transistors' frequency and amplitude
+    sensitivities to each bias node.
     """
     tank, extra_c, vtail = tank_point(corner, code, vtune, side_um)
     if devices is None:
         devices = device_tables(corner, roles, vtail)
     correction = ()
     if sensitivities:
-        sensitivity, transistor = sensitivity_runs(corner, code, vtune) if sensitivities is True else sensitivities
+        sensitivity, transistor = sensitivities
         bias = transistor["bias_v"]
         delta = varactor_average(corner, roles, bias["gate"], bias["channel"], transistor["varactor_v"])
         correction = varactor_correction(delta)
@@ -1093,42 +983,6 @@ def build_table(corner, code, vtune, side_um, roles, devices=None, sensitivities
     model.check_parameters(table)
     (corner.folder / f"parameters_code{code}_vt{vtune:.4f}.json").write_text(json.dumps(table))
     return table
-
-
-def guess_from(solution):
-    return (2 * math.pi * solution.f_hz, solution.amp_i, solution.amp_q, math.radians(solution.phase_deg),
-            solution.common_i.real, solution.common_i.imag, solution.common_q.real, solution.common_q.imag)
-
-
-def solve_pair(table):
-    """The model without and with the IQ capacitor across the I tank."""
-    tank = model.tank_from(table)
-    common = model.common_from(table)
-    plain = model.solve(tank, tank, model.core_from(table), common=common)
-    loaded = model.solve(model.tank_from(table, table["extra_c_f"]), tank, model.core_from(table), guess_from(plain),
-                         common=common)
-    return plain, loaded
-
-
-def spur_report(table, label):
-    """Print the point and its sidebands at both ends of the tuning source range."""
-    transistor = table["transistor"]
-    print(f"vtune_{label}_v = {table['vtune_v']:.4f}")
-    print(f"f_transistor_{label}_mhz = {transistor['f_hz'] / 1e6:.3f}")
-    for name in ("gate", "channel"):
-        print(f"kf_{name}_{label}_mhz_per_v = {table['sensitivity'][name]['hz_per_v'] / 1e6:.3f}")
-    values = []
-    for source in search.SOURCE_RANGE_OHM:
-        value, deviation, depth, output, parts = spur(table, source)
-        tag = f"{label}_source_" + ("0" if source < 1 else f"{source / 1e3:g}k")
-        print(f"spur_{tag}_dbc = {value:.3f}")
-        print(f"deviation_{tag}_khz = {abs(deviation) / 1e3:.2f}")
-        for name, part in parts.items():
-            print(f"deviation_{name}_{tag}_khz = {abs(part) / 1e3:.2f}")
-        print(f"am_tank_{tag}_ppm = {abs(depth) * 1e6:.1f}")
-        print(f"am_output_{tag}_ppm = {abs(output) * 1e6:.1f}")
-        values.append(value)
-    return values
 
 
 def with_common_mode(corner, table):
@@ -1148,140 +1002,6 @@ def code_table(corner, roles):
     (corner.folder / "parameters_codes.json").write_text(json.dumps({"table": first, "tanks": [
         [code, vtune, tank] for (code, vtune), tank in tanks.items()]}))
     return first, tanks, devices
-
-
-def model_bench(corner):
-    roles = core_lines(Path(corner.netlist).read_text())
-    first, tanks, devices = code_table(corner, roles)
-    if corner.code is None or corner.vtune is None:
-        code, points, low, high = choose_point(first, tanks)
-        print(f"fmin_mhz = {low:.3f}")
-        print(f"fmax_mhz = {high:.3f}")
-        # the band edges first, then mid-band between them, as iq places them
-        band = {int(target): place(first, tanks, code, points, target)
-                for target in (search.BAND_LOW_MHZ, search.BAND_HIGH_MHZ, search.BAND_MID_MHZ)}
-        middle = int(search.BAND_MID_MHZ)
-    else:
-        # a point given with --at code=N,vtune_v=V, for comparisons with the transistor benches
-        code, band, middle = corner.code, {"point": corner.vtune}, "point"
-    print(f"code = {code}")
-
-    # the points' transients are the long runs, so they run side by side (--jobs)
-    folders = corner.run_many([sensitivity_deck(corner, code, vtune) for vtune in band.values()])
-    spurs, tables = [], {}
-    for (label, vtune), folder in zip(band.items(), folders):
-        side = search.mim_side_um(search.EXTRA_CAP_SHARE * interpolate_tank(tanks, code, vtune)["c_f"])
-        tables[label] = build_table(corner, code, vtune, side, roles, devices,
-                                    sensitivities=sensitivity_results(folder))
-        spurs += spur_report(tables[label], label)
-    print(f"spur_dbc = {measure.worst(spurs, lowest=False):.3f}")
-
-    table = with_common_mode(corner, tables[middle])
-    vtune = table["vtune_v"]
-    plain, loaded = solve_pair(table)
-    transistor = table["transistor"]
-    print(f"vtune_v = {vtune:.4f}")
-    print(f"f_mhz = {plain.f_hz / 1e6:.3f}")
-    print(f"f_transistor_mhz = {transistor['f_hz'] / 1e6:.3f}")
-    print(f"f_difference_pct = {difference_pct(plain.f_hz, transistor['f_hz']):.3f}")
-    print(f"amp_mv = {plain.amp_i * 1e3:.1f}")
-    print(f"tank_swing_mv = {transistor['swing_v'] * 1e3:.1f}")
-    print(f"varactor_swing_mv = {transistor['varactor_v'] * 1e3:.1f}")
-    print(f"imrr_tank_db = {loaded.imrr_db:.3f}")
-    print(f"imrr_db = {model.buffer_from(table).imrr_db(loaded):.3f}")
-    print(f"phase_error_deg = {loaded.phase_deg - 90:.4f}")
-    print(f"amplitude_ratio = {loaded.ratio:.5f}")
-    print(f"tau_ps = {table['tau_s'] * 1e12:.3f}")
-    print(f"lag_a = {table['lag_a']:.4f}")
-    for name, entry in table["sensitivity"].items():
-        print(f"kf_{name}_mhz_per_v = {entry['hz_per_v'] / 1e6:.3f}")
-        print(f"ka_{name}_pct_per_v = {entry['am_per_v'] * 100:.3f}")
-
-    core = model.core_from(table)
-    core.currents(plain.waves, 2 * math.pi * plain.f_hz)
-    density, phases = device_noise(corner, roles, plain, core, table["v_tail_gate"], plain.f_hz)
-    tank = model.tank_from(table)
-    g = tank.admittance(2 * math.pi * plain.f_hz).real
-    factor = noise_factor(density, phases, plain, g, table["temp_c"])
-    q_loaded = 2 * math.pi * plain.f_hz * tank.c_f / g
-    print(f"noise_factor = {factor:.3f}")
-    print(f"q_loaded = {q_loaded:.3f}")
-    pn = model.leeson_dbc_hz(plain.f_hz, OFFSET_HZ, q_loaded, factor, transistor["swing_v"], g, table["temp_c"])
-    pn = noise.bias_noise(corner, table, pn)
-    print(f"pn_1mhz_dbc_hz = {pn:.2f}")
-
-
-def agree_bench(corner):
-    """The model beside the transistors at one point, with the IQ capacitor across the I tank.
-
-    The point is the model's own covering code and tuning voltage for
-    2.44 GHz, placed as the model bench places its points, so that one
-    transient of the transistors at that point gives their frequency and
-    IMRR, and the frequencies' difference is the model's error there.
-    """
-    roles = core_lines(Path(corner.netlist).read_text())
-    first, tanks, devices = code_table(corner, roles)
-    code, points, _, _ = choose_point(first, tanks)
-    vtune = place(first, tanks, code, points, search.BAND_MID_MHZ)
-    print(f"code = {code}")
-    capacitance = search.tank_capacitance(corner, code)
-    side = search.mim_side_um(search.EXTRA_CAP_SHARE * capacitance)
-    capacitor = [search.mim_line("XCextra", "xdut.ip", "xdut.in", side)]
-    result = search.oscillate(corner, code, vtune, stop_ns=45, settle_ns=30, extra_lines=capacitor, tank=True)
-    print(f"vtune_v = {vtune:.4f}")
-    print(f"f_transistor_mhz = {result.f_hz / 1e6:.3f}")
-    print(f"imrr_transistor_db = {result.imrr_db:.3f}")
-    print(f"imrr_tank_transistor_db = {result.tank.imrr_db:.3f}")
-    print(f"phase_error_transistor_deg = {result.phase_deg - 90:.4f}")
-    print(f"ratio_transistor = {result.ratio:.5f}")
-    print(f"ratio_tank_transistor = {result.tank.ratio:.5f}")
-
-    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles, devices))
-    _, loaded = solve_pair(table)
-    buffer = model.buffer_from(table)
-    imrr = buffer.imrr_db(loaded)
-    print(f"f_model_mhz = {loaded.f_hz / 1e6:.3f}")
-    print(f"f_difference_pct = {difference_pct(loaded.f_hz, result.f_hz):.3f}")
-    print(f"core_rest_c_ff = {model.core_from(table).rest_c * 1e15:.2f}")
-    print(f"common_model_mv = {abs(loaded.common_i) * 1e3:.2f}")
-    print(f"imrr_model_db = {imrr:.3f}")
-    print(f"imrr_tank_model_db = {loaded.imrr_db:.3f}")
-    print(f"phase_error_model_deg = {loaded.phase_deg - 90:.4f}")
-    print(f"ratio_tank_model = {loaded.ratio:.5f}")
-    print(f"ratio_model = {buffer.amplitude(loaded.amp_q) / buffer.amplitude(loaded.amp_i):.5f}")
-    print(f"imrr_delta_db = {abs(imrr - result.imrr_db):.3f}")
-
-
-def split_bench(corner):
-    """The model beside make split: code 16 at 0.55 V, shared and split tails.
-
-    A capacitor from one tank node to ground adds a quarter of itself to the
-    differential capacitance; its common-mode part is left out.
-    """
-    code, vtune = 16, 0.55
-    capacitance = search.tank_capacitance(corner, code)
-    side = search.mim_side_um(search.EXTRA_CAP_SHARE * capacitance)
-    roles = core_lines(Path(corner.netlist).read_text())
-    table = with_common_mode(corner, build_table(corner, code, vtune, side, roles))
-    buffer = model.buffer_from(table)
-    tank = model.tank_from(table)
-    common = model.common_from(table)
-    # the drawn MIM against its nominal value, for the letter's larger capacitor
-    scale = table["extra_c_f"] / (search.EXTRA_CAP_SHARE * capacitance)
-    letter = scale * 0.05 * 2 * capacitance / 4
-    cases = {"across_i": (tank.shifted(table["extra_c_f"]), tank),
-             "across_q": (tank, tank.shifted(table["extra_c_f"])),
-             "letter": (tank.shifted(letter), tank)}
-    print(f"cdiff_pf = {capacitance * 1e12:.4f}")
-    for case, (tank_i, tank_q) in cases.items():
-        for tail in ("shared", "split"):
-            if case == "across_q" and tail == "split":
-                continue
-            solution = model.solve(tank_i, tank_q, model.core_from(table, split=tail == "split"), common=common)
-            print(f"imrr_{case}_{tail}_db = {buffer.imrr_db(solution):.3f}")
-            print(f"imrr_tank_{case}_{tail}_db = {solution.imrr_db:.3f}")
-            print(f"phase_error_{case}_{tail}_deg = {solution.phase_deg - 90:.4f}")
-            print(f"ratio_tank_{case}_{tail} = {solution.ratio:.5f}")
 
 
 # When Newton, gmin and source stepping all fail, ngspice falls back to a
@@ -1320,25 +1040,23 @@ class BenchCorner(search.Corner):
         return folders
 
 
-def main(argv=None):
+def report(**figures):
+    """Print each figure as 'name = value', with the decimals given beside its value."""
+    for name, (value, decimals) in figures.items():
+        print(f"{name} = {value:.{decimals}f}")
+
+
+def run(bench, name, argv=None):
+    """One bench at the corner that signoff set; --jobs N runs its long transients side by side."""
     argv = list(sys.argv[1:] if argv is None else argv)
-    benches = {"model": model_bench, "agree": agree_bench, "split": split_bench}
-    jobs = 1
-    if len(argv) == 3 and argv[1] == "--jobs" and argv[2].isdigit() and int(argv[2]) >= 1:
-        jobs = int(argv[2])
-        argv = argv[:1]
-    if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m qvco.blocks model|agree|split [--jobs N]", file=sys.stderr)
+    if argv and not (len(argv) == 2 and argv[0] == "--jobs" and argv[1].isdigit() and int(argv[1]) >= 1):
+        print(f"usage: python3 -m qvco.{name} [--jobs N]", file=sys.stderr)
         return 2
     try:
         corner = BenchCorner()
-        corner.jobs = max(corner.jobs, jobs)
-        benches[argv[0]](corner)
+        corner.jobs = max(corner.jobs, int(argv[1]) if argv else 1)
+        bench(corner)
     except (search.RunError, measure.MeasureError, model.ModelError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -734,42 +734,29 @@ def varactor_bias(table):
 
 def core_from(table, split=False, dynamics=True):
     """The core from the parameter table; the charge tables are required."""
-    def entry_of(name):
+    def built(name, make):
         entry = table.get(name)
         if not isinstance(entry, dict):
             raise ModelError(f"the parameter table has no {name} table")
-        return entry
-
-    def device(name):
-        entry = entry_of(name)
         try:
-            return DeviceTable(entry["vg"], entry["vd"], entry["vs"], entry["current"])
+            return make(entry)
         except KeyError as error:
             raise ModelError(f"{name} table has no {error}") from error
 
-    def charge(name):
-        entry = entry_of(name)
-        try:
-            return ChargeTable(entry["vg"], entry["vd"], entry["vs"], entry["gate_charge"],
-                               entry["drain_charge"], entry["source_charge"])
-        except KeyError as error:
-            raise ModelError(f"{name} table has no {error}") from error
+    def device(entry):
+        return DeviceTable(entry["vg"], entry["vd"], entry["vs"], entry["current"])
 
-    tail = entry_of("tail")
-    try:
-        tail_table = TailTable(tail["vt"], tail["offsets"], tail["current"])
-    except KeyError as error:
-        raise ModelError(f"tail table has no {error}") from error
-    varactor = entry_of("varactor")
-    try:
-        branch = VaractorBranch(varactor["vg"], varactor["vsd"], varactor["gate_charge"],
-                                number(varactor, "coupling_c_f", "the varactor table"), varactor_bias(table),
-                                number(table, "vtune_v"))
-    except KeyError as error:
-        raise ModelError(f"varactor table has no {error}") from error
-    core_charge = CoreCharge(charge("switch"), charge("coupling"), number(table, "gate_c_f"),
+    def charge(entry):
+        return ChargeTable(entry["vg"], entry["vd"], entry["vs"], entry["gate_charge"], entry["drain_charge"],
+                           entry["source_charge"])
+
+    tail = built("tail", lambda entry: TailTable(entry["vt"], entry["offsets"], entry["current"]))
+    branch = built("varactor", lambda entry: VaractorBranch(
+        entry["vg"], entry["vsd"], entry["gate_charge"], number(entry, "coupling_c_f", "the varactor table"),
+        varactor_bias(table), number(table, "vtune_v")))
+    core_charge = CoreCharge(built("switch", charge), built("coupling", charge), number(table, "gate_c_f"),
                              number(table, "rest_tank_v"), number(table, "rest_tail_v"), branch,
                              number(table, "gate_r_ohm"))
-    return SharedTailCore(device("switch"), device("coupling"), tail_table, number(table, "tau_s"),
+    return SharedTailCore(built("switch", device), built("coupling", device), tail, number(table, "tau_s"),
                           number(table, "v_tank_dc"), split, table.get("lag_a", 1.0),
                           number(table, "tail_c_f"), core_charge, dynamics)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qvco import blocks, model
+from qvco import blocks, model, model_bench
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -386,7 +386,7 @@ def test_parameter_table_gives_the_charged_core(uncharged):
     assert core.rest_c == pytest.approx(0.5 * 0.6e-24 / 1.7e-12, rel=1e-9, abs=0)
     tank, plain = uncharged
     # the code search solves with the charge as well
-    solution = blocks.frequency_at(parameter_table(), parameter_table()["tank"])
+    solution = model_bench.frequency_at(parameter_table(), parameter_table()["tank"])
     assert solution.f_hz == pytest.approx(shifted_frequency(plain, tank, C_DEV), rel=1e-5)
 
 
@@ -667,17 +667,17 @@ def spur_table(gate_hz_per_v=100e6, channel_hz_per_v=0.0, am=0.0):
 
 def test_spur_of_a_known_sensitivity_and_transfer():
     # 100 MHz/V x 0.5 x 10 mV is 500 kHz at 20 MHz, beta 0.025, -38.06 dBc
-    value, deviation, _, output, _ = blocks.spur(spur_table(), 1e-3)
+    value, deviation, _, output, _ = model_bench.spur(spur_table(), 1e-3)
     assert abs(deviation) == pytest.approx(500e3, rel=1e-9)
     assert abs(output) == pytest.approx(0.0, abs=1e-12)
     assert value == pytest.approx(20 * math.log10(0.0125), abs=0.01)
 
 
 def test_spur_cancels_when_gate_and_channel_follow_alike():
-    value, deviation, _, _, _ = blocks.spur(spur_table(100e6, -100e6), 1e-3)
+    value, deviation, _, _, _ = model_bench.spur(spur_table(100e6, -100e6), 1e-3)
     assert abs(deviation) == pytest.approx(0.0, abs=1e-6)
     # a swapped sign doubles the deviation, 6 dB up
-    doubled, _, _, _, _ = blocks.spur(spur_table(100e6, 100e6), 1e-3)
+    doubled, _, _, _, _ = model_bench.spur(spur_table(100e6, 100e6), 1e-3)
     assert doubled == pytest.approx(20 * math.log10(0.025), abs=0.01)
 
 
@@ -685,7 +685,7 @@ def test_spur_without_a_transfer_fails():
     table = spur_table()
     del table["supply"]["vtail"]
     with pytest.raises(model.ModelError):
-        blocks.spur(table, 1e-3)
+        model_bench.spur(table, 1e-3)
 
 
 def test_fm_sideband_of_a_known_deviation():

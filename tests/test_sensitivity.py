@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from qvco import blocks, measure, model
+from qvco import blocks, measure, model, model_bench
 
 F0 = 2.44e9
 NAMES = list(blocks.SENSITIVITY_NODES)
@@ -180,26 +180,26 @@ DRAINS = {"bank0": 0.4, "bank1": 0.6, "bank2": 0.9, "bank3": 0.8, "bank4": 0.7, 
 
 def test_bank_transfer_weights_the_open_bits():
     # code 12 leaves bits 0, 1 and 4 open, of 1, 2 and 16 units
-    assert blocks.bank_transfer(12, DRAINS.get) == pytest.approx((0.4 + 2 * 0.6 + 16 * 0.7) / 19)
+    assert model_bench.bank_transfer(12, DRAINS.get) == pytest.approx((0.4 + 2 * 0.6 + 16 * 0.7) / 19)
     # code 19 leaves bits 2 and 3 open
-    assert blocks.bank_transfer(19, DRAINS.get) == pytest.approx((4 * 0.9 + 8 * 0.8) / 12)
+    assert model_bench.bank_transfer(19, DRAINS.get) == pytest.approx((4 * 0.9 + 8 * 0.8) / 12)
 
 
 def test_bank_transfer_of_a_closed_bank_is_voff():
-    assert blocks.bank_transfer(31, DRAINS.get) == pytest.approx(0.3)
+    assert model_bench.bank_transfer(31, DRAINS.get) == pytest.approx(0.3)
 
 
 def test_spur_takes_the_bank_drains(monkeypatch):
     table = {"code": 30, "transistor": {"swing_v": 0.6, "f_hz": 2.44e9},
-             "sensitivity": {name: {"hz_per_v": 0.0, "am_per_v": 0.0} for name in blocks.SPUR_NODES},
+             "sensitivity": {name: {"hz_per_v": 0.0, "am_per_v": 0.0} for name in model_bench.SPUR_NODES},
              "supply": {name: {"short": [value, 0.0], "test": [value, 0.0], "open": [value, 0.0]}
                         for name, value in dict(DRAINS, gate=0.0, channel=0.0, vdd=1.0, vtail=0.0, vbuf=0.0,
                                                       vcmb=0.0).items()}}
     table["sensitivity"]["voff"]["hz_per_v"] = 10e6
-    monkeypatch.setattr(blocks.model, "buffer_from", lambda _: type("B", (), {
+    monkeypatch.setattr(model_bench.model, "buffer_from", lambda _: type("B", (), {
         "compression": lambda self, a: 0.0, "modulation": lambda self, name, a: 0.0})())
     # code 30 leaves bit 0 open, whose drain follows 0.4 of the ripple: 10 MHz/V x 0.4 x 10 mV
-    _, deviation, _, _, parts = blocks.spur(table, 1e-3)
+    _, deviation, _, _, parts = model_bench.spur(table, 1e-3)
     assert abs(parts["voff"]) == pytest.approx(40e3, rel=1e-9)
 
 
@@ -226,8 +226,8 @@ def test_every_case_forces_its_own_level():
 
 
 def test_bench_refuses_a_garbled_job_count(capsys):
-    for argv in (["model", "--jobs", "0"], ["model", "--jobs", "x"], ["model", "--jobs"], ["noise"]):
-        assert blocks.main(argv) == 2
+    for argv in (["--jobs", "0"], ["--jobs", "x"], ["--jobs"], ["noise"]):
+        assert blocks.run(lambda corner: pytest.fail("the bench ran"), "model_bench", argv) == 2
     assert "usage" in capsys.readouterr().err
 
 

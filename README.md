@@ -16,8 +16,10 @@ The core is drawn in Magic from the kit's own device generators
 transistor row of the whole circuit is simulated on the extracted core. The
 bank, the bias block and the buffers are schematics with estimated wire
 loads. A Python describing-function model (`qvco/model.py`, parameters from
-block simulations in `qvco/blocks.py`) gives the supply spur and the phase
-noise, and is compared with the transistors on IMRR. The datasheet is
+block simulations in `qvco/blocks.py`, one entry point a bench in
+`qvco/model_bench.py`, `qvco/agree_bench.py` and `qvco/split_bench.py`)
+gives the supply spur and the phase noise, and is compared with the
+transistors on IMRR. The datasheet is
 `doc/datasheet.rst`.
 
 ## 1 Block diagram
