@@ -37,16 +37,4 @@ sheet.resistor("rppd", "R4", "vdd", "outp", "4u", "4.8u", note="330 ohm, 0.66 V 
 sheet.nmos("M3", "tail", "vbuf", "vss", "vss", "320u", "1u", ng=40,
            note="2 mA, 40 fingers of the 8u/1u unit mirrored at 50 uA in the bias block")
 
-# ------------------------------------------------------------------------------
-# Wire loads
-# ------------------------------------------------------------------------------
-
-sheet.wire_load("C3", "inp", "vss", "3f", note="top plate and feed to the tank")
-sheet.wire_load("C4", "inn", "vss", "3f", note="top plate and feed to the tank")
-sheet.wire_load("C5", "gp", "vss", "6f", note="bottom plate and gate wiring")
-sheet.wire_load("C6", "gn", "vss", "6f", note="bottom plate and gate wiring")
-sheet.wire_load("C7", "outp", "vss", "10f", note="drain and output route")
-sheet.wire_load("C8", "outn", "vss", "10f", note="drain and output route")
-sheet.wire_load("C9", "tail", "vss", "5f", note="common source strap")
-
 sheet.write(".")
