@@ -338,8 +338,7 @@ foreach {net width} [list vcmb $narrow_strap vdd $wide_strap] {
 # Edges: vss spines and the tie strip
 # ------------------------------------------------------------------------------
 
-set edge [expr {max($tail_row_end, $cap_d + $cap_cell) + 1.0}]
-set spine_inner $edge
+set spine_inner [expr {max($tail_row_end, $cap_d + $cap_cell) + 1.0}]
 set spine_outer [expr {$spine_inner + $spine_width}]
 set tie [tie_strip $tie_y [expr {-$spine_outer}] $spine_outer]
 foreach side $sides {
