@@ -82,13 +82,4 @@ sheet.nmos("M21", "vss", "vvar", "vss", "vss", "640u", "10u", ng=32, note="78 pF
 sheet.resistor("rppd", "R6", "ibias", "voff", "1u", "100u", note="26 kohm filter, carries no DC")
 sheet.mim("C2", "voff", "vss", "26u", "26u", note="1 pF, holds voff while bank bits switch")
 
-# ------------------------------------------------------------------------------
-# Wire loads
-# ------------------------------------------------------------------------------
-
-sheet.wire_load("C3", "vtail", "vss", "20f", note="route to the core tail")
-sheet.wire_load("C4", "vbuf", "vss", "20f", note="route to both buffers")
-sheet.wire_load("C5", "vcmb", "vss", "20f", note="route to both buffers")
-sheet.wire_load("C6", "pa", "vss", "5f", note="mirror gate strap")
-
 sheet.write(".")
