@@ -15,7 +15,7 @@ set filter_fingers     32
 set mim_side           26.0
 set resistor_width     1.0
 
-# name: width length fingers value
+# rppd lengths, every one 1 um wide
 array set resistor {
     R4 12.0
     R1 54.0
@@ -52,6 +52,7 @@ set row_devices {
 
 set mirror_pattern     {A B B A A B B A}
 set dummy_fingers      2
+# two rows of 16 fingers, about as high as R3 and R6
 set filter_units       2
 
 # ------------------------------------------------------------------------------
@@ -60,6 +61,7 @@ set filter_units       2
 
 set bus_width          0.8
 set bus_space          0.8
+# a Via2 or Via3 cut with 0.06 um of metal each side
 set stack_width        0.32
 set tie_height         0.6
 set unit_space         0.6
