@@ -92,7 +92,7 @@ schematic-png: xschem/qvco_core.sch
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN      := qvco_core
+DRAWN      := qvco_core qvco_bias qvco_buffer
 
 # Magic draws each cell from the kit's generators in seconds, so the cells are
 # always redrawn. Its GDS lacks the resistors' EXTBlock, and rhigh's nSD,
@@ -109,7 +109,7 @@ layout:
 # parallel fingers are merged for the whole-circuit runs.
 extracted: layout
 	for cell in $(DRAWN); do \
-	  signoff extract -D merged= signoff/$$cell.toml || exit 1; \
+	  signoff extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) -m qvco.merge build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
 	done
 

@@ -7,20 +7,6 @@ bias_vvar: qvco_bias vvar supply slope, enabled, with its real loads
 * Bias block with its loads
 * ------------------------------------------------------------------------------
 
-* The DC path of one qvco_buffer. Its tank inputs reach the gates through
-* MIMs, which carry no DC, so they are left out. The buffer is typed out here
-* because it has no layout yet, and a row run on a cell without one is judged
-* on the schematic only.
-.subckt buffer_dc vcmb vbuf supply
-XR1    vcmb  gp    0  rhigh w=0.5u l=11u b=0
-XR2    vcmb  gn    0  rhigh w=0.5u l=11u b=0
-XM1    outn  gp    tail  0  sg13_lv_nmos w=30u  l=0.13u ng=6
-XM2    outp  gn    tail  0  sg13_lv_nmos w=30u  l=0.13u ng=6
-XR3    supply outn 0  rppd  w=4u   l=4.8u b=0
-XR4    supply outp 0  rppd  w=4u   l=4.8u b=0
-XM3    tail  vbuf  0  0  sg13_lv_nmos w=320u l=1u  ng=40
-.ends
-
 .subckt loaded_bias supply vvar voff
 Iref   supply ibias 50u
 Ren    supply en    1k
@@ -32,9 +18,9 @@ Vtd    td    0     0.4
 Xtail  td    vtail ts  0  sg13_lv_nmos w=280u l=0.5u  ng=140
 Xtsw   ts    en    0   0  sg13_lv_nmos w=840u l=0.13u ng=56
 
-* both buffers at rest
-Xbuf1  vcmb  vbuf  supply buffer_dc
-Xbuf2  vcmb  vbuf  supply buffer_dc
+* both buffers at rest, inputs at the tank common mode
+Xbuf1  supply supply o1p o1n vcmb vbuf supply 0 qvco_buffer
+Xbuf2  supply supply o2p o2n vcmb vbuf supply 0 qvco_buffer
 
 * varactor and bank bias, capacitive only
 Xcvvar vvar  0  cap_cmim w=36.5u l=36.5u
