@@ -20,8 +20,6 @@ UNIT_SWITCH  = "32u"       # total width of one unit switch
 UNIT_FINGERS = 8
 FIXED_MIM    = "19.95u"    # square side of the fixed plate per node
 BIAS_LENGTH  = "30u"       # rhigh hold resistor, 0.5 um wide
-TANK_WIRE    = "140f"
-UNIT_WIRE    = 1.0         # fF per unit on each switch node
 
 sheet = Sheet("qvco_bank", PORTS)
 
@@ -29,8 +27,6 @@ sheet = Sheet("qvco_bank", PORTS)
 for tank in ("tp", "tn"):
     sheet.mim(f"CF_{tank}", tank, "vss", FIXED_MIM, FIXED_MIM,
               note="600 fF, centres code 16 at 2.44 GHz with the drawn core")
-    sheet.wire_load(f"CW_{tank}", tank, "vss", TANK_WIRE,
-                    note="tank bus and top plates")
 
 # ------------------------------------------------------------------------------
 # Binary weighted bits
@@ -69,10 +65,5 @@ for bit in range(BITS):
     sheet.mim(f"CB{bit}", "tn", right, UNIT_MIM, UNIT_MIM, note=f"{units} unit plates of 49 fF", m=units)
     sheet.nmos(f"MS{bit}", left, gate, right, "vss", UNIT_SWITCH, "0.13u", ng=UNIT_FINGERS, m=units,
                note="unit switch, 20 ohm on, on-state Q above 50 at ss")
-
-    sheet.wire_load(f"CWA{bit}", left, "vss", f"{UNIT_WIRE * units:g}f",
-                    note="bottom plates and drain strap")
-    sheet.wire_load(f"CWB{bit}", right, "vss", f"{UNIT_WIRE * units:g}f",
-                    note="bottom plates and drain strap")
 
 sheet.write(".")
