@@ -78,7 +78,7 @@ source layout/draw.tcl
 proc switch_parameters {} {
     global switch_finger switch_length switch_fingers
     return [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-        [list w $switch_finger l $switch_length nf $switch_fingers conn_gates 1 viagate 0]]
+        [list w $switch_finger l $switch_length nf $switch_fingers conn_gates 1 viagate 0 viasrc 0 viadrn 0]]
 }
 
 # Logic transistors are contacted at the gate on the side facing the other
@@ -249,26 +249,27 @@ foreach bit $row_bits {
         }
     }
 
-    # gate strap under the row, bands over it: na low, nb high
+    # gate strap under the row, Metal2 bands over it (na low, nb high) on the
+    # bare Metal1 strips, which halves their coupling across the switch
     rect metal1 $row_left [expr {$device_y - 0.6}] $row_right [expr {$device_y + 0.23}]
     set low [list [expr {$device_y + $head_depth + 0.15}] [expr {$device_y + $switch_height / 2.0 - 0.15}]]
     set high [list [expr {$device_y + $switch_height / 2.0 + 0.15}] [expr {$device_y + $switch_height - $head_depth - 0.15}]]
-    rect metal3 [expr {-$mim_start}] [lindex $low 0] $row_right [lindex $low 1]
-    rect metal3 $row_left [lindex $high 0] $mim_start [lindex $high 1]
+    rect metal2 [expr {-$mim_start}] [lindex $low 0] $row_right [lindex $low 1]
+    rect metal2 $row_left [lindex $high 0] $mim_start [lindex $high 1]
     for {set unit 0} {$unit < $units} {incr unit} {
         # alternate units put the longer strip set on na and on nb
         set x1 [expr {$row_left + [lindex $unit_d $unit]}]
         for {set index 0} {$index <= $switch_fingers} {incr index} {
             set x [expr {$x1 + $strip_edge + $index * $strip_pitch}]
             set band [expr {($index + $unit) % 2 == 0 ? $low : $high}]
-            rect via2 [expr {$x - 0.1}] [expr {[lindex $band 0] + 0.06}] \
+            rect via1 [expr {$x - 0.1}] [expr {[lindex $band 0] + 0.06}] \
                 [expr {$x + 0.1}] [expr {[lindex $band 1] - 0.06}]
         }
     }
 
     # bands up to the bottom plates, plates and unit MIMs
-    stack [expr {-$mim_start}] [lindex $low 0] [expr {-$plate_start}] [lindex $low 1] 3 5
-    stack $plate_start [lindex $high 0] $mim_start [lindex $high 1] 3 5
+    stack [expr {-$mim_start}] [lindex $low 0] [expr {-$plate_start}] [lindex $low 1] 2 5
+    stack $plate_start [lindex $high 0] $mim_start [lindex $high 1] 2 5
     set plate_bottom [expr {$base + ($row_pitch - $unit_mim_side - 1.2) / 2.0}]
     set plate_top [expr {$plate_bottom + $unit_mim_side + 1.2}]
     foreach side $sides name {A B} {
