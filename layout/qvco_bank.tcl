@@ -32,7 +32,7 @@ set logic_columns {
 
 set row_bits           {0 1 2 3 3 4 4 4 4}
 set mim_columns        4
-set row_pitch          7.6
+set row_pitch          8.4
 set unit_space         0.6
 
 # ------------------------------------------------------------------------------
@@ -78,7 +78,7 @@ source layout/draw.tcl
 proc switch_parameters {} {
     global switch_finger switch_length switch_fingers
     return [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-        [list w $switch_finger l $switch_length nf $switch_fingers conn_gates 1 viagate 0 viasrc 0 viadrn 0]]
+        [list w $switch_finger l $switch_length nf $switch_fingers conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]]
 }
 
 # Logic transistors are contacted at the gate on the side facing the other
@@ -248,35 +248,42 @@ foreach bit $row_bits {
             error "a switch unit is $cell_width um wide, the floorplan expects $switch_width um"
         }
     }
+    set diffusion_bottom [expr {$device_y + $gate_extension}]
+    set diffusion_top [expr {$diffusion_bottom + $switch_finger}]
 
-    # gate strap under the row, Metal2 bands over it (na low, nb high) on the
-    # bare Metal1 strips, which halves their coupling across the switch
-    rect metal1 $row_left [expr {$device_y - 0.6}] $row_right [expr {$device_y + 0.23}]
-    set low [list [expr {$device_y + $head_depth + 0.15}] [expr {$device_y + $switch_height / 2.0 - 0.15}]]
-    set high [list [expr {$device_y + $switch_height / 2.0 + 0.15}] [expr {$device_y + $switch_height - $head_depth - 0.15}]]
-    rect metal2 [expr {-$mim_start}] [lindex $low 0] $row_right [lindex $low 1]
-    rect metal2 $row_left [lindex $high 0] $mim_start [lindex $high 1]
+    # The strips leave as two combs, na up over the gate bar on Metal2 and nb
+    # down on Metal1, so no strap of one node runs over the other's strips.
+    # Both buses are Metal2 and Metal3, which keeps their load to vss alike.
+    set nb_bus [list [expr {$base + 0.2}] [expr {$base + 1.0}]]
+    set strap [list [expr {$diffusion_top + 0.14}] [expr {$diffusion_top + 0.67}]]
+    set na_bus [list [expr {[lindex $strap 1] + 0.3}] [expr {[lindex $strap 1] + 1.1}]]
     for {set unit 0} {$unit < $units} {incr unit} {
         # alternate units put the longer strip set on na and on nb
         set x1 [expr {$row_left + [lindex $unit_d $unit]}]
         for {set index 0} {$index <= $switch_fingers} {incr index} {
             set x [expr {$x1 + $strip_edge + $index * $strip_pitch}]
-            set band [expr {($index + $unit) % 2 == 0 ? $low : $high}]
-            rect via1 [expr {$x - 0.1}] [expr {[lindex $band 0] + 0.06}] \
-                [expr {$x + 0.1}] [expr {[lindex $band 1] - 0.06}]
+            if {($index + $unit) % 2 == 0} {
+                rect via1 [expr {$x - 0.1}] [expr {$diffusion_top - 1.0}] [expr {$x + 0.1}] [expr {$diffusion_top - 0.2}]
+                rect metal2 [expr {$x - 0.15}] [expr {$diffusion_top - 1.05}] [expr {$x + 0.15}] [lindex $na_bus 1]
+            } else {
+                rect metal1 [expr {$x - 0.15}] [lindex $nb_bus 0] [expr {$x + 0.15}] [expr {$diffusion_bottom + 0.2}]
+                rect via1 [expr {$x - 0.1}] [expr {[lindex $nb_bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $nb_bus 1] - 0.1}]
+            }
         }
     }
+    stack [expr {-$plate_start}] [lindex $na_bus 0] $row_right [lindex $na_bus 1] 2 3
+    stack $row_left [lindex $nb_bus 0] $plate_start [lindex $nb_bus 1] 2 3
 
-    # bands up to the bottom plates, plates and unit MIMs
-    stack [expr {-$mim_start}] [lindex $low 0] [expr {-$plate_start}] [lindex $low 1] 2 5
-    stack $plate_start [lindex $high 0] $mim_start [lindex $high 1] 2 5
+    # combs up to the bottom plates, plates and unit MIMs
+    stack [expr {-$mim_start}] [lindex $na_bus 0] [expr {-$plate_start}] [lindex $na_bus 1] 3 5
+    stack $plate_start [lindex $nb_bus 0] $mim_start [lindex $nb_bus 1] 3 5
     set plate_bottom [expr {$base + ($row_pitch - $unit_mim_side - 1.2) / 2.0}]
     set plate_top [expr {$plate_bottom + $unit_mim_side + 1.2}]
     foreach side $sides name {A B} {
         side_rect $side metal5 $plate_start $plate_bottom \
             [expr {$mim_start + $units * ($unit_mim_side + 1.2)}] $plate_top
         if {$bit == $previous_bit} {
-            side_rect $side metal5 $plate_start [expr {$plate_bottom - 1.0}] \
+            side_rect $side metal5 $plate_start [expr {$plate_bottom - $row_pitch / 2.0}] \
                 [expr {$mim_start + $units * ($unit_mim_side + 1.2)}] $plate_bottom
         }
         for {set unit 0} {$unit < $units} {incr unit} {
@@ -288,14 +295,19 @@ foreach bit $row_bits {
         set plate_middle($bit) [expr {($plate_bottom + $plate_top) / 2.0}]
     }
 
-    # gate strap lifted to the trunk of its bit
+    # gate strap over the top gate bar, lifted beside the row and taken to
+    # the trunk of its bit on Metal3
     set trunk_x [expr {($bit - ($bits - 1) / 2.0) * $trunk_pitch}]
-    stack [expr {$trunk_x - $trunk_width / 2.0}] [expr {$device_y - 0.6}] \
-        [expr {$trunk_x + $trunk_width / 2.0}] [expr {$device_y - 0.05}] 1 4
-    set trunk_top($bit) [expr {$device_y - 0.05}]
+    set lift [expr {$row_left - 0.7}]
+    lassign $strap s1 s2
+    rect metal1 [expr {$lift - $trunk_width / 2.0}] $s1 $row_right $s2
+    stack [expr {$lift - $trunk_width / 2.0}] $s1 [expr {$lift + $trunk_width / 2.0}] $s2 1 3
+    rect metal3 [expr {$lift - $trunk_width / 2.0}] $s1 [expr {max($lift, $trunk_x) + $trunk_width / 2.0}] $s2
+    via_between via3 [expr {$trunk_x - $trunk_width / 2.0}] $s1 [expr {$trunk_x + $trunk_width / 2.0}] $s2
+    set trunk_top($bit) $s2
 
     # substrate tie above the row
-    set tie [tie_strip [expr {$device_y + $switch_height + 0.5}] [expr {-$spine_outer}] $spine_outer]
+    set tie [tie_strip [expr {[lindex $na_bus 1] + 0.3}] [expr {-$spine_outer}] $spine_outer]
     foreach side $sides {
         side_stack $side $spine_inner [lindex $tie 0] $spine_outer [lindex $tie 1] 1 4
     }
