@@ -26,13 +26,14 @@ set logic_columns {
 # ------------------------------------------------------------------------------
 # Arrangement
 # ------------------------------------------------------------------------------
-# One row per bit group, the switches on the axis and each side's unit MIMs
-# beside them, four to a row, so every bit is four units wide or less. The
-# bits climb from the bottom, the fixed MIMs sit on top.
+# Each row holds the units of one bit, four at most: the switches centred on
+# the axis and the tp and tn unit MIMs mirrored beside them. The bits climb
+# from the bottom, the fixed MIMs sit on top, and the hold resistors lie
+# under the lower unit MIMs.
 
 set row_bits           {0 1 2 3 3 4 4 4 4}
 set mim_columns        4
-set row_pitch          8.4
+set row_pitch          8.4     ;# nb bus, switch, gate strap, na bus, tie
 set unit_space         0.6
 
 # ------------------------------------------------------------------------------
@@ -40,7 +41,7 @@ set unit_space         0.6
 # ------------------------------------------------------------------------------
 
 set tie_height         0.6
-set spine_inner        10.3
+set spine_inner        10.3    ;# vss spines clear of the widest switch row
 set spine_outer        11.3
 set plate_start        11.8
 set mim_start          13.8
@@ -48,9 +49,9 @@ set trunk_pitch        1.0
 set trunk_width        0.5
 set track_pitch        1.0
 set track_width        0.5
-set column_pitch       1.8
+set column_pitch       1.8     ;# leaves room for the input link left of each gate
 set rail_reach         13.5
-set hold_start         17.0
+set hold_start         17.0    ;# beyond the gate drive, which ends at 13.5
 set hold_pitch         1.6
 
 # Kit geometry of the generated transistors: contact head and gate extension
