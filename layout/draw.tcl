@@ -88,3 +88,30 @@ proc port_label {net layer x y index} {
     label $net FreeSans 0.5um 0 0 0 c $layer
     port make $index
 }
+
+# Substrate tie strip across a cell
+proc tie_strip {y x1 x2} {
+    global tie_height
+    set y2 [expr {$y + $tie_height}]
+    rect psd $x1 $y $x2 $y2
+    rect metal1 $x1 $y $x2 $y2
+    rect psc [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    return [list $y $y2]
+}
+
+# Terminal pads of a resistor cell: x range, lower and upper y range
+proc resistor_pads {width height} {
+    global pad_edge pad_depth pad_inset
+    return [list [list $pad_inset [expr {$width - $pad_inset}]] \
+        [list $pad_edge $pad_depth] \
+        [list [expr {$height - $pad_depth}] [expr {$height - $pad_edge}]]]
+}
+
+# Metal4 run from y to the bus of net, with its via at the bus
+proc to_bus {side s1 s2 y net} {
+    global bus
+    lassign $bus($net) b1 b2
+    side_rect $side metal4 $s1 [expr {min($y, $b1)}] $s2 [expr {max($y, $b2)}]
+    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$b1 + 0.06}] [expr {$s2 - 0.06}] [expr {$b2 - 0.06}]
+    side_reach $net $side $s1 $s2
+}

@@ -104,15 +104,6 @@ proc place_centred {device name parameters x y} {
     return [list $width $height]
 }
 
-proc tie_strip {y x1 x2} {
-    global tie_height
-    set y2 [expr {$y + $tie_height}]
-    rect psd $x1 $y $x2 $y2
-    rect metal1 $x1 $y $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    return [list $y $y2]
-}
-
 proc well_strip {y x1 x2} {
     global tie_height
     set y2 [expr {$y + $tie_height}]

@@ -176,27 +176,9 @@ proc strap_unit {unit} {
     }
 }
 
-# Substrate tie strip across the cell
-proc tie_strip {y x1 x2} {
-    global tie_height
-    set y2 [expr {$y + $tie_height}]
-    rect psd $x1 $y $x2 $y2
-    rect metal1 $x1 $y $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    return [list $y $y2]
-}
-
 # ------------------------------------------------------------------------------
 # Resistor and MIM terminals
 # ------------------------------------------------------------------------------
-
-# Terminal pads of a resistor cell: x range, lower and upper y range
-proc resistor_pads {width height} {
-    global pad_edge pad_depth pad_inset
-    return [list [list $pad_inset [expr {$width - $pad_inset}]] \
-        [list $pad_edge $pad_depth] \
-        [list [expr {$height - $pad_depth}] [expr {$height - $pad_edge}]]]
-}
 
 # Metal2 pad of a resistor lifted to Metal4 in the distance range s1 to s2
 proc pad_stack {side s1 s2 y1 y2} {
@@ -205,15 +187,6 @@ proc pad_stack {side s1 s2 y1 y2} {
     side_rect $side via2 [expr {$s1 + 0.06}] [expr {$y1 + 0.06}] [expr {$s2 - 0.06}] [expr {$y2 - 0.06}]
     side_rect $side metal4 $s1 $y1 $s2 $y2
     side_rect $side via3 [expr {$s1 + 0.06}] [expr {$y1 + 0.06}] [expr {$s2 - 0.06}] [expr {$y2 - 0.06}]
-}
-
-# Metal4 run from y to the bus of net, with its via at the bus
-proc to_bus {side s1 s2 y net} {
-    global bus
-    lassign $bus($net) b1 b2
-    side_rect $side metal4 $s1 [expr {min($y, $b1)}] $s2 [expr {max($y, $b2)}]
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$b1 + 0.06}] [expr {$s2 - 0.06}] [expr {$b2 - 0.06}]
-    side_reach $net $side $s1 $s2
 }
 
 # Resistor pad at height y0 plus the range pad, lifted and taken to a bus

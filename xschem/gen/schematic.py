@@ -98,10 +98,6 @@ class Sheet:
         caption = [name, f"{microns(w)} x {microns(l)}"]
         self._add("cap_cmim", attributes, {"c0": top, "c1": bottom}, note, at, caption)
 
-    def wire_load(self, name, plus, minus, c, note="", at=None):
-        attributes = f"name={name} model=cparasitic C={c} spiceprefix=X"
-        self._add("cap_cpara", attributes, {"c0": plus, "c1": minus}, note, at, [name, c])
-
     def resistor(self, kind, name, plus, minus, w, l, b=0, body="vss", note="", at=None):
         value = ('value=\\"expr_eng( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 )'
                  ' + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )\\"') if kind == "rppd" else ""
