@@ -92,7 +92,7 @@ schematic-png: xschem/qvco_core.sch
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-DRAWN      := qvco_core qvco_bias qvco_buffer
+DRAWN      := qvco_core qvco_bias qvco_bank qvco_buffer
 
 # Magic draws each cell from the kit's generators in seconds, so the cells are
 # always redrawn. Its GDS lacks the resistors' EXTBlock, and rhigh's nSD,

@@ -49,4 +49,6 @@ XCioutn  ioutn  0  cap_cmim  w=8.1u  l=8.1u
 XCqoutp  qoutp  0  cap_cmim  w=8.1u  l=8.1u
 XCqoutn  qoutn  0  cap_cmim  w=8.1u  l=8.1u
 
-.option method=gear reltol=1e-4
+* KLU factors the matrix of the extracted cells, whose coupling capacitance
+* fills in the default solver's factors, in a seventh of the time
+.option method=gear reltol=1e-4 klu

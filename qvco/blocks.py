@@ -4,7 +4,7 @@
 """Parameters of the describing-function model from block simulations.
 
 Every deck includes the corner's header and the cell netlists that signoff
-writes, so the tables come from the extracted core where it is drawn. The
+writes, so the tables come from the extracted cells where they are drawn. The
 core's own device lines are copied out of the cell netlist, so the .dc and
 .noise runs see the same devices, fingers and junction areas as the core.
 """

@@ -356,12 +356,12 @@ def table(values, limits, pending_keys):
 # ------------------------------------------------------------------------------
 
 # benches whose figures come from the model; every other bench simulates the
-# whole circuit on the extracted core
-MODEL_BENCHES = {"model": "model", "agree": "model against extracted core"}
+# whole circuit on the extracted cells
+MODEL_BENCHES = {"model": "model", "agree": "model against extracted cells"}
 
 
 def source(spec):
-    return MODEL_BENCHES.get(spec.figure.split(".", 1)[0], "extracted core")
+    return MODEL_BENCHES.get(spec.figure.split(".", 1)[0], "extracted")
 
 
 def summary(values, limits, pending_keys):

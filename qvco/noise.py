@@ -239,8 +239,9 @@ def bias_noise(corner, table, leeson_dbc_hz):
     resistors = bias_resistors(Path(corner.netlist).read_text())
     node_gains = gains(table.get("sensitivity"))
     lines, output = deck_lines(node_gains, resistors)
+    # ngspice's noise analysis refuses the KLU solver that the harness selects
     text = corner.deck(f"bias network noise at code {table['code']}", table["code"], table["vtune_v"],
-                       "\n".join(control_lines(output)), extra_lines=lines)
+                       "\n".join(control_lines(output)), extra_lines=[*lines, ".option sparse"])
     folder = corner.run(text, f"model_bias_noise_code{table['code']}")
     resistances, sections = read_log((folder / "run.log").read_text())
 

@@ -260,7 +260,7 @@ def test_summary_names_the_source(tmp_path):
     _, readme = run_readme(tmp_path)
     rows = summary_rows(readme)
     assert rows["spur"][3:] == ["pending", "model"]
-    assert rows["pushing"][-1] == "extracted core"
+    assert rows["pushing"][-1] == "extracted"
 
 
 def test_summary_keeps_the_text_around_it(tmp_path):
