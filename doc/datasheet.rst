@@ -181,7 +181,7 @@ estimate, not simulated).
 
 The bank is a 5-bit binary switched MIM bank on each tank, set by the static
 code pins ``b0`` to ``b4``. Code 16 is centred on 2.44 GHz at 0.55 V and tt
-with the drawn core (2437.3 MHz in the CI run, extracted core). The step is
+with the drawn cells (2441.1 MHz in the CI run, extracted). The step is
 34.6 to 38.4 fF on each tank node at tt, and 30.0 to 43.0 fF over the eight
 block corners, with the capacitance rising at every code step (``bank_ac``,
 schematic, in "Corner crossings of the leaf cells", Section 3). The frequency
@@ -192,7 +192,7 @@ step of one code was not measured on its own.
 
 The ``tuning`` bench searches each corner for the bank code whose range over
 0.2 to 0.9 V covers the band best. The covering code and its range at each
-corner in the CI run (extracted core, other blocks schematic) are given below.
+corner in the CI run (extracted cells) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -203,21 +203,21 @@ corner in the CI run (extracted core, other blocks schematic) are given below.
      - Lowest frequency (MHz)
      - Highest frequency (MHz)
    * - ``tt``
-     - 12
-     - 2373.5
-     - 2517.0
+     - 13
+     - 2358.3
+     - 2498.7
    * - ``ss_cold``
      - 7
-     - 2370.3
-     - 2531.5
+     - 2358.6
+     - 2517.1
    * - ``ss_hot``
      - 8
-     - 2362.1
-     - 2517.8
+     - 2353.0
+     - 2506.7
    * - ``ff_cold``
      - 18
-     - 2379.5
-     - 2502.9
+     - 2382.8
+     - 2506.3
 
 The slow corners need fewer bank units and the fast corner more. The covering
 codes lie between 7 and 18, which leaves codes at both ends of the bank as
@@ -338,7 +338,7 @@ runs on the schematic unless the row names the extracted core.
      - 0.61
      - 42.08, 38.71 (``make sweep``, code 16 at 0.55 V)
      - recovered at tt and ss_cold in ``make sweep``, and at every corner
-       in the ``sequence_recovery`` row of the CI run (extracted core)
+       in the ``sequence_recovery`` row of the CI run (extracted cells)
 
 The drawn core uses 125 ohm (2 um wide, 0.69 um long). A 105 ohm resistor
 added 0.5 dB at both corners in the sweep, but it lies 0.03 um above the
@@ -360,8 +360,8 @@ switches of Section 4.5 keep the loss-to-frequency term of the pushing low.
 
 The tail is switched at its source by an 840 um device (56 fingers of 15 um)
 on ``en``, so its gate stays on the diode while the VCO is off. At the enable
-edge the diode node dipped by 196 to 259 mV and was within 0.33 % of its final
-value 60 ns later (``startup`` in the CI run, extracted core). The switch and
+edge the diode node dipped by 196 to 260 mV and was within 0.26 % of its final
+value 60 ns later (``startup`` in the CI run, extracted cells). The switch and
 its replica under the diode (6 um) were made three times wider than first
 designed, because the replica's drop fell as ``vdd`` rose and took ``vvar``
 with it. The ``vvar`` slope is now -3.2 to -13.3 mV/V over the eight block
@@ -528,7 +528,7 @@ through their static transfer.
 
 Every parameter comes from simulations at the corner in use, through the
 corner's models and the cell netlists that the sign-off run uses, with the
-extracted core. The ``model`` bench makes eight ngspice runs a corner:
+extracted cells. The ``model`` bench makes eight ngspice runs a corner:
 
 .. list-table::
    :header-rows: 1
@@ -622,7 +622,7 @@ circuit at that point with 0.5 % of the tank capacitance across the I tank,
 and the model at the same code and voltage with the same capacitor. The
 transistors' frequency there, against the model's, is the model's
 frequency error. The table is written from the bench's printed figures in
-the CI run by ``python3 -m qvco.tables`` (extracted core).
+the CI run by ``python3 -m qvco.tables`` (extracted cells).
 
 The agreement at each corner is listed below.
 
@@ -632,13 +632,13 @@ The agreement at each corner is listed below.
 
 The model follows the transistors within 2 dB at every corner, and its
 frequency lies within 0.5 % of theirs at each corner's point. At ff_cold
-the point lies at 2403 MHz on the transistors, because the interpolated
+the point lies at 2403.5 MHz on the transistors, because the interpolated
 code table that places it reads about 1 % above the full model there. The
 error depends on the point. Before the bench placed its point by the
 model, it searched the point on the transistors, and at ff_cold (code 18,
 0.387 V, 2445.9 MHz) the model read 0.61 % high (clean-clone CI run of
 the previous bench). The ``model`` bench's own mid-band point at ff_cold
-reads 0.73 % against its sensitivity runs, whose varactor nodes are held
+reads 0.59 % against its sensitivity runs, whose varactor nodes are held
 at their bias. The forms of the model that were tried are listed in
 "Design failures", Sections 18 and 21.
 
@@ -733,23 +733,30 @@ The ``model`` bench places the three band points of ``iq`` (2.40, 2.44 and
 three points' sensitivity transients side by side, and takes
 ``model.spur_dbc`` as the worst sideband of the three points at both ends
 of the tuning source range. Its figures in the CI run are listed below
-(model, extracted core).
+(model, extracted cells).
 
 .. include:: model_tables.rst
    :start-after: .. spur begin
    :end-before: .. spur end
 
-Every corner meets the specification's -40 dBc, and the low band edge is
-the worst point at each. The model places its points by its
-own frequencies, which lie within 0.46 % of the transistors' at the middle
-point except at ff_cold (0.73 %), so its 2.40 GHz point at ff_cold sits at
-2369 MHz on the transistors, below the band, and at tt it chooses code 13
-where the transistor benches choose code 12. The transistor frequencies in
+Every corner meets the specification's -40 dBc. The worst point is the low
+band edge at tt and ff_cold, and mid-band at ss_cold and ss_hot, where the
+FM of the varactor gates and that of their channel node cancel least
+("Design failures", Section 29). The model places its points by its own
+frequencies, which lie within 0.48 % of the transistors' at the middle
+point except at ff_cold (0.59 %), so its 2.40 GHz point at ff_cold sits at
+2370 MHz on the transistors, below the band, and there it chooses code 20
+where the transistor benches choose code 18. The transistor frequencies in
 this table come from the sensitivity runs, whose 3 ps step puts them about
 0.06 % low.
 
 6.1 Transistors across the band
 -------------------------------
+
+The runs of Sections 6.1 to 6.3 were made before the bank, bias block and
+buffers were drawn, on the extracted core with the other blocks as
+schematics with estimated wire loads. Section 6.4 gives the runs on the
+drawn cells.
 
 ``make ripple`` runs the whole circuit with 10 mV peak of 20 MHz on the
 supply at the three band points of ``iq`` (2.40, 2.44 and 2.48 GHz on the
@@ -1016,15 +1023,28 @@ ss_hot, where the AM still sets the sideband. The buffer trim
 moved the rows at tt only a little: ``function`` read 2437.3 MHz, 59.00 dB
 and 11.82 mA, ``tuning`` 2373.5 and 2517.0 MHz and 12.79 MHz/V, and
 ``startup`` 628.9 mV and 12.3 ns (one run each of ``signoff sim
-signoff/qvco.toml BENCH --corner tt``, extracted core). The other corners
-of these rows and the table of electrical characteristics have not been
-run again with the trim.
+signoff/qvco.toml BENCH --corner tt``, extracted core). The table of
+electrical characteristics (Section 2) comes from the later CI run with the
+trim and the drawn cells.
 
 .. figure:: plot_ripple.png
    :width: 90 %
 
    Output spectrum at tt with 10 mV of 20 MHz on the supply (``make
    plots``, the ``ripple`` bench, extracted core).
+
+6.4 The drawn cells
+-------------------
+
+With the four cells extracted, the ``model`` bench's worst point at ss_hot
+moved to mid-band, where it reads -42.13 dBc (CI run). One ``ripple`` run
+of the transistors at that point (ss_hot, code 8, 0.5114 V) read
+-42.43 dBc with a 0 ohm and -42.57 dBc with a 1 kohm tuning source, with
+144 kHz of FM and 0.75 % of output AM, against the model's -42.27 and
+-42.13 dBc and 153 kHz at its own mid-band point, 0.507 V, in the CI run. The
+drawn bank's smaller sensitivity to ``voff`` no longer cancels part of the
+varactor terms there ("Design failures", Section 29). No other point was
+run on the transistors with the drawn cells.
 
 7 Phase noise
 =============
@@ -1050,7 +1070,7 @@ swing from the bench's own transient:
 
     L(1 MHz) = 10 log10( 2 F k T / P (1 + (f0 / (2 Q 1 MHz))^2) ),  P = A^2 G / 2
 
-The figures below come from the CI run (model, extracted core). Flicker
+The figures below come from the CI run (model, extracted cells). Flicker
 noise and its up-conversion are not in the estimate.
 
 The Leeson term at each corner is listed below.
@@ -1089,8 +1109,8 @@ resistor and of the tuning resistor in the same run is checked against
 copies read 19.78 kohm with 18.11 nV/rtHz and 3.98 kohm with
 8.12 nV/rtHz, which is 4kTR.
 
-The terms at tt are listed below, from the CI run (model, extracted core,
-other blocks schematic, the model's mid-band point).
+The terms at tt are listed below, from the CI run (model, extracted cells,
+the model's mid-band point).
 
 .. include:: model_tables.rst
    :start-after: .. noise_parts begin
@@ -1120,8 +1140,18 @@ low-frequency noise of ``vtail``, ``voff`` and the tail current, and the
 reference current's own noise (the bench's source is ideal), are not in the
 estimate.
 
-8 Layout of the core
-====================
+8 Layout
+========
+
+Every leaf cell is placed by one Magic Tcl script in ``layout/`` from the
+kit's own device generators, with the drawing helpers of
+``layout/draw.tcl`` and no general router. The bank and the buffer are each
+one cell, instanced once for I and once for Q at the top level, so the two
+copies are equal by construction. The top level itself is hand-written SPICE
+with the four lumped coils and is not drawn.
+
+8.1 Core
+--------
 
 The core is placed by one Magic Tcl script (``layout/qvco_core.tcl``) from
 the kit's own device generators, and a KLayout step adds the EXTBlock layer
@@ -1159,12 +1189,255 @@ rules on the core's GDS, with the N+ area farthest from a substrate tie lying
 
    The drawn core (``make layout-png``, from the GDS of ``make layout``).
 
+8.2 Bank
+--------
+
+The bank's tp and tn halves are mirror images about the vertical axis. The
+switches sit on the axis, one row per bit and four 32 um units per row at
+most, so bit 4 takes four rows, bit 3 two and bits 0 to 2 one each. The
+5.67 um unit MIMs of each bit stand beside its own switch row, 2^k of them
+on each side for bit k, and the two fixed MIMs sit at the top. The top
+plates of each side share one TopMetal1 sheet, which is the tank port, so
+both ports are reached by routes of equal length. Each switch row's drain
+strips leave as two combs, the ``na`` side upward and the ``nb`` side
+downward, on Metal2 and Metal3 buses that never run side by side, because
+wiring across an open switch lowers the bit's step and Q ("Design
+failures", Section 26). The gate drivers of the five bits stand in one row
+at the bottom, and the hold resistors lie under the lower unit MIMs.
+
+.. figure:: qvco_bank_layout.png
+   :width: 60 %
+
+   The drawn bank (``make layout-png``).
+
+8.3 Buffer
+----------
+
+The buffer's differential pair and its two rppd load resistors are mirrored
+about the vertical axis, with the pair's two devices of six 5 um fingers
+beside the axis. The tail is split into two halves of 20 fingers, one on
+each side of the axis, so its centre lies on the axis. The input coupling
+MIMs and the rhigh bias resistors are placed outward from the axis, the
+inputs arrive on Metal5 and the other ports are labelled on Metal3.
+
+.. figure:: qvco_buffer_layout.png
+   :width: 60 %
+
+   The drawn buffer (``make layout-png``).
+
+8.4 Bias block
+--------------
+
+The PMOS mirror of the bias block (M7 and M12, 160 um each at 4 um length)
+shares one diffusion. Its eight drain strips run ABBAABBA between the
+sources, each serving two fingers, with a two-finger dummy tied to ``vdd``
+at each end, and its well has N+ ties below and above. The 640 um by 10 um
+filter device is two rows of 16 fingers between substrate ties and takes
+most of the area. The four rppd resistors stand in a column at the left
+edge, the two MIMs beside the mirror and the small devices in one row above
+it.
+
+.. figure:: qvco_bias_layout.png
+   :width: 70 %
+
+   The drawn bias block (``make layout-png``).
+
+8.5 Areas and the rows of each cell
+-----------------------------------
+
+The size of each drawn cell, read from its GDS, and the wiring capacitance of
+its extraction in the CI run are given below. The drawn cells of the whole
+circuit take 91725 um2, with the bank and the buffer counted twice. The coils
+and the wiring between the cells are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 15 20
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Instances
+     - Wiring (fF)
+   * - ``qvco_core``
+     - 211.36 x 224.57
+     - 47465
+     - 1
+     - 1884
+   * - ``qvco_bank``
+     - 82.56 x 116.48
+     - 9617
+     - 2
+     - 612
+   * - ``qvco_bias``
+     - 185.31 x 101.25
+     - 18763
+     - 1
+     - 1148
+   * - ``qvco_buffer``
+     - 62.46 x 50.14
+     - 3132
+     - 2
+     - 213
+
+Each of the bank, the bias block and the buffer is signed off alone by its
+own configuration (``signoff/qvco_bank.toml``, ``signoff/qvco_bias.toml`` and
+``signoff/qvco_buffer.toml``) with one locked row, and the cells that its
+bench borrows are extracted too. The bank's bench drives one bank
+differentially through 200 ohm per side at a common mode of VDD, with
+``voff`` from the bias block, and takes the admittance that closing bit 2, 3
+or 4 adds at 2.44 GHz. The bias block's bench loads it with the core's tail
+and enable switch, two buffers and the MIMs of ``vvar`` and ``voff``, and
+compares two enabled copies at 50 mV either side of the corner's VDD. The
+buffer's bench drives one buffer at 2.48 GHz with 0.3 V per side in
+opposite phase through 100 ohm per side, into 100 fF per side. The figures
+of the CI run on the extracted cells are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 12 10
+
+   * - Cell, row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Status
+   * - ``qvco_bank``, ``bank_q``
+     - at least 50
+     - 87.43
+     - 67.89
+     - 53.97
+     - 127.9
+     - met
+   * - ``qvco_bias``, ``bias_vvar`` (mV/V)
+     - at most 15
+     - 6.237
+     - 13.266
+     - 12.864
+     - 3.312
+     - met
+   * - ``qvco_buffer``, ``buffer_swing`` (mV)
+     - at least 300
+     - 590.5
+     - 616.8
+     - 585.1
+     - 598.5
+     - met
+
+Each cell had no DRC violation and matched its schematic in LVS, and its
+planted layout fault was caught by LVS: the tp-side plates of bit 2 joined
+to the tn side's switch node (``tests/faults/bank_bit_route.patch``),
+the outp load resistor moved onto the outn bus
+(``tests/faults/buffer_load_swap.patch``), and the mirror's gate straps moved
+to the wrong band (``tests/faults/bias_mirror_gate.patch``). ``make rules``
+found no violation of LU.b or the wide-metal spacing rules on any cell. The
+bias block's slope is negative at every corner, and its extracted figures
+equal the schematic's to four digits, because its bench is a DC one. The
+bank's margin is smallest at ss_hot, where the switches' on-resistance sets
+most of the loss.
+
+8.6 Figures moved by drawing the cells
+--------------------------------------
+
+The table below sets the worst figure of each row of the whole circuit in
+the CI run on the four extracted cells beside the same figure in the last
+CI run before the bank, bias block and buffers were drawn, when they were
+schematics with estimated wire loads and the core was already extracted.
+Both runs are sign-off runs of ``signoff/qvco.toml`` at the four corners.
+The bank's extraction adds capacitance, so every corner's covering code and
+tuning voltage moved, and the figures that depend on the point moved with
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - Schematic blocks
+     - Extracted cells
+     - Move
+   * - ``function_typ`` (MHz)
+     - 2437.3 (tt)
+     - 2441.1 (tt)
+     - +3.8
+   * - ``function_quadrature`` (dB)
+     - 57.521 (ss_cold)
+     - 57.683 (ss_cold)
+     - +0.16
+   * - ``band_low`` (MHz)
+     - 2379.5 (ff_cold)
+     - 2382.8 (ff_cold)
+     - +3.3
+   * - ``band_high`` (MHz)
+     - 2502.9 (ff_cold)
+     - 2498.7 (tt)
+     - -4.2
+   * - ``imrr`` (dB)
+     - 36.093 (ss_cold)
+     - 36.044 (ss_cold)
+     - -0.05
+   * - ``imrr_mismatch`` (dB)
+     - 33.399 (tt sample 2)
+     - 35.482 (tt sample 18)
+     - +2.08
+   * - ``pushing`` (MHz/V)
+     - 17.677 (ss_cold)
+     - 13.436 (ss_hot)
+     - -4.24
+   * - ``spur`` (dBc)
+     - -43.866 (ss_hot)
+     - -42.131 (ss_hot)
+     - +1.74
+   * - ``swing`` (mV)
+     - 569.86 (ss_hot)
+     - 560.48 (ss_hot)
+     - -9.4
+   * - ``startup_time`` (ns)
+     - 16.772 (ss_hot)
+     - 18.005 (ss_hot)
+     - +1.23
+   * - ``sequence``
+     - 1
+     - 1
+     - none
+   * - ``supply_current`` (mA)
+     - 11.816 (tt)
+     - 11.816 (tt)
+     - none
+   * - ``model_agreement`` (dB)
+     - 1.417 (ss_hot)
+     - 1.485 (ss_hot)
+     - +0.07
+   * - ``phase_noise`` (dBc/Hz)
+     - -106.47 (ss_hot)
+     - -106.45 (ss_hot)
+     - +0.02
+   * - ``noise_live`` (uA)
+     - 10.421
+     - 10.421
+     - none
+   * - ``sequence_recovery``
+     - 1
+     - 1
+     - none
+
+The largest moves are the pushing, which fell by 2.8 to 5.0 MHz/V at tt,
+ss_cold and ss_hot and rose by 0.76 MHz/V at ff_cold, and the spur at
+ss_hot, which rose by 1.74 dB as its worst point moved to mid-band (Section
+6.4). Across the corners the spur fell by 2.29 dB at tt, 1.21 dB at ss_cold
+and 0.62 dB at ff_cold. The band edges moved by up to 18.3 MHz at tt
+(2517.0 to 2498.7 MHz), where the covering code moved from 12 to 13. The
+swing fell by 3.7 to 9.4 mV and the start-up time rose by 0.4 to 2.1 ns.
+
 9 Figures
 =========
 
 The figures of the datasheet and the commands that make them are listed
-below. The plots are drawn from runs at tt on the extracted core with the
-other blocks as schematics. Every plot was drawn from runs of the circuit
+below. The plots were drawn before the bank, bias block and buffer were
+drawn, from runs at tt on the extracted core with the other blocks as
+schematics with estimated wire loads, and were not drawn again. Every plot was drawn from runs of the circuit
 with the buffer bias trim of Section 6.3.
 
 .. list-table::
@@ -1191,8 +1464,9 @@ with the buffer bias trim of Section 6.3.
      - supply spur across the band, transistors and model
      - ``make plots`` (the ``ripple`` bench at tt, then the ``model`` bench
        at each of its band points)
-   * - ``doc/qvco_core_layout.png``
-     - layout of the drawn core
+   * - ``doc/qvco_core_layout.png``, ``qvco_bank_layout.png``,
+       ``qvco_buffer_layout.png``, ``qvco_bias_layout.png``
+     - layouts of the drawn cells
      - ``make layout-png``
    * - ``doc/qvco_core_schematic.png``
      - schematic of the core, I half left, Q half right, tail below
@@ -1202,8 +1476,8 @@ with the buffer bias trim of Section 6.3.
 ======================================
 
 Every transistor row of the whole circuit was simulated in ngspice at the
-corners that it names, on the extracted core with the bank, bias block and
-buffers as schematics. The following were not simulated, or only in part:
+corners that it names, on the four extracted leaf cells. The following were
+not simulated, or only in part:
 
 - Periodic noise. ngspice has no periodic noise analysis and its devices are
   silent in transient, so no run gives phase noise. The transient benches
@@ -1215,10 +1489,11 @@ buffers as schematics. The following were not simulated, or only in part:
 - The coils. Each is a lumped model of 3.0 nH with a series resistance for a
   Q of 10 at 2.44 GHz and 27 C, rising by 0.39 %/K. The coil is not drawn or
   extracted, so its capacitance and its coupling to the core are in no run.
-- Wire resistance of the core. The core is extracted with its capacitance
-  only, so the resistance of its straps is in no run.
-- The bank, bias block and buffers. They are not drawn and carry estimated
-  wire loads in their schematics.
+- Wire resistance. The cells are extracted with their capacitance only, so
+  the resistance of their straps is in no run.
+- The top level. The wiring between the cells, and the cells' coupling to
+  one another and to the coils, is in no run, because the top level is
+  hand-written SPICE and not drawn.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
 - A plot of the spur across the band at ss_hot. Only the tt cases are
   plotted (Section 6.2).
@@ -1245,17 +1520,19 @@ reasons.
      - The model's frequency lies within 0.5 % of the transistors' at the
        ``agree`` point of every corner, but not at every point: at ff_cold
        it read 0.61 % high at code 18, 0.387 V, and the ``model`` bench's
-       mid-band point reads 0.73 % against its held-bias runs (Section 5.3,
+       mid-band point reads 0.59 % against its held-bias runs (Section 5.3,
        "Design failures", Section 21).
    * - ``model_split``
      - The model reads the shared tail of ``make split`` at tt 2.25 dB
        below the transistors (Section 5.4), against the 2 dB asked.
        Attempts in "Design failures", Section 21.
    * - ``ripple_margin``
-     - ``make ripple`` misses the -46 dBc design target (Section 6). The
-       specification's -40 dBc is met on the transistors.
+     - ``make ripple`` misses the -46 dBc design target (Sections 6.1 and
+       6.4), by most at ss_hot mid-band on the drawn cells (-42.43 dBc).
+       The specification's -40 dBc is met on the transistors.
    * - ``imrr_margin``
-     - The ``iq`` bench reads 36.09 dB at ss_cold in the CI run (extracted
-       core) against the 38 dB design target, and a 20-sample mismatch run
-       at ss_cold (extracted core, outside CI) 31.78 dB at its worst sample
-       against 35 dB. The specification's 30 dB is met.
+     - The ``iq`` bench reads 36.04 dB at ss_cold in the CI run (extracted
+       cells) against the 38 dB design target, and a 20-sample mismatch run
+       at ss_cold (extracted core, other blocks schematic, outside CI)
+       31.78 dB at its worst sample against 35 dB. The specification's
+       30 dB is met.

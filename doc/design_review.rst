@@ -482,3 +482,34 @@ The findings and what covers them are listed below.
        magnitudes of Vds, Vgd and Vgs were at most 0.87 V at ff_cold. These runs
        were not repeated here.
      - The review's runs only.
+
+7 Review of the drawn blocks
+============================
+
+Before the bank, the buffer and the bias block were drawn, the rows that
+would judge each of them alone were read against the faults that drawing can
+cause. The finding and what covers it are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K3
+     - A signed limit on the slope of ``vvar`` against the supply passes
+       any negative slope, and the narrow-replica bias of the design
+       failures read -51.5 mV/V. At up to 500 MHz/V on the varactor gates,
+       25 mV/V spends 12.5 of the 30 MHz/V of pushing. A DNL row of the
+       bank moves by under 0.01 LSB when a 1 ohm strap drops the Q of bit
+       4 from 62 to 45 at ss_hot.
+     - medium
+     - ``bias_vvar`` is the magnitude of the slope, at most 15 mV/V
+       (7.5 MHz/V), and ``bank_q`` is the lowest Q that closing bit 2, 3
+       or 4 adds, at least 50.
+     - ``bias_vvar`` on ``signoff/qvco_bias.toml`` and ``bank_q`` on
+       ``signoff/qvco_bank.toml``, each on its extracted cell at every
+       corner in CI.

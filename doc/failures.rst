@@ -937,3 +937,107 @@ changes (commit c197a23, quiet machine) took 21.9 minutes, with 899 s for
 the rows of the whole circuit and 328 s for its two planted faults, both
 of which were caught. Its ``spur`` moved by at most 0.26 dB at each corner
 against the earlier run, and ``model_agreement`` by at most 0.11 dB.
+
+26 Capacitance across the bank's switches
+==========================================
+
+The first drawing of the bank brought each switch's drain strips out on
+Metal1 straps that ran side by side across the whole row. On the extracted
+bank alone (the ``bank`` bench of ``signoff/qvco_bank.toml`` at tt) this
+put 194 fF between the two sides of bit 4's switch (``na4`` to ``nb4``), so
+the open bit still coupled its unit MIMs through the wiring. The step that
+closing bit 4 adds fell to 414 fF against 574 fF on the schematic, and the
+lowest Q of bits 2 to 4 read 71.
+
+The strips now leave each switch row as two combs, the ``na`` side upward
+and the ``nb`` side downward, on Metal2 and Metal3 buses that never run
+beside each other. The coupling across bit 4's switch fell to 84 fF, most
+of the rest being the kit device's own strips. The same bench then read a
+step of 482 fF for bit 4 and a lowest Q of 87.43 at tt and 53.97 at ss_hot,
+against 92.49 and 59.98 for the bank's schematic without wire loads.
+
+27 Cell benches that need another drawn cell
+============================================
+
+The bank's and the buffer's benches take their bias from the bias block,
+and the bias block's bench loads it with two buffers. The sign-off tool
+judges a row on the schematic while any cell of its bench has no layout,
+so each cell's row failed until the cell that it borrowed was drawn too.
+The bias block's bench first carried a typed-out copy of the buffer's DC
+path as a stand-in. It read 6.2368 mV/V at tt, as it does with the
+extracted buffer, and was replaced by the buffer itself once the buffer
+was drawn.
+
+``make extracted`` then stopped at the bias block, because ``signoff
+extract`` on a configuration extracts every drawn cell that it names and
+the buffer's extraction did not exist yet. Each cell is now extracted by
+name (``signoff extract CONFIG CELL``), and each cell's configuration takes
+the cells that it borrows from their own extraction.
+
+28 Run time on the extracted cells
+==================================
+
+The first sign-off of the whole circuit on the four extracted cells took
+2196 s, 1692 s for its rows and 503 s for its planted faults, against 899 s
+and 328 s with the bank, bias block and buffers as schematics. A 2-thread
+``ripple`` run shared the machine for most of it. The ``function`` deck of
+that run at tt, run again on one thread, took 65.2 s, and 41.4 s with the
+bank's schematic in place of its extraction. ngspice's own accounting put
+21.3 s of it into factoring the matrix against 5.9 s, because the bank's
+329 wiring capacitors, many of them between the gate drive lines and the
+switch nodes and ten on the floating bodies of the hold resistors, fill in
+the sparse factors. These variants of the bank's extraction were timed on
+one thread each, up to four side by side:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Extracted bank
+     - Time (s)
+   * - as extracted
+     - 65.2
+   * - parallel unit MIMs merged into one instance each
+     - 73.2
+   * - capacitors below 0.05 fF dropped in every cell
+     - 70.8
+   * - capacitors to the floating resistor bodies dropped
+     - 54.7
+   * - capacitors below 1 fF dropped
+     - 48.7
+   * - every wiring capacitor dropped
+     - 47.3
+
+None of these was taken, because the small capacitors hold the coupling
+across the open switches that sets the bank's step and Q (Section 26). The
+harness selects ngspice's KLU solver instead. The same deck as extracted
+then took 43.0 s, 3.0 s of it in factoring, and printed the same figures.
+The ``model`` and ``agree`` benches at tt printed the same figures with KLU
+as in the sign-off run without it. ngspice's noise analysis refuses KLU, so
+the deck of the bias network's noise selects the default solver again.
+
+29 Supply spur at mid-band on the drawn cells
+=============================================
+
+With the four cells extracted, ``model.spur_dbc`` at ss_hot moved from
+-43.87 dBc at the low band edge to -42.13 dBc at mid-band (CI run of the
+``model`` bench), and the mid-band FM grew from 61 to 153 kHz. One
+``ripple`` run of the transistors at that point (ss_hot, code 8, 0.5114 V,
+``signoff sim signoff/qvco.toml ripple --corner ss_hot --at vtune_v=0.5114
+--at jobs=2``) read -42.43 dBc with a 0 ohm and -42.57 dBc with a 1 kohm
+tuning source and 144 kHz of FM, so the model follows the transistors
+there. The FM is the sum of a gate term and a channel term of about
+3.5 MHz each, which nearly cancel, and of smaller terms from ``vdd``,
+``vtail`` and ``voff``.
+
+The ``model`` bench at the landed point (code 8, 0.486 V) was run with one
+cell at a time taken from its schematic. With the bias block's schematic
+the spur read -42.78 dBc against -42.79 dBc with every cell extracted, so
+the bias block's drawing moved nothing. With the bank's schematic, which
+no longer carries its estimated wire loads, the circuit ran at 2504.8 MHz
+instead of 2424.2 MHz, the ``voff`` term read 133 kHz instead of 64 kHz and
+the spur -45.25 dBc. The wiring across the bank's open switches halves the
+frequency's sensitivity to ``voff`` (9.8 against 19.0 MHz/V), and the
+``voff`` term had been cancelling part of the varactor terms' remainder.
+The specification's -40 dBc is met with 2.1 dB to spare, and the -46 dBc
+design target stays open in ``ripple_margin``. No fix was tried.

@@ -11,11 +11,12 @@ rppd resistor, whose lag makes a start in the wrong sequence die out. Each
 tank has a lumped 3.0 nH coil, two AC-coupled NMOS varactors and a 5-bit
 switched MIM bank, and frequency rises with `vtune`.
 
-The core is drawn in Magic from the kit's own device generators
-(`layout/qvco_core.tcl`) and extracted with its capacitance, and every
-transistor row of the whole circuit is simulated on the extracted core. The
-bank, the bias block and the buffers are schematics with estimated wire
-loads. A Python describing-function model (`qvco/model.py`, parameters from
+Every leaf cell (the core, the bank, the bias block and the buffer) is
+drawn in Magic from the kit's own device generators (`layout/`) and
+extracted with its capacitance, and every transistor row of the whole
+circuit is simulated on the extracted cells. The bank and the buffer are
+each one cell, instanced for I and for Q. The coils are lumped models in the
+hand-written top level. A Python describing-function model (`qvco/model.py`, parameters from
 block simulations in `qvco/blocks.py`, one entry point a bench in
 `qvco/model_bench.py`, `qvco/agree_bench.py` and `qvco/split_bench.py`)
 gives the supply spur and the phase noise, and is compared with the
@@ -57,40 +58,41 @@ circuit (`signoff/qvco.toml` with its locked limits) with its worst value
 over the four corners, or over the 20 mismatch samples. It is written by
 `python3 -m qvco.datasheet` from the `values.csv` of the clean-clone CI
 run of section 5, and CI fails when the committed table differs from its
-own run. "Extracted core"
-means the drawn core with its capacitance, with the bank, bias block and
-buffers as schematics, so the sign-off tool prints these rows as "met on
-the schematic". The model's rows come from the model, whose parameters are
+own run. "Extracted"
+means the four drawn leaf cells with their extracted capacitance and the
+lumped coils. The model's rows come from the model, whose parameters are
 block simulations on the same netlists.
 
 <!-- qvco results begin -->
 | Row | Limit | Worst | At | Status | From |
 |---|---|---|---|---|---|
-| `function_typ` | 2400 to 2480 MHz | 2437.3 MHz | tt | met | extracted core |
-| `function_quadrature` | at least 30 dB | 57.521 dB | ss_cold | met | extracted core |
-| `band_low` | at most 2400 MHz | 2379.5 MHz | ff_cold | met | extracted core |
-| `band_high` | at least 2480 MHz | 2502.9 MHz | ff_cold | met | extracted core |
-| `imrr` | at least 30 dB | 36.093 dB | ss_cold | met | extracted core |
-| `imrr_mismatch` | at least 30 dB | 33.399 dB | tt sample 2 | met | extracted core |
-| `pushing` | at most 30 MHz/V | 17.677 MHz/V | ss_cold | met | extracted core |
-| `spur` | at most -40 dBc | -43.866 dBc | ss_hot | met | model |
-| `swing` | at least 300 mV | 569.86 mV | ss_hot | met | extracted core |
-| `startup_time` | at most 100 ns | 16.772 ns | ss_hot | met | extracted core |
-| `sequence` | at least 1 | 1 | tt | met | extracted core |
-| `supply_current` | at most 14 mA | 11.816 mA | tt | met | extracted core |
-| `model_agreement` | at most 2 dB | 1.417 dB | ss_hot | met | model against extracted core |
-| `phase_noise` | at most -110 dBc/Hz | -106.47 dBc/Hz | ss_hot | stretch, not met | model |
-| `noise_live` | at least 1 uA | 10.421 uA | tt | met | extracted core |
-| `sequence_recovery` | at least 1 | 1 | tt | met | extracted core |
+| `function_typ` | 2400 to 2480 MHz | 2441.1 MHz | tt | met | extracted |
+| `function_quadrature` | at least 30 dB | 57.683 dB | ss_cold | met | extracted |
+| `band_low` | at most 2400 MHz | 2382.8 MHz | ff_cold | met | extracted |
+| `band_high` | at least 2480 MHz | 2498.7 MHz | tt | met | extracted |
+| `imrr` | at least 30 dB | 36.044 dB | ss_cold | met | extracted |
+| `imrr_mismatch` | at least 30 dB | 35.482 dB | tt sample 18 | met | extracted |
+| `pushing` | at most 30 MHz/V | 13.436 MHz/V | ss_hot | met | extracted |
+| `spur` | at most -40 dBc | -42.131 dBc | ss_hot | met | model |
+| `swing` | at least 300 mV | 560.48 mV | ss_hot | met | extracted |
+| `startup_time` | at most 100 ns | 18.005 ns | ss_hot | met | extracted |
+| `sequence` | at least 1 | 1 | tt | met | extracted |
+| `supply_current` | at most 14 mA | 11.816 mA | tt | met | extracted |
+| `model_agreement` | at most 2 dB | 1.485 dB | ss_hot | met | model against extracted cells |
+| `phase_noise` | at most -110 dBc/Hz | -106.45 dBc/Hz | ss_hot | stretch, not met | model |
+| `noise_live` | at least 1 uA | 10.421 uA | tt | met | extracted |
+| `sequence_recovery` | at least 1 | 1 | tt | met | extracted |
 <!-- qvco results end -->
 
-Every row of the specification is met at every corner. The stretch row
+Every row of the specification is met at every corner, on the four
+extracted cells. How far each row moved when the bank, bias block and
+buffers were drawn is given in the datasheet, Section 8.6. The stretch row
 `phase_noise` is printed and gates nothing: the varactor bias network (the
 20 kohm gate resistors and the 4 kohm tuning resistor) sets it, about
 10 dB above the Leeson term of the core's devices (datasheet, Section 7).
 The model's frequency lies within 0.5 % of the transistors' at the `agree`
-point of every corner (at most +0.41 %, at ff_cold). At other points of
-ff_cold it reads up to 0.73 % high (datasheet, Section 5.3), so
+point of every corner (at most +0.34 %, at ff_cold). At other points of
+ff_cold it reads up to 0.61 % high (datasheet, Section 5.3), so
 `model_frequency` stays in `signoff/pending` with `model_split` and the
 design targets of the supply spur and IMRR.
 
@@ -124,6 +126,24 @@ reason that starts with 'tool:'. `make rules` runs the same script
 (`qvco/rules.py`) on the core's GDS in CI and fails on any violation; in
 the same run it gave 0 violations of every rule, and the N+ area farthest
 from a substrate tie lay 16.37 um from it.
+
+The bank, the bias block and the buffer have configurations of their own
+(`signoff/qvco_bank.toml`, `signoff/qvco_bias.toml` and
+`signoff/qvco_buffer.toml`), each with one locked row on the extracted cell
+alone. The cells that a bench borrows (the bias block for the bank and the
+buffer, two buffers for the bias block) are extracted too. Their results in
+the same CI run are given below.
+
+| Cell, row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| `qvco_bank`, `bank_q` | at least 50 | 87.43 | 67.89 | 53.97 | 127.9 | met |
+| `qvco_bias`, `bias_vvar` (mV/V) | at most 15 | 6.237 | 13.266 | 12.864 | 3.312 | met |
+| `qvco_buffer`, `buffer_swing` (mV) | at least 300 | 590.5 | 616.8 | 585.1 | 598.5 | met |
+
+Each of the three cells has no DRC violation, matches its schematic in
+LVS, and ends `SIGNOFF PASS` with its planted layout fault caught
+(`tests/faults/bank_bit_route.patch`, `buffer_load_swap.patch` and
+`bias_mirror_gate.patch`). `make rules` gives 0 violations on each of them.
 
 Only `SIGNOFF PASS` is signed off, and it is the last line that `signoff
 run` prints. The run ends `SIGNOFF OPEN` while `signoff/pending` holds rows.
@@ -171,6 +191,12 @@ up to 1.2 dB at ss_hot, where the buffers' AM does (`ripple_margin` in
 `signoff/pending`, three trims in the design failures, section 24). The
 datasheet plots the tt cases across the band (`doc/plot_spur_band.png`).
 
+These runs were made before the bank, bias block and buffers were drawn.
+With the four cells extracted, one `ripple` run at ss_hot mid-band (code 8,
+0.5114 V) read -42.43 dBc with a 0 ohm and -42.57 dBc with a 1 kohm tuning
+source, beside the model's -42.13 dBc at its own mid-band point in the CI
+run (datasheet, Section 6.4; design failures, section 29).
+
 The pushing with a finite reference source was run as `tuning` at ss_hot
 (extracted core, other blocks schematic) with the bench current given a
 Norton resistance. It gave 17.3 MHz/V with an ideal source, 14.8 MHz/V with
@@ -188,43 +214,48 @@ its worst sample and 43.43 dB at its best, with I leading Q in every sample.
 The design targets of 38 dB for `iq` and 35 dB for this run are missed
 (`doc/failures.rst`, section 16), and the specification's 30 dB is met.
 
-Each leaf cell's testbench was run once at the four corners and at four
-crossings of the specification's ranges (`benches/blocks/blocks.toml`).
+Before the bank, bias block and buffer were drawn, each leaf cell's
+testbench was run once at the four corners and at four crossings of the
+specification's ranges (`benches/blocks/blocks.toml`), on their schematics
+with estimated wire loads and the extracted core.
 Every requirement held after `voff` was taken from the reference input node
 (`doc/failures.rst`, section 19). The table is in `doc/corner_crossings.rst`.
 
 ## 5 CI and run times
 
 CI (`.ci/run`) builds everything from source, runs `signoff run` whole on
-`signoff/qvco_core.toml` and `signoff/qvco.toml`, regenerates the
-datasheet's table of characteristics and the README's table of results and
-compares them with the committed ones, runs `make rules` and `make test`,
-and prints `signoff/pending`.
+`signoff/qvco_core.toml`, the three configurations of the other drawn cells
+and `signoff/qvco.toml`, regenerates the datasheet's table of
+characteristics and the README's table of results and compares them with the
+committed ones, runs `make rules` and `make test`, and prints
+`signoff/pending`.
 
-The clean-clone run of commit c197a23 from which the tables above were
-generated (empty HOME, 8 cores, no other simulation on the machine) took
-1311 s, 21.9 minutes. It failed only its comparisons with the committed
-tables, which had been written from an earlier run and were then written
-again from this one. The next clean-clone run, of commit 58ff73a with those
-tables, passed in 1277 s with every table equal to its own.
-The sign-off of the whole circuit took 899 s for its rows and 328 s for
-its two planted faults, and the rest (tools, build, drawn core, tables,
-rules and tests) about 84 s. The wall time of each bench run, read from
-the first and last file times of its run folder, is listed below. The
-benches share the 8 cores, so the times overlap.
+The tables above were generated from one `signoff run signoff/qvco.toml` on
+the working tree of the commit that added them, on 8 cores with no other
+simulation on the machine. It took 1236 s, 912 s for its rows and 322 s for
+its two planted faults. In the same session `signoff/qvco_core.toml` took
+25 s and each of the three cell configurations 9 to 10 s. The last
+clean-clone CI run before the cells were drawn took 1277 s, 1227 s of it in
+the sign-off of the whole circuit. The wall time of each bench run, read from the first
+and last file times of its run folder, is listed below. The benches share
+the 8 cores, so the times overlap.
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| `function` | 4 corners | 45 to 51 s |
-| `tuning` | 4 corners | 242 to 299 s |
-| `iq` | 4 corners | 371 to 447 s |
-| `iq_mismatch` | 20 samples at tt | 43 to 51 s |
-| `model` | 4 corners | 308 to 328 s |
-| `startup` | 4 corners | 287 to 295 s |
-| `agree` | 4 corners | 116 to 129 s |
-| `wrong_start` | 4 corners | 87 to 98 s |
-| fault `swap_q_coupling` (`startup`, 4 corners) | 1 | 315 s |
-| fault `varactor_bias_vdd` (`model`, 4 corners) | 1 | 326 s |
+| `function` | 4 corners | 42 to 44 s |
+| `tuning` | 4 corners | 226 to 254 s |
+| `iq` | 4 corners | 363 to 451 s |
+| `iq_mismatch` | 20 samples at tt | 48 to 49 s |
+| `model` | 4 corners | 328 to 341 s |
+| `startup` | 4 corners | 306 to 314 s |
+| `agree` | 4 corners | 114 to 122 s |
+| `wrong_start` | 4 corners | 88 to 91 s |
+| fault `swap_q_coupling` (`startup`, 4 corners) | 1 | 316 s |
+| fault `varactor_bias_vdd` (`model`, 4 corners) | 1 | 322 s |
+
+The extracted bank's wiring capacitance made ngspice's default solver spend
+about a third of each run factoring the matrix, so the harness selects its
+KLU solver, which gives the same figures (design failures, section 28).
 
 The `model` bench runs its three band points side by side on three
 threads. The changes that brought the run from 47 minutes to this are
@@ -238,10 +269,10 @@ The make targets are listed below.
 |---|---|
 | `make` or `make netlist` | leaf netlists from the xschem schematics into `build/netlist/` |
 | `make schematics` | types the schematics out again from their generators in `xschem/gen/` |
-| `make layout` | draws the core in Magic into `build/layout/qvco_core.gds` |
-| `make extracted` | extracts the drawn core and merges its parallel fingers |
-| `make layout-png` | redraws `doc/qvco_core_layout.png` |
-| `make rules` | the project's LU.b and wide-metal spacing check on the core's GDS |
+| `make layout` | draws every cell of `DRAWN` (the core, bias block, bank and buffer) in Magic into `build/layout/` |
+| `make extracted` | extracts every drawn cell and merges its parallel fingers |
+| `make layout-png` | redraws `doc/CELL_layout.png` of every drawn cell |
+| `make rules` | the project's LU.b and wide-metal spacing check on the GDS of every drawn cell |
 | `make sim` | the `function` bench at the typical corner |
 | `make test` | the tests that CI runs |
 | `make ripple` | the 20 MHz supply ripple at the three band points, tt and ss_hot |
@@ -258,10 +289,10 @@ The following tools are needed. The PDK is IHP SG13G2 under `$PDK_ROOT`.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off. It runs the benches at every corner, DRC, LVS and extraction of the drawn core, and judges each row. Only `SIGNOFF PASS`, its last line, is signed off |
+| `signoff` | the project's sign-off. It runs the benches at every corner, DRC, LVS and extraction of the drawn cells, and judges each row. Only `SIGNOFF PASS`, its last line, is signed off |
 | ngspice 45 | simulation, one thread per run |
 | xschem | netlists of the leaf cells |
-| Magic | layout of the core from the kit's generators |
+| Magic | layout of the leaf cells from the kit's generators |
 | KLayout | its Python module adds EXTBlock over the rppd resistors and runs the own rule check, and the program draws the layout PNG |
 | Python 3 with numpy and pytest | measurements, command benches, tests |
 | matplotlib, rsvg-convert | `make plots` and `make schematic-png` only, outside CI |
@@ -275,9 +306,9 @@ The folders of the project are listed below.
 |---|---|
 | `xschem/` | leaf cells (`qvco_core`, `qvco_bank`, `qvco_bias`, `qvco_buffer`), generated by `xschem/gen/` |
 | `spice/` | hand-written top level `qvco.spice` with the coil model |
-| `layout/` | Magic script of the core, the EXTBlock step and the PNG script |
+| `layout/` | Magic script of each leaf cell, their drawing helpers, the EXTBlock step and the PNG script |
 | `benches/` | ngspice decks and the shared harness; `benches/blocks/` holds the block testbenches |
 | `qvco/` | measurements (`measure.py`, `ripple.py`), command benches (`search.py`), finger merge and the own rule check |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests (their inputs are made in the tests), `tests/faults/` planted faults |
-| `doc/` | design review, design failures, IMRR sweep, corner crossings and the layout PNG |
+| `doc/` | design review, design failures, IMRR sweep, corner crossings and the layout PNGs |
