@@ -1495,6 +1495,11 @@ not simulated, or only in part:
   one another and to the coils, is in no run, because the top level is
   hand-written SPICE and not drawn.
 - The tuning port's pole, which is a hand estimate (Section 3.1).
+- Runs outside the sign-off on the drawn cells. ``make ripple``, ``make
+  sweep``, ``make split``, the plots, the 20-sample mismatch run at ss_cold
+  and the block testbenches at the corner crossings were run before the
+  bank, bias block and buffers were drawn, and only one ripple point
+  (Section 6.4) was run again on the drawn cells.
 - A plot of the spur across the band at ss_hot. Only the tt cases are
   plotted (Section 6.2).
 - Mismatch scaling of a kit device with m set. The kit's mismatch library

@@ -233,12 +233,16 @@ committed ones, runs `make rules` and `make test`, and prints
 The tables above were generated from one `signoff run signoff/qvco.toml` on
 the working tree of the commit that added them, on 8 cores with no other
 simulation on the machine. It took 1236 s, 912 s for its rows and 322 s for
-its two planted faults. In the same session `signoff/qvco_core.toml` took
-25 s and each of the three cell configurations 9 to 10 s. The last
-clean-clone CI run before the cells were drawn took 1277 s, 1227 s of it in
-the sign-off of the whole circuit. The wall time of each bench run, read from the first
-and last file times of its run folder, is listed below. The benches share
-the 8 cores, so the times overlap.
+its two planted faults. On the same working tree `signoff/qvco_core.toml`
+took 25 s and each of the three cell configurations 9 to 10 s. The
+clean-clone CI run of commit 39f6e9d, which holds these tables, passed in
+1351 s with an empty HOME on 8 cores, its sign-off of the whole circuit
+taking 916 s for its rows and 335 s for its faults, and every table equal
+to its own. The last clean-clone CI run before the cells were drawn took
+1277 s, 1227 s of it in the sign-off of the whole circuit. The wall time of
+each bench run of the working-tree run, read from the first and last file
+times of its run folder, is listed below. The benches share the 8 cores, so
+the times overlap.
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
