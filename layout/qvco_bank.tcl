@@ -104,15 +104,6 @@ proc place_centred {device name parameters x y} {
     return [list $width $height]
 }
 
-proc well_strip {y x1 x2} {
-    global tie_height
-    set y2 [expr {$y + $tie_height}]
-    rect nsd $x1 $y $x2 $y2
-    rect metal1 $x1 $y $x2 $y2
-    rect nsc [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    return [list $y $y2]
-}
-
 proc via_between {layer x1 y1 x2 y2} {
     rect $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
@@ -135,7 +126,7 @@ set nmos_top 2.4
 set pmos_bottom [expr {$nmos_top + 2.0 * $head_depth + 0.6}]
 set link_y [expr {($nmos_top + $pmos_bottom) / 2.0}]
 set pmos_top [expr {$pmos_bottom + 2.0}]
-set rail_vdd [well_strip [expr {$pmos_top + 0.6}] [expr {-$rail_reach}] $rail_reach]
+set rail_vdd [tie_strip [expr {$pmos_top + 0.6}] [expr {-$rail_reach}] $rail_reach n]
 rect nwell [expr {-$rail_reach - 0.4}] [expr {$pmos_bottom - $well_margin}] \
     [expr {$rail_reach + 0.4}] [expr {[lindex $rail_vdd 1] + 0.36}]
 set rail_voff [list [expr {[lindex $rail_vdd 1] + 0.56}] [expr {[lindex $rail_vdd 1] + 1.06}]]

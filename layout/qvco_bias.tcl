@@ -95,17 +95,6 @@ proc mos_parameters {kind width length fingers} {
         [list w [grid $width] l $length nf $fingers conn_gates 1 viagate 0]]
 }
 
-# Centres of the source and drain strips of a generated transistor
-proc strips {x width length fingers} {
-    set pitch [expr {$length + 2.0 * [dict get $::sg13g2::ruleset gate_to_diffcont]}]
-    set edge [expr {($width - $fingers * $pitch) / 2.0}]
-    set positions {}
-    for {set index 0} {$index <= $fingers} {incr index} {
-        lappend positions [expr {$x + $edge + $index * $pitch}]
-    }
-    return $positions
-}
-
 # Substrate or well tie: diffusion, contacts and Metal1
 proc tie {diffusion contact x1 y1 x2 y2} {
     rect $diffusion $x1 $y1 $x2 $y2
@@ -139,7 +128,7 @@ proc pad_stack {x1 y1 x2 y2} {
 proc wire_small {device} {
     global stack_width gate_bar_depth
     lassign $device name kind width length x y cell_width height left right direction gate
-    lassign [strips $x $cell_width $length 1] left_x right_x
+    lassign [strip_positions $x $cell_width $length 1] left_x right_x
     set half [expr {$stack_width / 2.0}]
     set top [expr {$y + $height}]
 
@@ -219,7 +208,7 @@ for {set unit 0} {$unit < $filter_units} {incr unit} {
     lappend ties [list $y [expr {$y + $tie_height}]]
     set y_unit [expr {$y + 2.0 * $tie_height}]
     lassign [place sg13_lv_nmos M21_$unit $filter_parameters 1 $main_x $y_unit] filter_width filter_height
-    foreach strip [strips $main_x $filter_width $filter_length $filter_nf] {
+    foreach strip [strip_positions $main_x $filter_width $filter_length $filter_nf] {
         rect metal2 [expr {$strip - 0.1}] [expr {$y + 0.05}] [expr {$strip + 0.1}] [expr {$y_unit + 1.0}]
         stack [expr {$strip - 0.16}] [expr {$y + 0.05}] [expr {$strip + 0.16}] [expr {$y + $tie_height - 0.05}] 1 2
     }
@@ -302,7 +291,7 @@ rect metal3 $unit_x1 [lindex $bus(vdd_band) 0] $link_x2 [lindex $bus(vdd_band) 1
 rect metal3 $unit_x1 [lindex $bus(pa_band) 0] $unit_x2 [lindex $bus(pa_band) 1]
 rect metal3 $unit_x1 [lindex $bus(ba_band) 0] $unit_x2 [lindex $bus(ba_band) 1]
 set index 0
-foreach strip [strips $unit_x1 $unit_width $mirror_length $mirror_nf] {
+foreach strip [strip_positions $unit_x1 $unit_width $mirror_length $mirror_nf] {
     if {$index % 2 == 0} {
         set band vdd_band
     } else {

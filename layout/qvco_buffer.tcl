@@ -62,16 +62,6 @@ source layout/draw.tcl
 # bands across the unit pick up the even or the odd strips, and Metal4 stubs
 # take each band, or the gate, straight to its Metal3 bus.
 
-proc unit_parameters {width length fingers} {
-    return [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-        [list w [grid $width] l $length nf $fingers conn_gates 1 viagate 0]]
-}
-
-proc unit_height {width} {
-    global diffusion_inset
-    return [expr {$width + 2.0 * $diffusion_inset}]
-}
-
 # Place one unit at distance d and height y; returns
 # {name side d1 d2 y height width length fingers kind nets}
 proc place_unit {name side d y width length fingers kind nets} {
@@ -82,74 +72,6 @@ proc place_unit {name side d y width length fingers kind nets} {
     }
     return [list $name $side $d [expr {$d + $cell_width}] $y $cell_height \
         $width $length $fingers $kind $nets]
-}
-
-# Distances of the source and drain strips from the axis
-proc strips {unit} {
-    lassign $unit name side d1 d2 y height width length fingers
-    set pitch [expr {$length + 2.0 * [dict get $::sg13g2::ruleset gate_to_diffcont]}]
-    set edge [expr {(($d2 - $d1) - $fingers * $pitch) / 2.0}]
-    set positions {}
-    for {set index 0} {$index <= $fingers} {incr index} {
-        lappend positions [expr {$d1 + $edge + $index * $pitch}]
-    }
-    return $positions
-}
-
-proc band {unit which} {
-    lassign $unit name side d1 d2 y height width
-    set bottom [expr {$y + ($height - $width) / 2.0 + 0.15}]
-    set top [expr {$y + ($height + $width) / 2.0 - 0.15}]
-    set middle [expr {($bottom + $top) / 2.0}]
-    if {$which eq "low"} {
-        return [list $bottom [expr {$middle - 0.15}]]
-    }
-    return [list [expr {$middle + 0.15}] $top]
-}
-
-proc draw_band {unit which parity} {
-    lassign $unit name side d1 d2
-    lassign [band $unit $which] y1 y2
-    side_rect $side metal3 $d1 $y1 $d2 $y2
-    set index 0
-    foreach d [strips $unit] {
-        if {($parity eq "even") == ($index % 2 == 0)} {
-            side_rect $side via2 [expr {$d - 0.1}] [expr {$y1 + 0.06}] [expr {$d + 0.1}] [expr {$y2 - 0.06}]
-        }
-        incr index
-    }
-}
-
-# Metal4 stub from a band to the bus of net, between distances s1 and s2
-proc band_stub {unit which net s1 s2} {
-    global bus
-    lassign $unit name side
-    lassign [band $unit $which] y1 y2
-    lassign $bus($net) b1 b2
-    side_rect $side metal4 $s1 [expr {min($y1, $b1)}] $s2 [expr {max($y2, $b2)}]
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$y1 + 0.06}] [expr {$s2 - 0.06}] [expr {$y2 - 0.06}]
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$b1 + 0.06}] [expr {$s2 - 0.06}] [expr {$b2 - 0.06}]
-    side_reach $net $side $s1 $s2
-}
-
-# Gate bar at the top or bottom, lifted to Metal4 and taken to the bus of net
-proc gate_stub {unit end net s1 s2} {
-    global bus gate_bar_depth
-    lassign $unit name side d1 d2 y height
-    lassign $bus($net) b1 b2
-    if {$end eq "top"} {
-        set edge [expr {$y + $height}]
-        side_rect $side metal1 $s1 [expr {$edge - $gate_bar_depth}] $s2 [expr {$edge + 0.6}]
-        side_stack $side $s1 $edge $s2 [expr {$edge + 0.6}] 1 4
-        side_rect $side metal4 $s1 $edge $s2 $b2
-    } else {
-        set edge $y
-        side_rect $side metal1 $s1 [expr {$edge + $gate_bar_depth}] $s2 [expr {$edge - 0.6}]
-        side_stack $side $s1 [expr {$edge - 0.6}] $s2 $edge 1 4
-        side_rect $side metal4 $s1 $b1 $s2 $edge
-    }
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$b1 + 0.06}] [expr {$s2 - 0.06}] [expr {$b2 - 0.06}]
-    side_reach $net $side $s1 $s2
 }
 
 # Pair units take the tail from below and reach the output and gate buses
@@ -196,28 +118,6 @@ proc pad_to_bus {side s1 s2 y0 pad net {low 0} {high 0}} {
     set y2 [expr {$y0 + $p2 + $high}]
     pad_stack $side $s1 $s2 $y1 $y2
     to_bus $side $s1 $s2 $y1 $net
-}
-
-# Top plate (TopMetal1) tab above the MIM, dropped through TopVia1 to a
-# Metal4 and Metal5 pad; returns the pad's y range
-proc top_plate_tab {x y_edge} {
-    global tab_width tab_pad tab_clearance plate_inset
-    set half [expr {$tab_width / 2.0}]
-    set pad [list [expr {$y_edge + $tab_clearance}] [expr {$y_edge + $tab_clearance + $tab_pad}]]
-    rect metal6 [expr {$x - $half}] [expr {$y_edge - $plate_inset - 1.0}] [expr {$x + $half}] [lindex $pad 1]
-    stack [expr {$x - $half}] [lindex $pad 0] [expr {$x + $half}] [lindex $pad 1] 4 6
-    return $pad
-}
-
-# Bottom plate extended below the MIM by a Metal5 tab with a via down to
-# Metal4; returns the via's y range
-proc bottom_plate_tab {x y_edge} {
-    global tab_width tab_pad
-    set half [expr {$tab_width / 2.0}]
-    set low [expr {$y_edge - $tab_pad}]
-    rect metal5 [expr {$x - $half}] $low [expr {$x + $half}] $y_edge
-    stack [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + 1.4}] 4 5
-    return [list $low [expr {$low + 1.4}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -357,9 +257,9 @@ foreach side $sides {
 
     set x [expr {$side * $cap_centre}]
     set half_tab [expr {$tab_width / 2.0}]
-    lassign [bottom_plate_tab $x $y_devices] y1 y2
+    lassign [bottom_plate_tab $x $y_devices -1] y1 y2
     to_bus $side [expr {$cap_centre - $half_tab}] [expr {$cap_centre + $half_tab}] $y1 $gate
-    set input_pad($side) [top_plate_tab $x $cap_top]
+    set input_pad($side) [top_plate_tab $x $cap_top 1]
 }
 
 # ------------------------------------------------------------------------------

@@ -92,17 +92,6 @@ source layout/draw.tcl
 # odd strips, and Metal4 stubs take each band, or the gate, straight up or
 # down to its Metal3 bus, crossing the other buses without a via.
 
-proc unit_parameters {width length fingers} {
-    return [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-        [list w [grid $width] l $length nf $fingers conn_gates 1 viagate 0]]
-}
-
-# Height of a generated unit: the finger and a gate bar beyond each end
-proc unit_height {width} {
-    global diffusion_inset
-    return [expr {$width + 2.0 * $diffusion_inset}]
-}
-
 # Place a row of units outward from distance start; each entry is
 # {name width length fingers kind nets}
 proc place_row {side y start entries} {
@@ -121,78 +110,6 @@ proc place_row {side y start entries} {
         set d [expr {$d + $cell_width + $unit_space}]
     }
     return [list $units [expr {$d - $unit_space}]]
-}
-
-# Distances of the source and drain strips from the unit's inner edge
-proc strips {unit} {
-    lassign $unit name side d1 d2 y height width length fingers
-    set pitch [expr {$length + 2.0 * [dict get $::sg13g2::ruleset gate_to_diffcont]}]
-    set edge [expr {(($d2 - $d1) - $fingers * $pitch) / 2.0}]
-    set positions {}
-    for {set index 0} {$index <= $fingers} {incr index} {
-        lappend positions [expr {$d1 + $edge + $index * $pitch}]
-    }
-    return $positions
-}
-
-# Metal3 bands over the diffusion: low, high, or whole
-proc band {unit which} {
-    lassign $unit name side d1 d2 y height width
-    set bottom [expr {$y + ($height - $width) / 2.0 + 0.15}]
-    set top [expr {$y + ($height + $width) / 2.0 - 0.15}]
-    set middle [expr {($bottom + $top) / 2.0}]
-    switch $which {
-        low   {return [list $bottom [expr {$middle - 0.15}]]}
-        high  {return [list [expr {$middle + 0.15}] $top]}
-        whole {return [list $bottom $top]}
-    }
-}
-
-proc draw_band {unit which parity} {
-    lassign $unit name side d1 d2
-    lassign [band $unit $which] y1 y2
-    side_rect $side metal3 $d1 $y1 $d2 $y2
-    set index 0
-    foreach d [strips $unit] {
-        if {$parity eq "all" || ($parity eq "even") == ($index % 2 == 0)} {
-            side_rect $side via2 [expr {$d - 0.1}] [expr {$y1 + 0.06}] [expr {$d + 0.1}] [expr {$y2 - 0.06}]
-        }
-        incr index
-    }
-}
-
-# Metal4 stub from a band to the bus of net, between distances s1 and s2
-proc band_stub {unit which net s1 s2} {
-    global bus
-    lassign $unit name side
-    lassign [band $unit $which] y1 y2
-    lassign $bus($net) b1 b2
-    set low [expr {min($y1, $b1)}]
-    set high [expr {max($y2, $b2)}]
-    side_rect $side metal4 $s1 $low $s2 $high
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$y1 + 0.06}] [expr {$s2 - 0.06}] [expr {$y2 - 0.06}]
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$b1 + 0.06}] [expr {$s2 - 0.06}] [expr {$b2 - 0.06}]
-    side_reach $net $side $s1 $s2
-}
-
-# Gate bar at the top or bottom, lifted to Metal4 and taken to the bus of net
-proc gate_stub {unit end net s1 s2} {
-    global bus gate_bar_depth
-    lassign $unit name side d1 d2 y height
-    lassign $bus($net) b1 b2
-    if {$end eq "top"} {
-        set edge [expr {$y + $height}]
-        side_rect $side metal1 $s1 [expr {$edge - $gate_bar_depth}] $s2 [expr {$edge + 0.6}]
-        side_stack $side $s1 $edge $s2 [expr {$edge + 0.6}] 1 4
-        side_rect $side metal4 $s1 $edge $s2 $b2
-    } else {
-        set edge $y
-        side_rect $side metal1 $s1 [expr {$edge + $gate_bar_depth}] $s2 [expr {$edge - 0.6}]
-        side_stack $side $s1 [expr {$edge - 0.6}] $s2 $edge 1 4
-        side_rect $side metal4 $s1 $b1 $s2 $edge
-    }
-    side_rect $side via3 [expr {$s1 + 0.06}] [expr {$b1 + 0.06}] [expr {$s2 - 0.06}] [expr {$b2 - 0.06}]
-    side_reach $net $side $s1 $s2
 }
 
 # Dummy: every terminal shorted on Metal1 and joined to the tie strip
@@ -569,41 +486,6 @@ foreach side $sides {
 # ------------------------------------------------------------------------------
 # Coupling MIMs, bias resistors and the tuning MIM to vdd
 # ------------------------------------------------------------------------------
-# A MIM's top plate (TopMetal1) leaves through a tab beyond the bottom plate
-# and drops through TopVia1 to a Metal5 pad.
-
-proc top_plate_tab {x y_edge direction {depth 0}} {
-    # direction -1 leaves below the MIM, 1 above it; returns the pad's y range
-    global tab_width tab_pad tab_clearance plate_inset
-    set half [expr {$tab_width / 2.0}]
-    if {$depth == 0} {
-        set depth $tab_clearance
-    }
-    if {$direction < 0} {
-        set pad [list [expr {$y_edge - $depth - $tab_pad}] [expr {$y_edge - $depth}]]
-        rect metal6 [expr {$x - $half}] [lindex $pad 0] [expr {$x + $half}] [expr {$y_edge + $plate_inset + 1.0}]
-    } else {
-        set pad [list [expr {$y_edge + $depth}] [expr {$y_edge + $depth + $tab_pad}]]
-        rect metal6 [expr {$x - $half}] [expr {$y_edge - $plate_inset - 1.0}] [expr {$x + $half}] [lindex $pad 1]
-    }
-    stack [expr {$x - $half}] [lindex $pad 0] [expr {$x + $half}] [lindex $pad 1] 4 6
-    return $pad
-}
-
-# bottom plate extended by a Metal5 tab with a via down to Metal4
-proc bottom_plate_tab {x y_edge direction} {
-    global tab_width tab_pad
-    set half [expr {$tab_width / 2.0}]
-    if {$direction < 0} {
-        set pad [list [expr {$y_edge - $tab_pad}] $y_edge]
-    } else {
-        set pad [list $y_edge [expr {$y_edge + $tab_pad}]]
-    }
-    rect metal5 [expr {$x - $half}] [lindex $pad 0] [expr {$x + $half}] [lindex $pad 1]
-    set inner [expr {$direction < 0 ? [lindex $pad 0] : [lindex $pad 1] - 1.4}]
-    stack [expr {$x - $half}] $inner [expr {$x + $half}] [expr {$inner + 1.4}] 4 5
-    return [list $inner [expr {$inner + 1.4}]]
-}
 
 foreach side $sides {
     lassign $tank($side) p n cgp cgn varp varn
