@@ -1541,3 +1541,7 @@ reasons.
        at ss_cold (extracted core, other blocks schematic, outside CI)
        31.78 dB at its worst sample against 35 dB. The specification's
        30 dB is met.
+   * - ``phase_noise_stretch``
+     - The stretch row ``phase_noise`` is met only at ff_cold (-111.30
+       dBc/Hz) and reads -106.45 dBc/Hz at ss_hot in the CI run (model,
+       extracted cells). The varactor bias network sets it (Section 7.2).
