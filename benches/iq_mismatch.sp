@@ -14,9 +14,10 @@ iq_mismatch: whole QVCO with 0.5 % extra capacitance across the I tank
 .include benches/harness.spice
 .include benches/start_noise.spice
 
-* 0.5 % of the differential tank capacitance at code 16, 1.423 pF at the
-* typical corner (the iq bench fits 1.370 pF at code 13, and each code adds
-* 17.7 fF across the tank), so 7.1 fF as a square kit MIM across ip and in.
+* The square kit MIM across ip and in is 7.08 fF, sized for 0.5 % of the
+* 1.423 pF that the tank held at code 16 and tt when the bank and bias block
+* were schematics. On the extracted cells model_split fits 1.4703 pF there,
+* and the MIM is 0.48 % of it (signoff/pending, mismatch_capacitor).
 .param cextra_side = 2.12u
 XCextra  xdut.ip  xdut.in  cap_cmim  w={cextra_side}  l={cextra_side}
 

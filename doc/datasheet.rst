@@ -27,11 +27,11 @@ Each tank has a lumped 3.0 nH centre-tapped coil (Q of 10 at 2.44 GHz and
 rises with ``vtune``. The two buffers have rppd loads and drive 100 fF per
 side.
 
-The core (``qvco_core``) is drawn in Magic and extracted with its capacitance,
-and every sign-off row of the whole circuit is simulated on the extracted
-core. The bank, the bias block and the buffers are schematics with estimated
-wire loads. The coils are SPICE models in the top level
-(``spice/qvco.spice``).
+The four leaf cells, the core (``qvco_core``), the bank (``qvco_bank``), the
+bias block (``qvco_bias``) and the buffer (``qvco_buffer``), are drawn in
+Magic and extracted with their capacitance, and every transistor row of the
+whole circuit is simulated on the four extracted cells (Section 8). The
+coils are SPICE models in the top level (``spice/qvco.spice``).
 
 1.1 Block diagram
 -----------------
@@ -51,7 +51,7 @@ The cells and the nets between them are shown below.
        +-------+-----+------+               +--------+-----+------+
                |     |                               |     |
        +-------+-----+-------------------------------+-----+------+
-       |  qvco_core (drawn): I pair + coupling, Q pair + coupling, |
+       |  qvco_core: I pair + coupling, Q pair + coupling,         |
        |  varactors (vvar, vtune), shared tail (vtail), switch (en)|
        +-------+-----+-------------------------------+-----+------+
                |     |                               |     |
@@ -96,7 +96,14 @@ The ports of the top cell ``qvco`` are listed below.
    * - ``en``
      - input
      - Enable, static CMOS with its high level at ``vdd``. Low turns the tail
-       and the buffers off, while ``vvar`` and ``voff`` stay on.
+       and the buffers off, while ``vvar`` and ``voff`` stay on. The start-up
+       time holds for an enable edge after the supply and the reference
+       current have settled, which is the case that the ``startup`` bench
+       runs. With ``en`` tied to the supply, a fast supply step can leave the
+       outputs below 300 mV for longer than the 100 ns start-up limit at the
+       slow corner, and the frequency drifts until ``vvar`` has settled
+       behind its 26 kohm and 78 pF filter (time constant 2 us, Section
+       4.4). No bench of the project runs that case.
    * - ``vtune``
      - input
      - Tuning voltage. The band is covered within 0.2 to 0.9 V, and frequency
@@ -104,7 +111,10 @@ The ports of the top cell ``qvco`` are listed below.
    * - ``b0`` to ``b4``
      - input
      - Static CMOS bank code, binary, ``b4`` the most significant bit. Code 16
-       is nominal, and the code may be stepped while the VCO runs.
+       is nominal. Every bench holds the code static, and none steps it while
+       the VCO runs. A step while it runs can drop the swing far below 300 mV
+       and pull the frequency away from its final value, and both settle
+       slowly, so the frequency is read only once it has settled.
    * - ``ioutp``, ``ioutn``, ``qoutp``, ``qoutn``
      - output
      - CML buffer outputs with rppd loads, specified into 100 fF per side.
@@ -146,13 +156,28 @@ The characteristics are given at the four sign-off corners listed below.
 
 The table below gives every row of the specification and the project's own
 rows, each with its limit, the figure at each corner and its status. In every
-row the core is the extracted layout with its capacitance, and the bank, bias
-block and buffers are schematics with estimated wire loads. Because of these
-schematics the sign-off tool records the rows as met on the schematic. The
-mismatch row gives the worst and the mean of its fixed-seed samples at tt. The
-``spur`` and ``phase_noise`` rows come from the Python model (Sections 6 and
-7), ``model_agreement`` compares it with the transistors (Section 5.3), and
-``phase_noise`` is a stretch row that gates nothing.
+transistor row the four leaf cells are their extracted layouts with their
+capacitance. The mismatch row gives the worst and the mean of its fixed-seed
+samples at tt. The ``spur`` and ``phase_noise`` rows come from the Python
+model (Sections 6 and 7), ``model_agreement`` compares it with the
+transistors (Section 5.3), and ``phase_noise`` is a stretch row that gates
+nothing.
+
+The 0.5 % capacitor of the IMRR rows is a square kit MIM across ``ip`` and
+``in``. The ``iq`` and ``agree`` benches size it for 0.5 % of the I tank's
+differential capacitance at the code in use, fitted from an ``.ac`` of the
+whole circuit with ``en`` low at the corner of the run, and they size it at
+the typical MIM density. The kit scales a MIM's area capacitance by 1.1 at
+wcs and 0.9 at bcs, and the capacitor follows the capacitor corner. It is
+about 0.55 % of the tank capacitance at ss_cold and ss_hot and about 0.45 %
+at ff_cold. The model and the transistors are compared with this same
+capacitor (Section 5.3), and ``core_imrr`` of the drawn core sizes its MIM
+the same way on the core alone. The mismatch row keeps one MIM of 2.12 um
+(7.08 fF at typical) at code 16, sized for 0.5 % before the bank and bias
+block were drawn. On the extracted cells one run of ``signoff sim
+signoff/qvco.toml model_split --corner tt`` fits 1.4703 pF at code 16, so
+that MIM is 0.48 % of the tank capacitance there. This stands in
+``signoff/pending`` as ``mismatch_capacitor``.
 
 .. include:: characteristics.rst
 
@@ -181,11 +206,22 @@ estimate, not simulated).
 
 The bank is a 5-bit binary switched MIM bank on each tank, set by the static
 code pins ``b0`` to ``b4``. Code 16 is centred on 2.44 GHz at 0.55 V and tt
-with the drawn cells (2441.1 MHz in the CI run, extracted). The step is
-34.6 to 38.4 fF on each tank node at tt, and 30.0 to 43.0 fF over the eight
-block corners, with the capacitance rising at every code step (``bank_ac``,
-schematic, in "Corner crossings of the leaf cells", Section 3). The frequency
-step of one code was not measured on its own.
+with the drawn cells (2441.1 MHz in the CI run, extracted). On the schematic
+the step is 34.6 to 38.4 fF on each tank node at tt, and 30.0 to 43.0 fF
+over the eight block corners, with the capacitance rising at every code step
+(``bank_ac``, schematic with estimated wire loads, in "Corner crossings of
+the leaf cells", Section 3).
+
+The drawn bank steps by less. One run of ``signoff sim
+benches/blocks/blocks.toml bank_ac --corner tt`` (extracted bank and bias
+block) gave steps of 26.8 to 34.6 fF, 29.9 fF on average from code 0 to 31,
+and the same run with ``--schematic`` (no wire loads) gave 35.0 to 38.9 fF,
+36.0 fF on average. The extraction adds 240 fF to each node at code 0, where
+every bit is open, and 51 fF at code 31, where every switch is closed, so
+most of the layout's capacitance sits on the switch nodes behind the MIMs,
+where it raises the capacitance of an open bit. The drawn bank's step was
+not run at the other corners, and the frequency step of one code was not
+measured on its own.
 
 3.3 Band coverage
 -----------------

@@ -513,3 +513,10 @@ cause. The finding and what covers it are listed below.
      - ``bias_vvar`` on ``signoff/qvco_bias.toml`` and ``bank_q`` on
        ``signoff/qvco_bank.toml``, each on its extracted cell at every
        corner in CI.
+   * - E1
+     - Port rows allowed code steps while running and left out power-up
+       order; the MIM's corner scaling, the drawn bank's smaller step and
+       the extracted leaf cells went unstated.
+     - low
+     - Text corrected.
+     - README Section 3; datasheet Sections 1 to 3.2.

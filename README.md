@@ -39,7 +39,7 @@ The diagram shows the cells and the nets between them.
      +-------+-----+------+               +--------+-----+------+
              |     |                               |     |
      +-------+-----+-------------------------------+-----+------+
-     |  qvco_core (drawn): I pair + coupling, Q pair + coupling, |
+     |  qvco_core: I pair + coupling, Q pair + coupling,         |
      |  varactors (vvar, vtune), shared tail (vtail), switch (en)|
      +-------+-----+-------------------------------+-----+------+
              |     |                               |     |
@@ -94,7 +94,11 @@ The model's frequency lies within 0.5 % of the transistors' at the `agree`
 point of every corner (at most +0.34 %, at ff_cold). At other points of
 ff_cold it reads up to 0.61 % high (datasheet, Section 5.3), so
 `model_frequency` stays in `signoff/pending` with `model_split` and the
-design targets of the supply spur and IMRR.
+design targets of the supply spur and IMRR. The 0.5 % capacitor of the
+IMRR rows is a kit MIM sized at the typical MIM density, so it follows the
+capacitor corner (datasheet, Section 2). The mismatch row's fixed MIM was
+sized before the bank and bias block were drawn and is 0.48 % of the tank
+on the extracted cells, so `mismatch_capacitor` stands in `signoff/pending`.
 
 The three planted faults are caught in the same run.
 `tests/faults/swap_q_coupling.patch` swaps the Q core's coupling polarity
@@ -109,7 +113,7 @@ The drawn core has its own configuration, `signoff/qvco_core.toml`, whose
 results in the same CI run are given below. `core_imrr` and
 `core_sequence` come from the extracted core alone, with lumped coils, kit
 MIMs for the bank and buffer loads and 0.5 % of the tank capacitance
-across the I tank.
+across the I tank, a kit MIM sized as the datasheet's Section 2 gives.
 
 | Row or check | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -156,14 +160,14 @@ The ports of the top cell `qvco` (`spice/qvco.spice`) are listed below.
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 | `ibias` | input | reference current of 50 uA into the mirror. The pin sits at 0.65 to 0.80 V (bias testbench at the eight block corners, schematic), and the source must hold its current up to 0.82 V with an output resistance of at least 1 Mohm |
-| `en` | input | enable, static CMOS with its high level at `vdd`. Low turns the tail and buffers off, while `vvar` and `voff` stay on |
+| `en` | input | enable, static CMOS with its high level at `vdd`. Low turns the tail and buffers off, while `vvar` and `voff` stay on. The start-up time holds for an enable edge after the supply and the reference current have settled, which is the case that the `startup` bench runs. With `en` tied to the supply, a fast supply step can leave the outputs below 300 mV for longer than the 100 ns start-up limit at the slow corner, and the frequency drifts until `vvar` has settled. No bench of the project runs that case |
 | `vtune` | input | 0 V to `vdd` keeps the oscillation. The band is covered within 0.2 to 0.9 V, and frequency rises with `vtune`. Source resistance 0 to 1 kohm. The tuning port's pole is about 3.5 MHz (hand estimate, not simulated) |
-| `b0` to `b4` | input | static CMOS bank code, binary, `b4` the most significant bit. Code 16 is nominal, and the code may be stepped while the VCO runs |
+| `b0` to `b4` | input | static CMOS bank code, binary, `b4` the most significant bit. Code 16 is nominal. Every bench holds the code static, and none steps it while the VCO runs. A step while it runs can drop the swing far below 300 mV and pull the frequency away from its final value, and both settle slowly, so the frequency is read only once it has settled |
 | `ioutp`, `ioutn`, `qoutp`, `qoutn` | output | CML buffer outputs with rppd loads, specified into 100 fF per side |
 
 ## 4 Runs outside the sign-off
 
-The 20 MHz supply ripple is simulated by `make ripple` (10 mV peak on the
+The 20 MHz supply ripple was simulated by `make ripple` (10 mV peak on the
 supply, extracted core, other blocks schematic) at the three band points of
 `iq` on the covering code, with a tuning source of 0 and 1 kohm. Each run
 lasts 551 ns; the first 150 ns are left out and the sidebands are taken
