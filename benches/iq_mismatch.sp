@@ -16,8 +16,8 @@ iq_mismatch: whole QVCO with 0.5 % extra capacitance across the I tank
 
 * The square kit MIM across ip and in is 7.08 fF, sized for 0.5 % of the
 * 1.423 pF that the tank held at code 16 and tt when the bank and bias block
-* were schematics. On the extracted cells model_split fits 1.4703 pF there,
-* and the MIM is 0.48 % of it (signoff/pending, mismatch_capacitor).
+* were schematics. It falls short of 0.5 % on the extracted cells
+* (signoff/pending, mismatch_capacitor).
 .param cextra_side = 2.12u
 XCextra  xdut.ip  xdut.in  cap_cmim  w={cextra_side}  l={cextra_side}
 

@@ -95,10 +95,11 @@ point of every corner (at most +0.34 %, at ff_cold). At other points of
 ff_cold it reads up to 0.61 % high (datasheet, Section 5.3), so
 `model_frequency` stays in `signoff/pending` with `model_split` and the
 design targets of the supply spur and IMRR. The 0.5 % capacitor of the
-IMRR rows is a kit MIM sized at the typical MIM density, so it follows the
-capacitor corner (datasheet, Section 2). The mismatch row's fixed MIM was
-sized before the bank and bias block were drawn and is 0.48 % of the tank
-on the extracted cells, so `mismatch_capacitor` stands in `signoff/pending`.
+IMRR rows, `core_imrr` included, is a kit MIM sized at the typical MIM
+density, so it follows the capacitor corner (datasheet, Section 2). The
+mismatch row's fixed MIM was sized before the bank and bias block were
+drawn and falls short of 0.5 % on the extracted cells, so
+`mismatch_capacitor` stands in `signoff/pending`.
 
 The three planted faults are caught in the same run.
 `tests/faults/swap_q_coupling.patch` swaps the Q core's coupling polarity
@@ -113,7 +114,7 @@ The drawn core has its own configuration, `signoff/qvco_core.toml`, whose
 results in the same CI run are given below. `core_imrr` and
 `core_sequence` come from the extracted core alone, with lumped coils, kit
 MIMs for the bank and buffer loads and 0.5 % of the tank capacitance
-across the I tank, a kit MIM sized as the datasheet's Section 2 gives.
+across the I tank.
 
 | Row or check | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
